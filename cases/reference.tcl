@@ -21,23 +21,32 @@ counts {hall 52 coil 16 damping 1 feedback 637 resistor 41 mirror 38}
 ota {
     bias_current 10e-6
     load 1e-12
-    targets {a0_db 86 ugf_mhz 25 pm_deg 60 tail_vds 0.15 sat_margin 0.05 current_ua 250}
-    margins {pm_deg 4 tail_vds 0.05}
+    targets {a0_db 86 ugf_mhz 25 pm_deg 50 tail_vds 0.15 sat_margin 0.05 current_ua 250 pfet_overdrive 0.1 offset_mv 1.2}
+    margins {tail_vds 0.05 offset_mv 0.1}
     ugf_margin 1.4
-    tail_ratio {2 4}
-    fold_extra 1
-    cascode_margin 0.2
+    tail_ratio {4}
+    fold_extra 3
+    cascode_margin {pfet 0.1 nfet 0.2}
     junction_per_um 0.8e-15
-    node_wiring 15e-15
-    stage2_ratio {4 6 8 10 12}
-    zero_factor {1.5 2.0}
+    overlap_per_um 0.25e-15
+    node_wiring 50e-15
+    stage2_ratio {6 8}
+    zero_factor {1.0}
+    offset {
+        choices {
+            pair    {l {1 2}}
+            pmirror {l {2 4} gm_id {10}}
+            nload   {l {2} gm_id {8 10}}
+        }
+    }
     roles {
-        nmirror {device nfet l 1   finger 2 gm_id 14}
+        nmirror {device nfet l 1   finger 2 gm_id 20}
         pair    {device nfet l 0.5 finger 4 gm_id 22}
         pmirror {device pfet l 0.5 finger 5 gm_id 12}
-        pcasc   {device pfet l 0.5 finger 5 gm_id 16}
+        pcasc   {device pfet l 0.25 finger 5 gm_id 11}
         ncasc   {device nfet l 0.5 finger 2 gm_id 12}
         nload   {device nfet l 0.5 finger 2 gm_id 9}
+        driver  {device nfet l 0.5 finger 2 gm_id 9}
         pbias   {device pfet l 4   finger 1}
         nbias   {device nfet l 4   finger 1}
     }

@@ -25,7 +25,7 @@ namespace eval yardsizer {
         M8  ncasc   casc  1
         M9  nload   casc  1
         M10 nload   casc  1
-        M11 nload   stage 1
+        M11 driver  stage 1
         MB7 pbias   ref   1
         MB4 nbias   ref   1
     }
@@ -38,6 +38,8 @@ namespace eval yardsizer {
         tail_vds   min V
         sat_margin min V
         current_ua max uA
+        pfet_overdrive min V
+        offset_mv  max mV
     }
 }
 
@@ -119,12 +121,12 @@ proc yardsizer::fingers_for {tables role current} {
     return [expr {max(1, round($width / $finger))}]
 }
 
-# size every device of one candidate
-proc yardsizer::ota_design {case tables tail stage zero} {
+# size every device of one candidate, without the compensation
+proc yardsizer::ota_devices {case tables tail stage} {
     variable ota_devices
     set roles [dict get $case ota roles]
     set currents [ota_currents $case $tail $stage]
-    foreach needed {nmirror pmirror pair pcasc ncasc nload pbias nbias} {
+    foreach needed {nmirror pmirror pair pcasc ncasc nload driver pbias nbias} {
         if {![dict exists $roles $needed]} { error "case has no OTA role '$needed'" }
     }
 
@@ -153,8 +155,8 @@ proc yardsizer::ota_design {case tables tail stage zero} {
     }
 
     # cascode gate diodes: one saturation voltage and a margin above the cascode's gate drive
-    set margin [dict get $case ota cascode_margin]
     foreach {diode cascode source} {MB7 M6 M4 MB4 M8 M10} {
+        set margin [dict get $case ota cascode_margin [dict get $devices $cascode type]]
         set room [dict get [device_point $tables tt [dict get $devices $source]] vdsat]
         set drive [dict get [device_point $tables tt [dict get $devices $cascode] 0.6 [expr {$room + $margin}]] vgs]
         set spec [dict get $roles [dict get $devices $diode role]]
@@ -163,6 +165,12 @@ proc yardsizer::ota_design {case tables tail stage zero} {
         set width [expr {[dict get $devices $diode current] / [dict get $point id_w]}]
         dict set devices $diode m [expr {max(1, round($width / [dict get $spec finger]))}]
     }
+    return $devices
+}
+
+# size every device of one candidate and compensate it
+proc yardsizer::ota_design {case tables tail stage zero} {
+    set devices [ota_devices $case $tables $tail $stage]
 
     # first Miller capacitor from the typical corner, then tuned over the corners
     set load [integrator $case]
@@ -356,6 +364,16 @@ proc yardsizer::loop_bisect {model low high phase} {
     return [list $middle [expr {$phase + $turn - 360.0 * round($turn / 360.0)}]]
 }
 
+# drawn drain width: fingers share their drain columns in pairs
+proc yardsizer::drain_width {device} {
+    return [expr {[dict get $device w] * int(ceil([dict get $device m] / 2.0))}]
+}
+
+# the device with the least drain-source voltage above its saturation voltage
+proc yardsizer::saturation_margin {margins} {
+    return [worst $margins min]
+}
+
 # predicted figures at one corner and supply
 proc yardsizer::ota_predict {case tables devices corner supply} {
     set kit [dict get $case kit]
@@ -363,13 +381,14 @@ proc yardsizer::ota_predict {case tables devices corner supply} {
     if {$rc eq ""} { error "unknown corner '$corner'" }
     set load [integrator $case $rc]
     lassign [ota_nodes $case $tables $devices $process $supply] nodes bias
-    set margin 10.0
-    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 MT} {
+    set margins {}
+    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 MT MB2 MB3 MB5} {
         lassign [dict get $bias $name] vds vsb
         set op($name) [device_point $tables $process [dict get $devices $name] $vds $vsb]
         foreach key {gm gds cgg vgs vdsat} { set $key[string range $name 1 end] [dict get $op($name) $key] }
-        set margin [expr {min($margin, $vds - [dict get $op($name) vdsat])}]
+        dict set margins $name [expr {$vds - [dict get $op($name) vdsat]}]
     }
+    lassign [saturation_margin $margins] tightest margin
     set cc [unit_cap $kit [dict get $devices CC w] $rc]
     set rz [xhigh_ohms $kit [dict get $devices RZ l] $rc]
     set cl [dict get $load cl]
@@ -384,8 +403,11 @@ proc yardsizer::ota_predict {case tables devices corner supply} {
 
     # loop gain of the small-signal model, swept for its crossover
     set junction [dict get $case ota junction_per_um]
+    set overlap [dict get $case ota overlap_per_um]
     foreach name {M2 M4 M5 M6 M7 M8 M11 M12} {
-        set drain[string range $name 1 end] [expr {$junction * [dict get $devices $name w] * [dict get $devices $name m]}]
+        set entry [dict get $devices $name]
+        set drain[string range $name 1 end] [expr {$junction * [drain_width $entry] \
+            + $overlap * [dict get $entry w] * [dict get $entry m]}]
     }
     set wiring [dict get $case ota node_wiring]
     set c1 [expr {$cgg11 + $drain6 + $drain8 + $wiring}]
@@ -402,9 +424,25 @@ proc yardsizer::ota_predict {case tables devices corner supply} {
     foreach name {MB6 MB7 MB5 M3 M4 M12} {
         set current [expr {$current + [dict get $devices $name current]}]
     }
+    # least gate overdrive of the PMOS devices, where the kit's pfet model holds
+    set overdrive 10.0
+    set weakest ""
+    dict for {name entry} $devices {
+        if {[dict get $entry type] ne "pfet"} { continue }
+        lassign [dict get $bias $name] vds vsb
+        set point [device_point $tables $process $entry $vds $vsb]
+        set drive [expr {[dict get $point vgs] - [dict get $point vth]}]
+        if {$drive < $overdrive} {
+            set overdrive $drive
+            set weakest $name
+        }
+    }
+
+    set offset [dict get [ota_offset $case $tables $devices $process $supply] total]
     set tail [dict get $nodes TAIL]
     return [dict create a0_db $a0 ugf_mhz [expr {$ugf / 1e6}] pm_deg [expr {180.0 + $phase}] \
-        tail_vds $tail sat_margin $margin current_ua [expr {$current * 1e6}]]
+        tail_vds $tail sat_margin $margin tightest $tightest current_ua [expr {$current * 1e6}] \
+        pfet_overdrive $overdrive weakest_pfet $weakest offset_mv [expr {$offset * 1e3}]]
 }
 
 # predictions at every corner and supply of the case
@@ -429,6 +467,12 @@ proc yardsizer::ota_worst {case predictions} {
         set limit [design_limit $case $figure $sense]
         dict set result $figure [dict create where $where value $value limit $limit \
             sense $sense unit $unit pass [meets $value $limit $sense]]
+        if {$figure eq "pfet_overdrive"} {
+            dict set result $figure device [dict get $predictions $where weakest_pfet]
+        }
+        if {$figure eq "sat_margin"} {
+            dict set result $figure device [dict get $predictions $where tightest]
+        }
     }
     return $result
 }
@@ -452,35 +496,70 @@ proc yardsizer::better {current zero phase best} {
     return [expr {$phase > [dict get $best phase]}]
 }
 
+# offset choices of one tail ratio that meet the offset target at tt and the low
+# supply, least gate area of the matched roles first
+proc yardsizer::offset_candidates {case tables tail} {
+    set stage [lindex [dict get $case ota stage2_ratio] 0]
+    set supply [dict get $case supply_low]
+    set limit [design_limit $case offset_mv max]
+    set roles {}
+    if {[dict exists $case ota offset choices]} { set roles [dict keys [dict get $case ota offset choices]] }
+    set found {}
+    set best {}
+    foreach combo [offset_choices $case] {
+        set trial [apply_choice $case $combo]
+        set devices [ota_devices $trial $tables $tail $stage]
+        set offset [expr {[dict get [ota_offset $trial $tables $devices tt $supply] total] * 1e3}]
+        set area [matched_area $devices $roles]
+        if {$best eq "" || $offset < [lindex $best 0]} { set best [list $offset $combo] }
+        if {$offset <= $limit} { lappend found [list $area $offset $combo] }
+    }
+    if {![llength $found]} {
+        error [format "target offset_mv <= %s mV not met: best %.4g mV at tt %s (tail %s, %s)" \
+            $limit [lindex $best 0] $supply $tail [lindex $best 1]]
+    }
+    return [lsort -real -index 0 $found]
+}
+
 # search the candidates; return the best one that meets every target
 proc yardsizer::ota_search {case tables} {
     variable ota_targets
     set best {}
     set reached {}
+    set tries 8
+    if {[dict exists $case ota offset tries]} { set tries [dict get $case ota offset tries] }
     foreach tail [dict get $case ota tail_ratio] {
         if {$tail % 2} { error "tail ratio $tail must be even, so each fold mirror is whole" }
-        foreach stage [dict get $case ota stage2_ratio] {
-          foreach zero [dict get $case ota zero_factor] {
-            set devices [ota_design $case $tables $tail $stage $zero]
-            set worst [ota_worst $case [ota_predictions $case $tables $devices]]
-            set pass 1
-            foreach {figure sense unit} $ota_targets {
-                set entry [dict get $worst $figure]
-                set value [dict get $entry value]
-                if {![dict exists $reached $figure]
-                        || [meets $value [dict get $reached $figure value] $sense]} {
-                    dict set reached $figure [dict create value $value \
-                        where [dict get $entry where] tail $tail stage $stage zero $zero]
-                }
-                if {![dict get $entry pass]} { set pass 0 }
-            }
-            set current [dict get $worst current_ua value]
-            set phase [dict get $worst pm_deg value]
-            if {$pass && ($best eq "" || [better $current $zero $phase $best])} {
-                set best [dict create tail $tail stage $stage zero $zero current $current \
-                    phase $phase devices $devices worst $worst]
+        foreach candidate [lrange [offset_candidates $case $tables $tail] 0 [expr {$tries - 1}]] {
+          lassign $candidate area offset choice
+          set trial [apply_choice $case $choice]
+          set found 0
+          foreach stage [dict get $case ota stage2_ratio] {
+            foreach zero [dict get $case ota zero_factor] {
+              set devices [ota_design $trial $tables $tail $stage $zero]
+              set predictions [ota_predictions $trial $tables $devices]
+              set worst [ota_worst $trial $predictions]
+              set pass 1
+              foreach {figure sense unit} $ota_targets {
+                  set entry [dict get $worst $figure]
+                  set value [dict get $entry value]
+                  if {![dict exists $reached $figure]
+                          || [meets $value [dict get $reached $figure value] $sense]} {
+                      dict set reached $figure [dict merge $entry [dict create \
+                          tail $tail stage $stage zero $zero choice $choice]]
+                  }
+                  if {![dict get $entry pass]} { set pass 0 }
+              }
+              set current [dict get $worst current_ua value]
+              set phase [dict get $worst pm_deg value]
+              if {$pass} { set found 1 }
+              if {$pass && ($best eq "" || [better $current $zero $phase $best])} {
+                  set best [dict create tail $tail stage $stage zero $zero current $current \
+                      phase $phase devices $devices worst $worst choice $choice]
+              }
             }
           }
+          if {$found} { break }
         }
     }
     if {$best eq ""} {
@@ -489,9 +568,11 @@ proc yardsizer::ota_search {case tables} {
             set limit [design_limit $case $figure $sense]
             set entry [dict get $reached $figure]
             if {![meets [dict get $entry value] $limit $sense]} {
-                lappend lines [format "target %s %s %s %s not met: best %.4g at %s (tail %s, stage %s, zero %s)" \
+                set device ""
+                if {[dict exists $entry device]} { set device " in [dict get $entry device]" }
+                lappend lines [format "target %s %s %s %s not met: best %.4g%s at %s (tail %s, stage %s, zero %s)" \
                     $figure [expr {$sense eq "min" ? ">=" : "<="}] $limit $unit \
-                    [dict get $entry value] [dict get $entry where] \
+                    [dict get $entry value] $device [dict get $entry where] \
                     [dict get $entry tail] [dict get $entry stage] [dict get $entry zero]]
             }
         }
@@ -503,21 +584,44 @@ proc yardsizer::ota_search {case tables} {
     return $best
 }
 
+# print the input offset sigma of every matched pair
+proc yardsizer::print_offset {case tables devices corner supply} {
+    set offset [ota_offset $case $tables $devices $corner $supply]
+    puts "input offset sigma at $corner, $supply V (Pelgrom, kit matching constants, one draw per finger)"
+    puts [format "  %-8s %10s %8s %10s" pair sigma_mv weight input_mv]
+    dict for {label entry} $offset {
+        if {$label eq "total"} { continue }
+        puts [format "  %-8s %10.3f %8.3f %10.3f" $label [expr {[dict get $entry sigma_v] * 1e3}] \
+            [dict get $entry weight] [expr {[dict get $entry input_v] * 1e3}]]
+    }
+    puts [format "  total %.3f mV at the input, %.0f mV at OUT with the gain of %.0f" \
+        [expr {[dict get $offset total] * 1e3}] [expr {[dict get $offset total] * 1e3 * [offset_gain $case]}] \
+        [offset_gain $case]]
+}
+
+# gain from the OTA's input offset to OUT in the lossy integrator
+proc yardsizer::offset_gain {case} {
+    set counts [dict get $case counts]
+    return [expr {double([dict get $counts hall] + [dict get $counts coil] + [dict get $counts damping]) \
+        / [dict get $counts damping]}]
+}
+
 # print the operating point of every device at one corner and supply
 proc yardsizer::print_points {case tables devices corner supply} {
     lassign [ota_nodes $case $tables $devices $corner $supply] nodes bias
     puts "operating point at $corner, $supply V (gm/ID tables at each device's own VDS and VSB)"
-    puts [format "  %-4s %-4s %6s %5s %3s %8s %7s %7s %7s %7s %7s %7s" \
-        device type w l m id_ua gm_id gm_us vgs vds vsb vdsat]
+    puts [format "  %-4s %-4s %6s %5s %3s %8s %7s %7s %7s %7s %7s %7s %7s" \
+        device type w l m id_ua gm_id gm_us vgs vds vsb vdsat vov]
     dict for {name device} $devices {
         if {[dict get $device type] ni {nfet pfet}} { continue }
         lassign [dict get $bias $name] vds vsb
         set point [device_point $tables $corner $device $vds $vsb]
-        puts [format "  %-4s %-4s %6.2f %5.2f %3d %8.2f %7.2f %7.1f %7.3f %7.3f %7.3f %7.3f" \
+        puts [format "  %-4s %-4s %6.2f %5.2f %3d %8.2f %7.2f %7.1f %7.3f %7.3f %7.3f %7.3f %7.3f" \
             $name [dict get $device type] [dict get $device w] [dict get $device l] \
             [dict get $device m] [expr {[dict get $device current] * 1e6}] \
             [dict get $point gm_id] [expr {[dict get $point gm] * 1e6}] \
-            [dict get $point vgs] $vds $vsb [dict get $point vdsat]]
+            [dict get $point vgs] $vds $vsb [dict get $point vdsat] \
+            [expr {[dict get $point vgs] - [dict get $point vth]}]]
     }
     set tail [device_point $tables $corner [dict get $devices MT] [dict get $nodes TAIL] 0]
     puts [format "  tail drain-source voltage %.3f V, tail vdsat %.3f V" \
@@ -552,14 +656,21 @@ proc yardsizer::cmd_size {args} {
 
     puts "sizing the OTA of case $name"
     set best [ota_search $case $tables]
+    set case [apply_choice $case [dict get $best choice]]
     set devices [dict get $best devices]
     set predictions [ota_predictions $case $tables $devices]
     puts [format "chosen: tail %s x, second stage %s x the bias current, zero resistor %s x" \
         [dict get $best tail] [dict get $best stage] [dict get $best zero]]
-    dict for {figure entry} [dict get $best worst] {
-        puts [format "  %-10s worst %9.3f %s at %s (limit %s)" $figure \
-            [dict get $entry value] [dict get $entry unit] [dict get $entry where] [dict get $entry limit]]
+    dict for {role values} [dict get $best choice] {
+        puts "  $role: [dict get $case ota roles $role]"
     }
+    dict for {figure entry} [dict get $best worst] {
+        set device ""
+        if {[dict exists $entry device]} { set device " in [dict get $entry device]" }
+        puts [format "  %-14s worst %9.3f %s%s at %s (limit %s)" $figure \
+            [dict get $entry value] [dict get $entry unit] $device [dict get $entry where] [dict get $entry limit]]
+    }
+    print_offset $case $tables $devices tt [dict get $case supply_low]
     print_points $case $tables $devices ss_cold [dict get $case supply_low]
 
     # write the sizes
@@ -586,6 +697,7 @@ proc yardsizer::cmd_size {args} {
         bias_current [dict get $case ota bias_current] \
         integrator [json_dict $load 1] \
         candidate [json::write object tail [dict get $best tail] stage [dict get $best stage] zero [dict get $best zero]] \
+        roles [json_dict [dict get $case ota roles] 2] \
         devices [json::write object {*}$devicejson] \
         predicted [json::write object {*}$predictjson] \
         worst [json::write object {*}$worstjson]]
