@@ -1,13 +1,6 @@
 # Guard ring check
 
-namespace eval guard {
-    variable tap_layers {psubdiff psubdiffcont}
-    variable contact_layer psubdiffcont
-    variable device_pattern {mos|fet|var|diff|poly|diode|mimcap|sonos}
-    variable passive_layers {psubdiff nsubdiff mvpsubdiff mvnsubdiff
-        psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}
-    variable cell_limit 4000000
-}
+namespace eval guard {}
 
 proc guard::say {text} {
     puts "guard $text"
@@ -38,272 +31,9 @@ proc guard::instance_layers {id} {
     return $layers
 }
 
-proc guard::is_device {layers} {
-    variable device_pattern
-    variable passive_layers
-    foreach layer $layers {
-        if {$layer ni $passive_layers && [regexp $device_pattern $layer]} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# Read the rect lines of the tap layers from a saved .mag file, scaled to
-# internal units
-proc guard::read_tap {path} {
-    variable tap_layers
-    lassign [tech lambda] lambda_den lambda_num
-    set scale_num 1
-    set scale_den 1
-    set section ""
-    set rects [dict create]
-    foreach layer $tap_layers {
-        dict set rects $layer {}
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    if {[lindex $lines 0] ne "magic"} {
-        error "$path is not a Magic file"
-    }
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> scale_num scale_den]} {
-            continue
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            continue
-        }
-        if {$section ni $tap_layers} {
-            continue
-        }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            error "unparsed line in $section of $path: $line"
-        }
-        set rect {}
-        foreach value [list $x0 $y0 $x1 $y1] {
-            set top [expr {$value * $scale_num * $lambda_num}]
-            set bottom [expr {$scale_den * $lambda_den}]
-            if {$top % $bottom != 0} {
-                error "coordinate $value in $path is off the internal grid"
-            }
-            lappend rect [expr {$top / $bottom}]
-        }
-        dict lappend rects $section $rect
-    }
-    return $rects
-}
-
-proc guard::index_map {values} {
-    set map [dict create]
-    set index 0
-    foreach value $values {
-        dict set map $value $index
-        incr index
-    }
-    return $map
-}
-
-# Breadth-first fill over free cells in eight directions. Returns the cell
-# where the fill first leaves the limit box, or an empty list if it stays
-# inside the grid border.
-proc guard::fill {name blocked seeds limit} {
-    upvar 1 $name grid
-    lassign $limit i0 j0 i1 j1
-    set nx $grid(nx)
-    set ny $grid(ny)
-    set seen [lrepeat [expr {$nx * $ny}] 0]
-    set queue {}
-    foreach k $seeds {
-        if {[lindex $grid(comp) $k] != $blocked && ![lindex $seen $k]} {
-            lset seen $k 1
-            lappend queue $k
-        }
-    }
-    set exit {}
-    set head 0
-    while {$head < [llength $queue]} {
-        set k [lindex $queue $head]
-        incr head
-        set i [expr {$k % $nx}]
-        set j [expr {$k / $nx}]
-        if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
-            if {$exit eq ""} {
-                set exit [list $i $j]
-            }
-            return $exit
-        }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
-            set a [expr {$i + $di}]
-            set b [expr {$j + $dj}]
-            set n [expr {$b * $nx + $a}]
-            if {[lindex $seen $n] || [lindex $grid(comp) $n] == $blocked} {
-                continue
-            }
-            lset seen $n 1
-            lappend queue $n
-            if {$exit eq "" && ($a < $i0 || $a > $i1 || $b < $j0 || $b > $j1)} {
-                set exit [list $i $j]
-            }
-        }
-    }
-    return {}
-}
-
-proc guard::cell_centre {name i j} {
-    upvar 1 $name grid
-    set x [expr {([lindex $grid(xs) $i] + [lindex $grid(xs) [expr {$i + 1}]]) / 2}]
-    set y [expr {([lindex $grid(ys) $j] + [lindex $grid(ys) [expr {$j + 1}]]) / 2}]
-    return "[um $x] [um $y]"
-}
-
-# Build the grid, label the tap pieces and find the pieces that close
-# around the device box on their own
-proc guard::find_rings {rects box} {
-    variable cell_limit
-    set all [concat {*}[dict values $rects]]
-    lassign $box bx0 by0 bx1 by1
-
-    # Collect grid lines with one free row and column around everything
-    set xs [list $bx0 $bx1]
-    set ys [list $by0 $by1]
-    foreach rect $all {
-        lassign $rect x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
-    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    if {$nx * $ny > $cell_limit} {
-        error "tap grid of [expr {$nx * $ny}] cells is over the limit of $cell_limit"
-    }
-    set xmap [index_map $xs]
-    set ymap [index_map $ys]
-    set grid(nx) $nx
-    set grid(ny) $ny
-    set grid(xs) $xs
-    set grid(ys) $ys
-
-    # Mark tap cells
-    set tap [lrepeat [expr {$nx * $ny}] 0]
-    foreach rect $all {
-        lassign $rect x0 y0 x1 y1
-        for {set j [dict get $ymap $y0]} {$j < [dict get $ymap $y1]} {incr j} {
-            for {set i [dict get $xmap $x0]} {$i < [dict get $xmap $x1]} {incr i} {
-                lset tap [expr {$j * $nx + $i}] 1
-            }
-        }
-    }
-
-    # Label tap pieces joined along edges
-    set grid(comp) [lrepeat [expr {$nx * $ny}] -1]
-    set pieces {}
-    for {set k 0} {$k < $nx * $ny} {incr k} {
-        if {![lindex $tap $k] || [lindex $grid(comp) $k] >= 0} {
-            continue
-        }
-        set id [llength $pieces]
-        lset grid(comp) $k $id
-        set queue [list $k]
-        set head 0
-        set bounds [list $nx $ny -1 -1]
-        while {$head < [llength $queue]} {
-            set c [lindex $queue $head]
-            incr head
-            set i [expr {$c % $nx}]
-            set j [expr {$c / $nx}]
-            lassign $bounds i0 j0 i1 j1
-            set bounds [list [expr {min($i0, $i)}] [expr {min($j0, $j)}] \
-                [expr {max($i1, $i)}] [expr {max($j1, $j)}]]
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set n [expr {($j + $dj) * $nx + $i + $di}]
-                if {[lindex $tap $n] && [lindex $grid(comp) $n] < 0} {
-                    lset grid(comp) $n $id
-                    lappend queue $n
-                }
-            }
-        }
-        lappend pieces $bounds
-    }
-
-    # Seed the fill with every cell inside the device box
-    set bi0 [dict get $xmap $bx0]
-    set bi1 [expr {[dict get $xmap $bx1] - 1}]
-    set bj0 [dict get $ymap $by0]
-    set bj1 [expr {[dict get $ymap $by1] - 1}]
-    set seeds {}
-    for {set j $bj0} {$j <= $bj1} {incr j} {
-        for {set i $bi0} {$i <= $bi1} {incr i} {
-            lappend seeds [expr {$j * $nx + $i}]
-        }
-    }
-
-    # Try each piece whose outline covers the device box, smallest first
-    set candidates {}
-    set id 0
-    foreach bounds $pieces {
-        lassign $bounds i0 j0 i1 j1
-        if {$i0 < $bi0 && $j0 < $bj0 && $i1 > $bi1 && $j1 > $bj1} {
-            set area [expr {([lindex $xs [expr {$i1 + 1}]] - [lindex $xs $i0]) \
-                * ([lindex $ys [expr {$j1 + 1}]] - [lindex $ys $j0])}]
-            lappend candidates [list $id $area]
-        }
-        incr id
-    }
-    set candidates [lsort -integer -index 1 $candidates]
-    set rings {}
-    set leaks {}
-    foreach candidate $candidates {
-        set id [lindex $candidate 0]
-        set free 0
-        foreach k $seeds {
-            if {[lindex $grid(comp) $k] != $id} {
-                set free 1
-                break
-            }
-        }
-        if {!$free} {
-            error "the device box lies wholly on tap"
-        }
-        set exit [fill grid $id $seeds [lindex $pieces $id]]
-        if {$exit eq ""} {
-            lappend rings $id
-        } else {
-            lappend leaks [list $id [cell_centre grid {*}$exit]]
-        }
-    }
-    return [dict create rings $rings leaks $leaks pieces $pieces xs $xs ys $ys \
-        comp $grid(comp) xmap $xmap ymap $ymap nx $nx candidates [llength $candidates]]
-}
-
-# Count the contacts of one piece on each side of the device box
-proc guard::side_contacts {found id contacts box} {
-    lassign $box bx0 by0 bx1 by1
-    set counts [dict create left 0 right 0 bottom 0 top 0]
-    set own {}
-    set nx [dict get $found nx]
-    foreach rect $contacts {
-        lassign $rect x0 y0 x1 y1
-        set i [dict get $found xmap $x0]
-        set j [dict get $found ymap $y0]
-        if {[lindex [dict get $found comp] [expr {$j * $nx + $i}]] != $id} {
-            continue
-        }
-        lappend own $rect
-        if {$x1 <= $bx0} { dict incr counts left }
-        if {$x0 >= $bx1} { dict incr counts right }
-        if {$y1 <= $by0} { dict incr counts bottom }
-        if {$y0 >= $by1} { dict incr counts top }
-    }
-    return [list $counts $own]
-}
-
-# Return the top-level label texts on the net under one contact
-proc guard::net_labels {contact top_labels} {
+# Return the top-level label texts on the net under one contact, and how
+# many top-level labels on it read net
+proc guard::net_labels {contact top_labels net} {
     variable contact_layer
     lassign $contact x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
@@ -317,25 +47,50 @@ proc guard::net_labels {contact top_labels} {
     select clear
     select net
     set names {}
+    set count 0
     foreach label [lindex [what -list] 1] {
-        set text [lindex $label 0]
+        lassign $label text layer owner
         if {$text in $top_labels && $text ni $names} {
             lappend names $text
         }
+        if {$text eq $net && $owner eq ""} {
+            incr count
+        }
     }
     select clear
-    return [lsort $names]
+    return [list [lsort $names] $count]
+}
+
+# Check that a ring is on the net and reaches every label of it, so that a
+# label of its own on an island cannot stand in for the supply
+proc guard::net_reason {id contact top_labels net total} {
+    lassign [net_labels $contact $top_labels $net] names count
+    if {$names eq ""} {
+        say "net: piece $id carries no top-level label"
+        return "ring carries no label, not $net"
+    }
+    say "net: piece $id is on [join $names { and }], with $count of $total $net labels"
+    if {$names ne [list $net]} {
+        return "ring is on [join $names { and }], not $net alone"
+    }
+    if {$count < $total} {
+        return "ring net holds $count of the $total $net labels"
+    }
+    return ""
 }
 
 proc guard::run {} {
-    variable tap_layers
     variable contact_layer
     set layout [setting GUARD_LAYOUT ""]
     set cell [setting GUARD_CELL ota]
     set pattern [setting GUARD_DEVICES pair_*]
     set net [setting GUARD_NET VSS]
     set alone [setting GUARD_ALONE 0]
+    set max_gap [setting GUARD_MAX_GAP 2.0]
     set work [setting GUARD_WORK ""]
+    if {![string is double -strict $max_gap] || $max_gap <= 0} {
+        error "contact gap limit $max_gap is not a positive length"
+    }
     units internal
     snap internal
 
@@ -349,7 +104,25 @@ proc guard::run {} {
         return "no cell $cell in $layout"
     }
     load $cell -silent
+    set lambda [tech lambda]
+    set unit [magic::i2u 1]
     say "layout: $layout cell $cell"
+
+    # Find device layers painted in the cell itself
+    if {$cell eq [file rootname [file tail $layout]]} {
+        set own_file $layout
+    } else {
+        set own_file [file join [file dirname $layout] $cell.mag]
+    }
+    if {![file readable $own_file]} {
+        return "no file $cell.mag beside $layout"
+    }
+    set flat_layers [own_devices $own_file $lambda]
+    if {$flat_layers eq ""} {
+        say "flat: no device layers in cell $cell"
+    } else {
+        say "flat: [join $flat_layers { }] in cell $cell"
+    }
 
     # Collect the top-level labels
     select top cell
@@ -359,8 +132,16 @@ proc guard::run {} {
     box values {*}$whole
     select area labels
     set top_labels {}
+    set net_total 0
     foreach label [lindex [what -list] 1] {
-        lappend top_labels [lindex $label 0]
+        lassign $label text layer owner
+        if {$owner ne ""} {
+            continue
+        }
+        lappend top_labels $text
+        if {$text eq $net} {
+            incr net_total
+        }
     }
     select clear
     select do labels
@@ -415,7 +196,7 @@ proc guard::run {} {
     load $flat -silent
     cd $work
     save $flat
-    set rects [read_tap [file join $work $flat.mag]]
+    set rects [read_tap [file join $work $flat.mag] $lambda]
     set contacts [dict get $rects $contact_layer]
     set count [llength [concat {*}[dict values $rects]]]
     if {$count == 0} {
@@ -427,8 +208,8 @@ proc guard::run {} {
     say "tap: $count rectangles, [llength $contacts] contacts,\
         [llength [dict get $found pieces]] pieces"
     foreach leak [dict get $found leaks] {
-        lassign $leak id where
-        say "enclosure: piece $id is open near $where um"
+        lassign $leak id x y
+        say "enclosure: piece $id is open near [um $x] [um $y] um"
     }
     set rings [dict get $found rings]
     if {$rings eq ""} {
@@ -442,13 +223,7 @@ proc guard::run {} {
     if {$alone} {
         set kept {}
         foreach id $rings {
-            lassign [lindex [dict get $found pieces] $id] i0 j0 i1 j1
-            set xs [dict get $found xs]
-            set ys [dict get $found ys]
-            set rx0 [lindex $xs $i0]
-            set ry0 [lindex $ys $j0]
-            set rx1 [lindex $xs [expr {$i1 + 1}]]
-            set ry1 [lindex $ys [expr {$j1 + 1}]]
+            lassign [piece_outline $found $id] rx0 ry0 rx1 ry1
             set inside {}
             foreach other $others {
                 lassign $other name x0 y0 x1 y1
@@ -470,29 +245,20 @@ proc guard::run {} {
     set reason ""
     foreach id $rings {
         say "enclosure: piece $id is closed around the devices"
-        lassign [side_contacts $found $id $contacts $box] counts own
+        set own [piece_contacts $found $id $contacts]
+        set gaps [side_gaps $own $box [piece_outline $found $id]]
         set parts {}
-        dict for {side n} $counts {
-            lappend parts "$side $n"
+        dict for {side entry} $gaps {
+            lassign $entry n gap
+            lappend parts "$side $n gap [um $gap]"
         }
-        say "contacts: piece $id has [join $parts {, }]"
-        set bare [dict keys [dict filter $counts value 0]]
-        if {$bare ne ""} {
-            if {$reason eq ""} {
-                set reason "ring has no contacts on its [join $bare { and }] side"
-            }
-            continue
+        say "contacts: piece $id has [join $parts {, }] um, limit [format %.3f $max_gap] um"
+        set problem [contact_reason $gaps $max_gap $unit]
+        if {$problem eq ""} {
+            set problem [net_reason $id [lindex $own 0] $top_labels $net $net_total]
         }
-        set names [net_labels [lindex $own 0] $top_labels]
-        if {$names eq ""} {
-            say "net: piece $id carries no top-level label"
-            set problem "ring carries no label, not $net"
-        } else {
-            say "net: piece $id is on [join $names { and }]"
-            if {$names eq [list $net]} {
-                return ""
-            }
-            set problem "ring is on [join $names { and }], not $net alone"
+        if {$problem eq ""} {
+            return [device_reason $flat_layers $cell]
         }
         if {$reason eq ""} {
             set reason $problem
@@ -501,7 +267,10 @@ proc guard::run {} {
     return $reason
 }
 
-if {[catch {guard::run} reason]} {
+if {[catch {
+    source [file join [file dirname [file normalize [info script]]] guard_lib.tcl]
+    guard::run
+} reason]} {
     set reason "check error: $reason"
 }
 if {$reason eq ""} {

@@ -1,6 +1,8 @@
 # Guard ring test layouts
 
 set out $::env(GUARD_CASES)
+set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $root layout lib.tcl]
 cd $out
 
 proc rect {layer x0 y0 x1 y1} {
@@ -35,8 +37,10 @@ proc finish_cell {cell} {
 }
 
 # Draw a p-tap ring whose tap centre line runs along x0 y0 x1 y1. Options:
-# nocontact SIDE, gap SIDE (a 0.005 um cut through the tap), corner (the top
-# strip shifted so it meets the right strip only at a corner).
+# nocontact SIDES, split {SIDE FROM TO} (no contacts between two points of
+# one side), sides SIDES (draw only these), gap SIDE (a 0.005 um cut through
+# the tap), corner (the top strip shifted so it meets the right strip only
+# at a corner).
 proc ring {x0 y0 x1 y1 args} {
     set half 0.205
     set sides [dict create \
@@ -45,6 +49,9 @@ proc ring {x0 y0 x1 y1 args} {
         left   [list $x0 $y0 $x0 $y1] \
         right  [list $x1 $y0 $x1 $y1]]
     dict for {side line} $sides {
+        if {[dict exists $args sides] && $side ni [dict get $args sides]} {
+            continue
+        }
         lassign $line ax ay bx by
         if {$ay == $by} {
             set tap [list [expr {$ax - $half}] [expr {$ay - $half}] [expr {$bx + $half}] [expr {$ay + $half}]]
@@ -65,10 +72,21 @@ proc ring {x0 y0 x1 y1 args} {
             lset cut 1 [expr {$y1 + $half + 0.12}]
             lset cut 3 [expr {$y1 + $half + 0.29}]
         }
+        set cuts [list $cut]
+        if {[dict exists $args split] && [lindex [dict get $args split] 0] eq $side} {
+            lassign [dict get $args split] - from to
+            if {$ay == $by} {
+                set cuts [list [lreplace $cut 2 2 $from] [lreplace $cut 0 0 $to]]
+            } else {
+                set cuts [list [lreplace $cut 3 3 $from] [lreplace $cut 1 1 $to]]
+            }
+        }
         rect psd {*}$tap
         rect li {*}$li
-        if {![dict exists $args nocontact] || [dict get $args nocontact] ne $side} {
-            rect psc {*}$cut
+        if {![dict exists $args nocontact] || $side ni [dict get $args nocontact]} {
+            foreach piece $cuts {
+                rect psc {*}$piece
+            }
         }
         rect mcon {*}$cut
         rect m1 {*}$m1
@@ -96,6 +114,21 @@ proc kit_ring {x0 y0 x1 y1} {
     sky130::subconn_guard_draw
     rect mcon [expr {$x0 + 0.3}] [expr {$y0 - 0.085}] [expr {$x1 - 0.3}] [expr {$y0 + 0.085}]
     rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y0 + 0.145}]
+}
+
+# Draw a ring with the layout library's own procedure, which works in
+# internal units
+proc lib_ring {x0 y0 x1 y1} {
+    set saved [units]
+    units internal
+    draw::tap_ring p $x0 $y0 $x1 $y1
+    units {*}$saved
+}
+
+# Paint an nfet straight into the case cell, poly across diffusion
+proc flat_nfet {x y} {
+    rect ndiff [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    rect poly [expr {$x - 0.075}] [expr {$y - 0.45}] [expr {$x + 0.075}] [expr {$y + 0.45}]
 }
 
 # Label the ports, with VSS and VDD pads left and right of the ring
@@ -158,6 +191,23 @@ set cases {
     outer_cell  {ring {*}$ring_pair; strap VSS; place tail 1.0 -4.0; place ring_outer 0 0 outer_ring}
     nested_tl   {ring {*}$ring_pair nocontact top; ring -1.7 -2.7 3.7 2.7 nocontact left; strap VSS}
     nested_lt   {ring {*}$ring_pair nocontact left; ring -1.7 -2.7 3.7 2.7 nocontact top; strap VSS}
+    lib         {lib_ring -1.2 -2.2 3.2 2.2; strap VSS}
+    corner_contacts {
+        ring {*}$ring_pair nocontact {left right bottom top}
+        rect psc -1.085 -2.085 -0.915 -1.915
+        rect psc 2.915 1.915 3.085 2.085
+        rect li -1.165 -2.085 -0.835 -1.915
+        rect li 2.835 1.915 3.165 2.085
+        strap VSS
+    }
+    gap_past    {ring {*}$ring_pair split {top 0.0 2.005}; strap VSS}
+    gap_inside  {ring {*}$ring_pair split {top 0.0 1.995}; strap VSS}
+    own_label   {ring {*}$ring_pair; pad VSS m1 1.0 2.0}
+    extra_label {ring {*}$ring_pair; strap VSS; pad VSS m1 1.0 2.0}
+    flat_inside {ring {*}$ring_pair; strap VSS; flat_nfet 1.0 0}
+    flat_outside {ring {*}$ring_pair; strap VSS; flat_nfet 1.0 -4.0}
+    ring_l      {ring {*}$ring_pair sides {left bottom}; strap VSS}
+    ring_u      {ring {*}$ring_pair sides {left bottom right}; strap VSS}
 }
 foreach {name body} $cases {
     puts "making $name"

@@ -58,12 +58,36 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 
 ## Layout
 
-`layout/ota.tcl` draws the OTA whole in Magic from `build/CASE/ota.params.tcl`. The input pair is interdigitated inside a closed, contacted p+ guard ring tied to `VSS`, and a second ring encloses the whole OTA. `layout/check_guard` checks both rings:
+`layout/ota.tcl` draws the OTA whole in Magic from `build/CASE/ota.params.tcl`. The input pair is interdigitated inside a closed, contacted p+ guard ring tied to `VSS`, and a second ring encloses the whole OTA. `layout/check_guard` checks both rings, and `make check-guard` runs it as follows:
 
-    layout/check_guard build/reference/ota.mag --cell ota --devices 'pair_*' --net VSS
+    layout/check_guard build/reference/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
     layout/check_guard build/reference/ota.mag --cell ota --devices '*' --net VSS
 
-It ends in `guard ring: PASS` or `guard ring: FAIL` with the reason, and exits non-zero unless it passed.
+| Option | Default | Meaning |
+|---|---|---|
+| `--cell NAME` | `ota` | cell to check, read from `NAME.mag` beside the layout |
+| `--devices PATTERN` | `pair_*` | instances that the ring must enclose |
+| `--net NAME` | `VSS` | net that the ring must be on |
+| `--max-gap UM` | 2 | longest stretch of a ring side without contacts, in um |
+| `--alone` | off | the ring must hold no other device instance |
+
+The check flattens a copy of the cell in Magic and reads its p-tap back. The device box is the bounding box of the matching instances that hold a device layer. The check passes when one tap ring around the device box meets every rule in the table, and the cell itself paints no device. It ends in `guard ring: PASS` or in `guard ring: FAIL` with the reason, and exits non-zero unless it passed. When no ring passes, the fault of the innermost ring is reported.
+
+| Rule | Message on failure |
+|---|---|
+| The tap closes around the device box. A tap that meets only at a corner point, or an L- or U-shaped tap, is open. | `ring around pair_* is open` or `no ring around pair_*` |
+| With `--alone`, the ring holds no other device instance. | `no ring around pair_* alone` |
+| Each of the four sides of the ring has contacts. | `ring has no contacts on its top side` |
+| No stretch of a side without contacts that reaches along the device box is longer than `--max-gap`. | `ring has a 4.120 um contact gap on its left side, over the 2.000 um limit` |
+| The ring's net carries the `--net` label and no other top-level label. | `ring is on VDD, not VSS alone` or `ring carries no label, not VSS` |
+| The ring's net holds every top-level `--net` label of the cell. | `ring net holds 1 of the 2 VSS labels` |
+| The checked cell paints no device layer itself. | `device layer nmos painted flat in cell ota` |
+
+A contact belongs to a side when it lies wholly beyond that edge of the device box, so a contact in a corner of the ring counts for both sides that meet there. The gap along a side is measured over the ring's outline, from contact to contact or to the end of the side, and only stretches that reach past the box's edge count. The default of 2 um keeps every point of a side within 1 um of a contact.
+
+The label rule catches a ring whose connection to the supply is cut and whose metal carries a `VSS` label of its own. The flat-device rule is needed because the device box is built from instances only, so a transistor, resistor, diode, varactor, bipolar or MiM capacitor painted straight into the cell would be left out. Device layers are the Magic layers that the sky130A extraction turns into devices. The rule is judged last, so a layout with a broken ring reports the ring. Note that the OTA's Miller capacitor is still painted in the `ota` cell itself, so `make check-guard` fails with `device layers mimcap, mimcapcontact painted flat in cell ota` until the capacitor is placed as its own cell.
+
+The check also fails when it cannot reach a verdict: a missing or unreadable layout, a line of the layout it cannot parse, a missing Magic or kit set-up, or Magic stopping without a verdict.
 
 ## Repository
 
