@@ -6,9 +6,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OUT = build/$(CASE)
 TOOL = lib/yardsizer/*.tcl yardsizer
 
-.PHONY: all gmid size netlist layout check-guard test signoff clean
+.PHONY: all gmid size netlist layout fingers check-guard check-dummies test signoff clean
 
-all: netlist layout check-guard
+all: netlist layout fingers check-guard check-dummies
 
 gmid: build/gmid/done
 
@@ -23,7 +23,7 @@ $(OUT)/sizes.json: build/gmid/done cases/$(CASE).tcl $(TOOL)
 
 netlist: $(OUT)/ota.spice
 
-$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param: $(OUT)/sizes.json spice/ota.spice
+$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param: $(OUT)/sizes.json spice/ota.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
 layout: $(OUT)/ota.gds
@@ -32,11 +32,19 @@ $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
 	test -s $@
 
+fingers: $(OUT)/pair_fingers.spice
+
+$(OUT)/pair_fingers.spice: $(OUT)/ota.params.tcl $(OUT)/sizes.json layout/lib.tcl layout/plan.tcl layout/pair_fingers.tcl
+	tclsh layout/pair_fingers.tcl $(OUT)
+
 check-guard: $(OUT)/ota.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
 
-test: build/gmid/done $(OUT)/ota.spice
+check-dummies: $(OUT)/ota.gds
+	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
+
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds
 	tclsh tests/run.tcl
 
 signoff: all

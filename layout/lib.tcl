@@ -65,25 +65,33 @@ proc draw::strip_width {nf l} {
     return [expr {$nf * [pitch $l] + 0.29}]
 }
 
+# Find the left edge of finger j, from the left end of the diffusion
+proc draw::finger_x {j l} {
+    return [expr {0.29 + $j * [pitch $l]}]
+}
+
 # Set gate bar offsets from the facing diffusion edge
 namespace eval draw {
     variable bar_gap 0.35
     variable bar_height 0.37
     variable exit_offset 0.45
+    variable exit_pitch 0.55
 }
 
 # Draw a row of gate fingers on one diffusion
 #
 # columns holds the net of every diffusion column (one more than the fingers)
-# and gates the net of every finger.  bars maps each gate net to its bar
-# side (top or bottom) and the side where it leaves (left or right).  The
-# origin is the lower left corner of the diffusion.  Returns a dict with
-# the strip width, the drain and source straps {x net}, the gate exits
-# {x y net} and the bounding box.
+# and gates the bar of every finger.  bars maps each bar to its side (top or
+# bottom), the side where it leaves (left or right) and its net, which is
+# the bar's own name when left out.  Bars leaving on the same side take
+# their exits outwards in the order of bars.  The origin is the lower left
+# corner of the diffusion.  Returns a dict with the strip width, the drain
+# and source straps {x net}, the gate exits {x y net} and the bounding box.
 proc draw::strip {kind w l columns gates bars} {
     variable bar_gap
     variable bar_height
     variable exit_offset
+    variable exit_pitch
 
     set nf [llength $gates]
     if {[llength $columns] != $nf + 1} {
@@ -105,9 +113,9 @@ proc draw::strip {kind w l columns gates bars} {
     # run each finger to its own bar
     set fingers {}
     for {set j 0} {$j < $nf} {incr j} {
-        set net [lindex $gates $j]
-        set side [lindex [dict get $bars $net] 0]
-        set x0 [expr {0.29 + $j * $p}]
+        set bar [lindex $gates $j]
+        set side [lindex [dict get $bars $bar] 0]
+        set x0 [finger_x $j $l]
         set y0 -0.13
         set y1 [expr {$w + 0.13}]
         if {$side eq "top"} {
@@ -116,7 +124,7 @@ proc draw::strip {kind w l columns gates bars} {
             set y0 [expr {-$bar_gap - $bar_height}]
         }
         rect poly $x0 $y0 [expr {$x0 + $l}] $y1
-        dict lappend fingers $net $x0
+        dict lappend fingers $bar $x0
     }
 
     # contact every column
@@ -136,15 +144,21 @@ proc draw::strip {kind w l columns gates bars} {
     set xmax $span
     set ymin -0.13
     set ymax [expr {$w + 0.13}]
-    dict for {net spec} $bars {
-        lassign $spec side leave
-        set xs [dict get $fingers $net]
+    set lanes {left 0 right 0}
+    dict for {bar spec} $bars {
+        lassign $spec side leave net
+        if {$net eq ""} {
+            set net $bar
+        }
+        set xs [dict get $fingers $bar]
         set first [tcl::mathfunc::min {*}$xs]
         set last [expr {[tcl::mathfunc::max {*}$xs] + $l}]
+        set offset [expr {$exit_offset + [dict get $lanes $leave] * $exit_pitch}]
+        dict incr lanes $leave
         if {$leave eq "left"} {
-            set xe [expr {-$exit_offset}]
+            set xe [expr {-$offset}]
         } else {
-            set xe [expr {$span + $exit_offset}]
+            set xe [expr {$span + $offset}]
         }
         set xa [expr {min($first, $xe - 0.2)}]
         set xb [expr {max($last, $xe + 0.2)}]
@@ -209,6 +223,22 @@ proc draw::tap_ring {kind x0 y0 x1 y1} {
         rect mcon $a $b $c $d
         rect $contact $a $b $c $d
     }
+}
+
+# Draw a straight contacted tap bar
+proc draw::tap_bar {kind x0 y0 x1 y1} {
+    if {$kind eq "p"} {
+        set tap psd
+        set contact psc
+    } else {
+        set tap nsd
+        set contact nsc
+    }
+    rect $tap $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+    rect mcon [expr {$x0 + 0.15}] [expr {$y0 + 0.06}] [expr {$x1 - 0.15}] [expr {$y1 - 0.06}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$y0 + 0.06}] [expr {$x1 - 0.15}] [expr {$y1 - 0.06}]
 }
 
 # Stack from a met1 run up to a met3 trunk at one point

@@ -17,6 +17,12 @@ XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=@MT_W@ l=@MT_L@ m=@MT_M@
 XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=@M1_W@ l=@M1_L@ m=@M1_M@
 XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=@M2_W@ l=@M2_L@ m=@M2_M@
 
+* dummy fingers at the ends of the pair rows, off with their gates on VSS
+* MDA and MDB are drawn only in rows with an odd finger count, and emit leaves out lines with m=0
+XMD TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=@M1_W@ l=@M1_L@ m=@MD_M@
+XMDA F1 VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=@M1_W@ l=@M1_L@ m=@MDA_M@
+XMDB F2 VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=@M2_W@ l=@M2_L@ m=@MDB_M@
+
 * folded cascode
 XM3 F1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=@M3_W@ l=@M3_L@ m=@M3_M@
 XM4 F2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=@M4_W@ l=@M4_L@ m=@M4_M@

@@ -29,7 +29,7 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 |---|---|
 | `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` from ngspice DC sweeps at the nine corners, in `build/gmid/` |
 | `yardsizer size CASE` | sizes the OTA of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
-| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and writes the layout and bench parameter files |
+| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, and writes the layout and bench parameter files |
 
 `yardsizer gmid` runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
 
@@ -56,14 +56,24 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 
 `ota_loop` places the OTA in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output) and measures the loop gain by voltage and current injection at the inverting input, combined as `T = (Tv*Ti - 1)/(Tv + Ti + 2)`. It prints the DC gain of the OTA (`a0_db`, from the voltage-injection run at 1 Hz), the loop crossover (`ugf_mhz`), the phase margin (`pm_deg`), the tail's drain-source voltage (`tail_vds`) and the OTA's supply current (`idd_ua`). A second OTA in the same deck runs open loop with a DC servo, and `a0_check_db` is the difference between the two gains, which must stay within 0.5 dB.
 
+`pair_lod` finds the input offset of the pair alone at the inputs' common mode, with an ideal tail of twice the pair current and both drains held at 1.5 V. It sweeps `INN` against `INP` and prints the difference at which the two drain currents are equal, for the pair as drawn (`offset_dummies_mv`) and for the same pair without dummies (`offset_bare_mv`). `layout/pair_fingers.tcl` writes the pair for it, one device for every finger, with the distances from the gate edges to the ends of its diffusion (`sa`, `sb`, in um like `w` and `l`) taken from the rows that the layout draws. `make` writes it to `build/CASE/pair_fingers.spice`. This bench is not part of the sign-off, and `tests/layout.test` runs it at tt and 27 C.
+
 ## Layout
 
-`layout/ota.tcl` draws the OTA whole in Magic from `build/CASE/ota.params.tcl`. The input pair is interdigitated inside a closed, contacted p+ guard ring tied to `VSS`, and a second ring encloses the whole OTA. `layout/check_guard` checks both rings:
+`layout/ota.tcl` draws the OTA in Magic from `build/CASE/ota.params.tcl`, with every device and the Miller capacitor (`ota_cc`) in a subcell of its own. `layout/plan.tcl` holds the part that needs no Magic: the finger strips, the split into lines and the choice of line width. `yardsizer emit` and `layout/pair_fingers.tcl` run it too, so the schematic and the finger netlist follow the rows that the layout draws. The input pair is interdigitated inside a closed, contacted p+ guard ring tied to `VSS`, and a second ring encloses the whole OTA. `layout/check_guard` checks both rings:
 
     layout/check_guard build/reference/ota.mag --cell ota --devices 'pair_*' --net VSS
     layout/check_guard build/reference/ota.mag --cell ota --devices '*' --net VSS
 
 It ends in `guard ring: PASS` or `guard ring: FAIL` with the reason, and exits non-zero unless it passed.
+
+Every row of the pair ends in two dummy fingers on each side, on the same diffusion and with the size of M1. Their gates are on `VSS` and their outer columns on `TAIL`, so they carry no current. They keep the stress of the diffusion ends away from the pair, whose end fingers would otherwise have a threshold about 16 mV higher than the inner ones. The sign-off LVS drops only dummies whose drain, gate and source are all on one net, so the schematic holds them (`XMD` between `TAIL` and `TAIL`). A row with an odd finger count per side ends on drains, and its inner dummies then sit between `F1` or `F2` and `TAIL` (`XMDA`, `XMDB`). `yardsizer emit` counts each kind from the plan and leaves out a line whose count is 0. `layout/check_dummies` extracts the layout flat and counts the transistors with their gates on `VSS` at both ends of every row:
+
+    layout/check_dummies build/reference/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
+
+It ends in `dummies: PASS` or `dummies: FAIL` with the reason, and exits non-zero unless it passed. With `--list FILE` it judges a listing in the format that it reads from Magic instead.
+
+Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). The rings cover the lines near them, and a wide column leaves the middle of the other lines too far from the rings at its sides. The generator then draws a contacted tap bar across the column under such a line (p+ on `VSS` under n lines and the pair, n+ on `VDD` in the well), so that no diffusion is more than 14.5 um from a tap.
 
 ## Repository
 
@@ -72,7 +82,7 @@ It ends in `guard ring: PASS` or `guard ring: FAIL` with the reason, and exits n
 | `yardsizer`, `lib/yardsizer/` | the tool |
 | `cases/` | sizing inputs, `reference.tcl` first |
 | `spice/` | netlist templates |
-| `layout/` | Magic generators and the guard ring check |
+| `layout/` | Magic generators, the layout plan, the guard ring and dummy checks, the pair's finger netlist |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design notes and the design review table |

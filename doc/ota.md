@@ -36,28 +36,36 @@ The widths, lengths and finger counts come from the case file through `yardsizer
 
 ## Layout
 
-The devices are drawn as finger strips, one subcell for each device, in lines whose width the generator chooses for the smallest outline. The input pair is interdigitated ABBA with a shared tail, inside its own p+ guard ring tied to `VSS`. The PMOS devices sit in one n-well with an n+ tie ring on `VDD`, and a second p+ ring encloses the whole OTA. The Miller capacitor lies under the transistor column. Every port is labelled on met2, and `TAIL` carries a plain label, so that a testbench can probe it.
+The devices are drawn as finger strips, one subcell for each device, in lines whose width the generator chooses for the smallest outline. The input pair is interdigitated ABBA with a shared tail, inside its own p+ guard ring tied to `VSS`. Every pair row ends in two dummy fingers on each side, with their gates on `VSS` and their outer columns on `TAIL`. The PMOS devices sit in one n-well with an n+ tie ring on `VDD`, and a second p+ ring encloses the whole OTA. Where a line lies too far from the rings for the latch-up rules, a tap bar runs under it. The Miller capacitor lies under the transistor column in its own subcell (`ota_cc`). Every port is labelled on met2, and `TAIL` carries a plain label, so that a testbench can probe it.
 
-`layout/check_guard` fails when the input pair has no closed, contacted ring of its own on `VSS` (`--alone`), or when the whole OTA has no such ring. The fault `guard_ring_removed` deletes the pair's ring from the generator and must be caught by that check.
+`layout/check_guard` fails when the input pair has no closed, contacted ring of its own on `VSS` (`--alone`), or when the whole OTA has no such ring. The fault `guard_ring_removed` deletes the pair's ring from the generator and must be caught by that check. `layout/check_dummies` fails unless every pair row ends in exactly two transistors with their gates on `VSS` at each end.
+
+Without dummies, M1 held both ends of the row. The kit's stress model raises the threshold of a finger next to the end of its diffusion, and the pair then had a systematic offset. `pair_lod` measures it on the pair alone at tt and 27 C, finger by finger with the `sa` and `sb` of the drawn rows.
+
+| Pair | Input offset (`INN` - `INP`) |
+|---|---|
+| as drawn, two dummies at each row end | 0.395 mV |
+| without dummies | 2.281 mV |
 
 ## Results
 
-The `ota_loop` bench runs at the nine corners of the specification, at the two MiM corners and at 1.62 V and 1.8 V, on the netlist that Magic extracts with its capacitance. The worst figures below are from the sign-off run of `.ci/run` on 2026-12-19.
+The `ota_loop` bench runs at the nine corners of the specification, at the two MiM corners and at 1.62 V and 1.8 V, on the netlist that Magic extracts with its capacitance. The worst figures below are from `signoff run signoff/frontend.toml` on the layout with the pair dummies.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
 | DC gain `a0_db` | at least 86 dB | 100.9 dB | ff, 125 C, 1.62 V |
 | loop crossover `ugf_mhz` | at least 25 MHz | 30.1 MHz | ss, 125 C, 1.62 V |
-| phase margin `pm_deg` | at least 60 degrees | 68.5 degrees | ff, -40 C, 1.62 V |
+| phase margin `pm_deg` | at least 60 degrees | 68.6 degrees | ff, -40 C, 1.62 V |
 | tail drain-source voltage `tail_vds` | at least 0.15 V | 0.213 V | ss, -40 C, 1.62 V |
 | OTA supply current `idd_ua` | at most 250 uA | 129 uA | ff, 125 C, 1.8 V |
 | probe against open loop `a0_check_db` | within 0.5 dB | 0.0001 dB | ss, 125 C, 1.62 V |
 
-The layout is 2447 um^2, and Magic extracts 327 fF of wiring capacitance.
+The layout is 2561 um^2, and Magic extracts 338 fF of wiring capacitance.
 
 ## Limits of this release
 
-- The pair has no dummy fingers at the ends of its rows, and a pair large enough to need several rows is interdigitated in each row but not common-centroid across them.
+- A pair large enough to need several rows is interdigitated in each row but not common-centroid across them.
+- Magic extracts no `sa` and `sb`, so the sign-off benches do not see the stress effect. Only `pair_lod` does.
 - The least margin of a current source above its saturation voltage (BSIM's `vdsat`, in operating-point runs of the schematic at five corners) is about 90 mV, for the sink MB3 under the PMOS cascode diode at ss, -40 C and 1.62 V. M3, M4 and the tail keep about 110 mV there, and the NMOS cascodes M7 and M8 keep 110 mV at ff, 125 C and 1.8 V. The bench has no figure for these margins, because the extracted netlist renumbers its devices.
 - The extraction holds capacitance only (Magic's `c` mode), without wire resistance.
 - The settling of the integrator in phase 2 with its switches waits for `sc_lowpass`.
