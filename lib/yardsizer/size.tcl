@@ -369,6 +369,17 @@ proc yardsizer::drain_width {device} {
     return [expr {[dict get $device w] * int(ceil([dict get $device m] / 2.0))}]
 }
 
+# DC gain in dB of the folded cascode and the second stage, with the
+# output resistance looking up and down from the first stage's output
+proc yardsizer::ota_gain {values} {
+    dict with values {}
+    set up [expr {$gm6 / $gds6 / ($gds4 + $gds2)}]
+    set down [expr {$gm8 / $gds8 / $gds10}]
+    set first [expr {$gm2 * [parallel $up $down]}]
+    set second [expr {$gm11 / ($gds11 + $gds12)}]
+    return [list [expr {20 * log10($first * $second)}] $up $down]
+}
+
 # the device with the least drain-source voltage above its saturation voltage
 proc yardsizer::saturation_margin {margins} {
     return [worst $margins min]
@@ -395,11 +406,8 @@ proc yardsizer::ota_predict {case tables devices corner supply} {
     set beta [dict get $load beta]
 
     # gain
-    set up [expr {$gm6 / $gds6 / ($gds4 + $gds2)}]
-    set down [expr {$gm8 / $gds8 / $gds10}]
-    set first [expr {$gm2 * [parallel $up $down]}]
-    set second [expr {$gm11 / ($gds11 + $gds12)}]
-    set a0 [expr {20 * log10($first * $second)}]
+    lassign [ota_gain [dict create gm2 $gm2 gds2 $gds2 gds4 $gds4 gm6 $gm6 gds6 $gds6 \
+        gm8 $gm8 gds8 $gds8 gds10 $gds10 gm11 $gm11 gds11 $gds11 gds12 $gds12]] a0 up down
 
     # loop gain of the small-signal model, swept for its crossover
     set junction [dict get $case ota junction_per_um]
