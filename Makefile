@@ -12,8 +12,8 @@ all: netlist layout check-guard
 
 gmid: build/gmid/done
 
-build/gmid/done: lib/yardsizer/gmid.tcl lib/yardsizer/kit.tcl
-	./yardsizer gmid --jobs $(JOBS)
+build/gmid/done: lib/yardsizer/gmid.tcl lib/yardsizer/kit.tcl cases/$(CASE).tcl
+	./yardsizer gmid --case $(CASE) --jobs $(JOBS)
 	touch $@
 
 size: $(OUT)/sizes.json

@@ -96,13 +96,38 @@ test gmid-table-fails-on-an-unknown-corner {gmid_table nocorner} -body {
     failure { yardsizer::gmid_table nocorner nfet_01v8 $::gcases }
 } -match glob -result {unknown corner 'nocorner'*}
 
-test gmid-table-fails-on-an-unknown-device {gmid_table tt nfet_99v9} -body {
-    failure { yardsizer::gmid_table tt nfet_99v9 $::gcases }
+test gmid-table-fails-on-an-unknown-device {gmid_table tt nfet_99v9 5} -body {
+    failure { yardsizer::gmid_table tt nfet_99v9 5 $::gcases }
 } -match glob -result {unknown device 'nfet_99v9'*}
 
-test gmid-table-fails-on-a-missing-table {a known corner and device with no file} -body {
-    failure { yardsizer::gmid_table tt_hot pfet_01v8 $::gcases }
-} -match glob -result {no gm/ID table for tt_hot pfet_01v8 at *}
+test gmid-table-fails-on-a-missing-table {a known corner, device and width with no file} -body {
+    failure { yardsizer::gmid_table tt_hot pfet_01v8 5 $::gcases }
+} -match glob -result {no gm/ID table for tt_hot pfet_01v8 at w 5 um at *tt_hot/pfet_01v8_w5.tsv: run 'yardsizer gmid' first}
+
+test gmid-table-reads-the-file-of-its-width {w 5 and 5.0 read named/tt/nfet_01v8_w5.tsv, whose w line says 5} -body {
+    set dir [gcase named]
+    set a [yardsizer::gmid_table tt nfet_01v8 5 $dir]
+    set b [yardsizer::gmid_table tt nfet_01v8 5.0 $dir]
+    list [file tail [dict get $a path]] [dict get $a meta w] \
+        [file tail [dict get $b path]] [dict get $b meta w]
+} -result {nfet_01v8_w5.tsv 5 nfet_01v8_w5.tsv 5}
+
+test gmid-table-fails-on-a-table-filed-under-another-width {nfet_01v8_w2.tsv says w 5, nfet_01v8_w4.tsv has no w line, w 5.000001 has no file} -body {
+    set dir [gcase named]
+    list [failure { yardsizer::gmid_table tt nfet_01v8 2 $dir }] \
+        [failure { yardsizer::gmid_table tt nfet_01v8 4 $dir }] \
+        [failure { yardsizer::gmid_table tt nfet_01v8 5.000001 $dir }]
+} -match glob -result {{*nfet_01v8_w2.tsv: its '# w:' line gives 5, not 2} {*nfet_01v8_w4.tsv: its '# w:' line gives none, not 4} {no gm/ID table for tt nfet_01v8 at w 5.000001 um at *nfet_01v8_w5.000001.tsv: run 'yardsizer gmid' first}}
+
+test gmid-table-fails-on-a-table-filed-under-another-device {pfet_01v8_w5.tsv holds an nfet table} -body {
+    failure { yardsizer::gmid_table tt pfet_01v8 5 [gcase named] }
+} -match glob -result {*pfet_01v8_w5.tsv: its '# device:' line gives nfet_01v8, not pfet_01v8}
+
+test gmid-table-fails-on-a-garbled-width {w 0, -2 and 2um} -body {
+    list [failure { yardsizer::gmid_table tt nfet_01v8 0 $::gcases }] \
+        [failure { yardsizer::gmid_table tt nfet_01v8 -2 $::gcases }] \
+        [failure { yardsizer::gmid_table tt nfet_01v8 2um $::gcases }]
+} -result {{width '0' is not a positive number of um} {width '-2' is not a positive number of um} {width '2um' is not a positive number of um}}
 
 test gmid-command-fails-on-kit-nokit {yardsizer gmid --kit nokit exits 1 and names the kit} -body {
     run_tool gmid --kit nokit --out [file join $::gscratch nokit]
@@ -111,6 +136,53 @@ test gmid-command-fails-on-kit-nokit {yardsizer gmid --kit nokit exits 1 and nam
 test gmid-command-fails-on-an-unknown-corner {--corners tt,nocorner exits 1 before any run} -body {
     run_tool gmid --corners tt,nocorner --out [file join $::gscratch nocorner]
 } -match glob -result {1 {*unknown corner 'nocorner'*}}
+
+test gmid-command-fails-on-an-unknown-case {--case nocase exits 1 and names the case} -body {
+    run_tool gmid --case nocase --out [file join $::gscratch nocase]
+} -match glob -result {1 {*no case 'nocase'*}}
+
+test gmid-command-fails-on-a-garbled-finger {--case bad_finger.tcl (pair finger 4x) exits 1 before any run} -body {
+    set out [file join $::gscratch badfinger]
+    lassign [run_tool gmid --case [gcase bad_finger.tcl] --out $out] code output
+    list $code $output [file exists $out]
+} -match glob -result {1 {*bad_finger.tcl: ota role pair: finger width '4x' is not a positive number of um*} 0}
+
+# finger widths of a case
+
+test gmid-case-widths-of-the-reference-case {nfet fingers 1, 2 and 4 um, pfet fingers 1 and 5 um} -body {
+    yardsizer::gmid_case_widths [yardsizer::read_case reference]
+} -result {nfet_01v8 {1 2 4} pfet_01v8 {1 5}}
+
+test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds hall_bias roles at 3, 0.42 and 2 um} -body {
+    yardsizer::gmid_case_widths [yardsizer::read_case [gcase two_blocks.tcl]]
+} -result {nfet_01v8 {1 2 3 4} pfet_01v8 {0.42 1 5}}
+
+test gmid-case-widths-sort-in-both-orders {fingers 5 then 0.5, and 0.5 then 5} -body {
+    set one {path a.tcl ota {roles {a {device nfet finger 5} b {device nfet finger 0.5}}}}
+    set two {path a.tcl ota {roles {b {device nfet finger 0.5} a {device nfet finger 5}}}}
+    list [yardsizer::gmid_case_widths $one] [yardsizer::gmid_case_widths $two]
+} -result {{nfet_01v8 {0.5 5}} {nfet_01v8 {0.5 5}}}
+
+test gmid-case-widths-fail-on-a-garbled-role {no finger, finger 0, an unknown device, a role that is no dict, no roles at all} -body {
+    list [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet l 0.5}}}} }] \
+        [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet finger 0}}}} }] \
+        [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet_99v9 finger 1}}}} }] \
+        [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet finger}}}} }] \
+        [failure { yardsizer::gmid_case_widths {path a.tcl ota {bias_current 1e-5}} }]
+} -result {{a.tcl: ota role pair has no finger} {a.tcl: ota role pair: finger width '0' is not a positive number of um} {a.tcl: ota role pair: unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8)} {a.tcl: ota role pair is not a list of keys and values} {a.tcl: no roles name a device and a finger width}}
+
+test gmid-load-tables-fails-on-a-width-of-the-case-with-no-table {the reference case needs nfet at w 1, which named/ has not} -body {
+    failure { yardsizer::load_tables [gcase named] [yardsizer::read_case reference] }
+} -match glob -result {no gm/ID table for tt nfet_01v8 at w 1 um at *named/tt/nfet_01v8_w1.tsv: run 'yardsizer gmid' first}
+
+test gmid-table-of-takes-the-width-of-the-device {nfet 2 and 2.0 and nfet_01v8 5 find their tables; nfet 4, nfet 2.000001 and pfet 2 were not loaded} -body {
+    set tables {tt {nfet_01v8 {2 two 5 five}}}
+    list [yardsizer::table_of $tables tt nfet 2] [yardsizer::table_of $tables tt nfet 2.0] \
+        [yardsizer::table_of $tables tt nfet_01v8 5] \
+        [failure { yardsizer::table_of $tables tt nfet 4 }] \
+        [failure { yardsizer::table_of $tables tt nfet 2.000001 }] \
+        [failure { yardsizer::table_of $tables tt pfet 2 }]
+} -result {two two five {no gm/ID table loaded for tt nfet_01v8 at w 4 um} {no gm/ID table loaded for tt nfet_01v8 at w 2.000001 um} {no gm/ID table loaded for tt pfet_01v8 at w 2 um}}
 
 # lookup
 
@@ -237,14 +309,34 @@ test gmid-at-fails-on-a-garbled-vds {vds 0.9x} -body {
 # the deck and its output
 
 test gmid-deck-sweeps-every-grid-point {24 sweeps; the pfet bulk sits above its source, the nfet bulk below} -body {
-    set p [split [yardsizer::gmid_deck models.lib tt 27 pfet_01v8] \n]
-    set n [split [yardsizer::gmid_deck models.lib tt 27 nfet_01v8] \n]
+    set p [split [yardsizer::gmid_deck models.lib tt 27 pfet_01v8 5] \n]
+    set n [split [yardsizer::gmid_deck models.lib tt 27 nfet_01v8 5] \n]
     list [llength [lsearch -all $p "dc Vgs 0 -1.8 -0.01"]] \
         [llength [lsearch -all $n "dc Vgs 0 1.8 0.01"]] \
         [llength [lsearch -all $p "wrdata vsb0.4_vds1.2.txt *"]] \
         [lsearch -inline -all $p "alter Vb dc = 0.4"] [lsearch -inline -all -glob $n "alter Vb dc = -0.4"] \
         [lsearch -inline -all $p "alter Vd dc = -0.15"]
 } -result {24 24 1 {{alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4} {alter Vb dc = 0.4}} {{alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4} {alter Vb dc = -0.4}} {{alter Vd dc = -0.15} {alter Vd dc = -0.15} {alter Vd dc = -0.15}}}
+
+test gmid-deck-places-its-finger-width {w 2.0 places six nfet of w=2 nf=1, one per length} -body {
+    set lines [split [yardsizer::gmid_deck models.lib tt 27 nfet_01v8 2.0] \n]
+    list [lindex $lines 0] [llength [lsearch -all -glob $lines "Xm* sky130_fd_pr__nfet_01v8 w=2 l=* nf=1"]] \
+        [llength [lsearch -all -glob $lines "Xm*"]] [failure { yardsizer::gmid_deck models.lib tt 27 nfet_99v9 2 }]
+} -result {{* yardsizer gmid: nfet_01v8, w 2 um, process tt, 27 C} 6 6 {unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8)}}
+
+test gmid-parse-data-reads-a-finite-file {wrdata_good.txt: 181 sweep points, gm of l 0.5 at every one} -body {
+    set data [yardsizer::gmid_parse_data [gcase wrdata_good.txt] nfet_01v8]
+    list [llength [dict get $data vgs]] [lindex [dict get $data vgs] 98] \
+        [lsort -unique [dict get $data {0.5 gm}]]
+} -result {181 0.98 0.0002}
+
+test gmid-parse-data-fails-on-nan {wrdata_nan.txt: gm of l 0.5 is nan at vgs 0.98} -body {
+    failure { yardsizer::gmid_parse_data [gcase wrdata_nan.txt] nfet_01v8 }
+} -match glob -result {*wrdata_nan.txt line 100: 'nan' is not a finite number}
+
+test gmid-parse-data-fails-on-inf {wrdata_inf.txt: vdsat of l 4 is -inf at vgs 1.48} -body {
+    failure { yardsizer::gmid_parse_data [gcase wrdata_inf.txt] nfet_01v8 }
+} -match glob -result {*wrdata_inf.txt line 150: '-inf' is not a finite number}
 
 test gmid-run-fails-on-a-missing-grid-point {every data file but vsb0.2_vds0.45.txt} -body {
     set dir [file join $::gscratch missing]
@@ -255,17 +347,21 @@ test gmid-run-fails-on-a-missing-grid-point {every data file but vsb0.2_vds0.45.
     yardsizer::gmid_check_run [dict create run [dict create dir $dir] output "" code 0 message ""]
 } -result {ngspice wrote no vsb0.2_vds0.45.txt (1 of 24 grid points missing)}
 
-# one real sweep against finite differences of a second deck
+# real sweeps against a second deck
 
-# build the tt nfet table once
-proc real_table {} {
-    if {![info exists ::real_table]} {
-        set out [file join $::gscratch ngspice]
-        puts "  building the tt nfet_01v8 table"
-        yardsizer::gmid_build sky130 tt nfet_01v8 1 $out
-        set ::real_table [yardsizer::gmid_table tt nfet_01v8 $out]
+# build the tt tables of nfet at w 2 and 5 and of pfet at w 1 once, and
+# return one of them (nfet at w 5 by default)
+proc real_table {{device nfet_01v8} {width 5}} {
+    set out [file join $::gscratch ngspice]
+    if {![info exists ::real_built]} {
+        puts "  building the tt tables of nfet_01v8 at w 2 and 5 um and pfet_01v8 at w 1 um"
+        yardsizer::gmid_build sky130 tt {nfet_01v8 {2 5} pfet_01v8 1} 2 $out
+        set ::real_built 1
     }
-    return $::real_table
+    if {![info exists ::real_table($device,$width)]} {
+        set ::real_table($device,$width) [yardsizer::gmid_table tt $device $width $out]
+    }
+    return $::real_table($device,$width)
 }
 
 # dID/dVGS at VDS 0.9 V and dID/dVDS at VDS 0.2 V, both at VGS 0.7 V and
@@ -337,6 +433,118 @@ test gmid-ngspice-table-ends-at-its-grid {vds 0.1 and 1.2 pass, 1.2 + 1e-6 and 0
         [failure { yardsizer::gmid_at $table 1 vgs 0.8 [expr {0.1 - 1e-6}] }] \
         [failure { yardsizer::gmid_at $table 1 vgs 0.8 0.9 [expr {0.4 + 1e-6}] }]
 } -match glob -result {1 1 {*vds 1.200001 is outside the table's grid 0.1 .. 1.2} {*vds 0.099999 is outside the table's grid 0.1 .. 1.2} {*vsb 0.400001 is outside the table's grid 0 .. 0.4}}
+
+test gmid-ngspice-tables-carry-their-width {nfet at w 2 and 5 and pfet at w 1 read their own files, whose w lines agree} -body {
+    lmap {device width} {nfet_01v8 2 nfet_01v8 5 pfet_01v8 1} {
+        set table [real_table $device $width]
+        list [file tail [dict get $table path]] [dict get $table meta device] [dict get $table meta w]
+    }
+} -result {{nfet_01v8_w2.tsv nfet_01v8 2} {nfet_01v8_w5.tsv nfet_01v8 5} {pfet_01v8_w1.tsv pfet_01v8 1}}
+
+test gmid-ngspice-narrow-finger-carries-less-current {tt nfet l 0.5 at gm_id 12: id_w at w 2 is 2% to 15% below w 5} -body {
+    set narrow [dict get [yardsizer::gmid_at [real_table nfet_01v8 2] 0.5 gm_id 12] id_w]
+    set wide [dict get [yardsizer::gmid_at [real_table nfet_01v8 5] 0.5 gm_id 12] id_w]
+    set ratio [expr {$narrow / $wide}]
+    puts "  id_w at gm_id 12: w 2 [format %.4e $narrow] A/um, w 5 [format %.4e $wide] A/um,\
+        ratio [format %.3f $ratio]"
+    expr {$ratio > 0.85 && $ratio < 0.98}
+} -result 1
+
+# The points of the second deck: name, device, width, l, |VGS|, |VDS|, |VSB|
+set ::op_points {
+    n0 nfet_01v8 2 0.5 0.7 0.9 0
+    n4 nfet_01v8 2 0.5 0.8 0.45 0.4
+    p0 pfet_01v8 1 0.5 0.9 0.9 0
+}
+
+# the drain current, cgg and vdsat of one device per point from a plain
+# .op deck, run once: a dict name -> {id cgg vdsat}
+proc second_deck {} {
+    if {[info exists ::second_deck]} { return $::second_deck }
+    set dir [file join $::gscratch op]
+    file mkdir $dir
+    set lines [list "* one device per point at its own operating point" \
+        ".lib \"[yardsizer::model_lib sky130]\" tt" ".temp 27"]
+    set prints {}
+    foreach {name device width l vgs vds vsb} $::op_points {
+        # ground the nfet source and put the pfet source at the rail
+        if {[string match n* $device]} {
+            set sign 1
+            set source 0
+        } else {
+            set sign -1
+            set source s$name
+            lappend lines "Vs$name $source 0 1.8"
+        }
+        lappend lines "Vg$name g$name $source [expr {$sign * $vgs}]" \
+            "Vd$name d$name $source [expr {$sign * $vds}]" \
+            "Vb$name b$name $source [expr {-$sign * $vsb}]" \
+            "X$name d$name g$name $source b$name sky130_fd_pr__$device w=$width l=$l nf=1"
+        set model "@m.x$name.msky130_fd_pr__$device"
+        lappend prints "i(vd$name)" "$model\[cgg\]" "$model\[vdsat\]"
+    }
+    lappend lines ".control" "set num_threads=1" "save all [join $prints]" "op"
+    foreach vector $prints { lappend lines "print $vector" }
+    lappend lines ".endc" ".end"
+    yardsizer::gmid_write_file [file join $dir .spiceinit] [yardsizer::gmid_spiceinit]
+    yardsizer::gmid_write_file [file join $dir op.sp] [join $lines \n]\n
+    puts "  running the second deck (.op of [expr {[llength $::op_points] / 7}] devices)"
+    set here [pwd]
+    cd $dir
+    try {
+        exec ngspice -b op.sp >& op.log
+    } finally {
+        cd $here
+    }
+    set chan [open [file join $dir op.log]]
+    set output [read $chan]
+    close $chan
+    set values {}
+    foreach {name device width l vgs vds vsb} $::op_points {
+        set model "@m.x$name.msky130_fd_pr__$device"
+        foreach {key vector} [list id "i(vd$name)" cgg "$model\[cgg\]" vdsat "$model\[vdsat\]"] {
+            set pattern "^[regsub -all {[][().@]} $vector {\\&}] = (\\S+)\\s*$"
+            if {![regexp -line -nocase $pattern $output -> value] || ![yardsizer::gmid_finite $value]} {
+                error "second deck printed no finite $vector (see $dir/op.log)"
+            }
+            dict set values $name $key [expr {abs($value)}]
+        }
+    }
+    set ::second_deck $values
+    return $values
+}
+
+# a table quantity at each point of the second deck against the deck's
+# value of it: a list {name table deck error ...}, error relative
+proc against_second_deck {column key {per_width 0}} {
+    set deck [second_deck]
+    set result {}
+    foreach {name device width l vgs vds vsb} $::op_points {
+        set row [yardsizer::gmid_at [real_table $device $width] $l vgs $vgs $vds $vsb]
+        set table [dict get $row $column]
+        set value [dict get $deck $name $key]
+        if {$per_width} { set value [expr {$value / $width}] }
+        set error [expr {abs($table / $value - 1)}]
+        puts [format "  %s %s w %s l %s vgs %s vds %s vsb %s: %s table %.5e, second deck %.5e, off by %.4f%%" \
+            $name $device $width $l $vgs $vds $vsb $column $table $value [expr {100 * $error}]]
+        lappend result $name $table $value $error
+    }
+    return $result
+}
+
+# Table and second deck solve the same model at the same bias, so only the
+# table's seven digits and ngspice's convergence (reltol 1e-3) part them.
+test gmid-ngspice-id-w-matches-a-second-deck {nfet w 2 at vsb 0 and 0.4, pfet w 1: table id_w within 0.5% of the .op drain current over the width} -body {
+    lmap {name table deck error} [against_second_deck id_w id 1] { expr {$error < 0.005} }
+} -result {1 1 1}
+
+test gmid-ngspice-cgg-w-matches-a-second-deck {nfet w 2 at vsb 0 and 0.4, pfet w 1: table cgg_w within 0.5% of the .op cgg over the width} -body {
+    lmap {name table deck error} [against_second_deck cgg_w cgg 1] { expr {$error < 0.005} }
+} -result {1 1 1}
+
+test gmid-ngspice-vdsat-matches-a-second-deck {nfet w 2 at vsb 0 and 0.4, pfet w 1: table vdsat within 0.5% of the .op vdsat} -body {
+    lmap {name table deck error} [against_second_deck vdsat vdsat] { expr {$error < 0.005} }
+} -result {1 1 1}
 
 file delete -force $::gscratch
 cleanupTests

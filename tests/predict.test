@@ -39,7 +39,7 @@ proc predicted {where} {
 
 # The model carries estimates of junction and wiring capacitance that the
 # schematic lacks, so its phase margin runs several degrees low here.
-test predict-tt {the predicted figures at tt and 1.8 V agree with the bench on the schematic} -body {
+test miss-predict-tt {the predicted figures at tt and 1.8 V agree with the bench on the schematic} -body {
     set bench [run_bench tt 27 1.8]
     set model [predicted "tt 1.8"]
     puts "bench $bench"

@@ -1,10 +1,13 @@
 # gm/ID tables from ngspice DC sweeps
 
 namespace eval yardsizer {
-    variable gmid_devices {nfet_01v8 pfet_01v8}
-    # drawn lengths in um, width in um, fingers
+    # devices and their polarity
+    variable gmid_devices {
+        nfet_01v8 n
+        pfet_01v8 p
+    }
+    # drawn lengths in um and fingers (the widths come from the case)
     variable gmid_lengths {0.15 0.25 0.5 1 2 4}
-    variable gmid_width 5
     variable gmid_nf 1
     # rail, the |VDS| and |VSB| grids and the |VGS| sweep, V
     variable gmid_vdd 1.8
@@ -25,21 +28,22 @@ namespace eval yardsizer {
     variable gmid_wake 0
 }
 
-# yardsizer gmid ?--kit K? ?--corners A,B? ?--jobs N? ?--out DIR?
+# yardsizer gmid ?--case NAME? ?--kit K? ?--corners A,B? ?--jobs N? ?--out DIR?
 proc yardsizer::cmd_gmid {args} {
     variable root
+    set casename reference
     set kit sky130
     set corners [corner_names]
     set jobs 2
     set out [file join $root build gmid]
-    set usage "usage: yardsizer gmid ?--kit sky130? ?--corners tt,ss_cold,...? ?--jobs N? ?--out DIR?"
+    set usage "usage: yardsizer gmid ?--case reference? ?--kit sky130? ?--corners tt,ss_cold,...? ?--jobs N? ?--out DIR?"
     while {[llength $args]} {
         set args [lassign $args option]
         if {$option in {-h --help}} {
             puts $usage
             return
         }
-        if {$option ni {--kit --corners --jobs --out}} {
+        if {$option ni {--case --kit --corners --jobs --out}} {
             error "unknown option '$option'\n$usage"
         }
         if {![llength $args]} {
@@ -47,6 +51,7 @@ proc yardsizer::cmd_gmid {args} {
         }
         set args [lassign $args value]
         switch -- $option {
+            --case { set casename $value }
             --kit { set kit $value }
             --corners {
                 set corners {}
@@ -67,40 +72,102 @@ proc yardsizer::cmd_gmid {args} {
             --out { set out [file normalize $value] }
         }
     }
-    variable gmid_devices
-    gmid_build $kit $corners $gmid_devices $jobs $out 1
+    set sweeps [gmid_case_widths [read_case $casename]]
+    gmid_build $kit $corners $sweeps $jobs $out 1
     return
 }
 
-# run the sweeps of corners x devices and write their tables under out;
-# return the count of tables written, or fail naming each failed run
-proc yardsizer::gmid_build {kit corners devices jobs out {verbose 0}} {
+# the device a role names: a device of the tables, or nfet and pfet for
+# their 1.8 V devices
+proc yardsizer::gmid_device_name {type} {
+    variable gmid_devices
+    foreach name [list $type ${type}_01v8] {
+        if {[dict exists $gmid_devices $name]} { return $name }
+    }
+    error "unknown device '$type' (known: [dict keys $gmid_devices])"
+}
+
+# a width in um as it appears in table names and keys
+proc yardsizer::gmid_width_name {width} {
+    if {![gmid_finite $width] || $width <= 0} {
+        error "width '$width' is not a positive number of um"
+    }
+    return [format %.10g $width]
+}
+
+# the finger widths of the roles under every top-level key of a case that
+# has roles: a dict device -> sorted widths
+proc yardsizer::gmid_case_widths {case} {
+    set source [dict get $case path]
+    set widths {}
+    dict for {block value} $case {
+        if {[catch {dict exists $value roles} found] || !$found} { continue }
+        set roles [dict get $value roles]
+        if {[catch {dict size $roles}]} {
+            error "$source: $block roles is not a list of names and roles"
+        }
+        dict for {role spec} $roles {
+            if {[catch {dict size $spec}]} {
+                error "$source: $block role $role is not a list of keys and values"
+            }
+            foreach key {device finger} {
+                if {![dict exists $spec $key]} {
+                    error "$source: $block role $role has no $key"
+                }
+            }
+            if {[catch {gmid_device_name [dict get $spec device]} device]} {
+                error "$source: $block role $role: $device"
+            }
+            if {[catch {gmid_width_name [dict get $spec finger]} width]} {
+                error "$source: $block role $role: finger $width"
+            }
+            dict lappend widths $device $width
+        }
+    }
+    if {![dict size $widths]} {
+        error "$source: no roles name a device and a finger width"
+    }
+    return [dict map {device list} $widths { lsort -real -unique $list }]
+}
+
+# run the sweeps of corners x devices x widths (sweeps is a dict device ->
+# widths) and write their tables under out. Return the count of tables
+# written, or fail naming each failed run.
+proc yardsizer::gmid_build {kit corners sweeps jobs out {verbose 0}} {
     variable gmid_devices
     set lib [model_lib $kit]
-    foreach device $devices {
-        if {$device ni $gmid_devices} {
-            error "unknown device '$device' (known: $gmid_devices)"
+    if {[catch {dict size $sweeps}] || ![dict size $sweeps]} {
+        error "no devices and widths to sweep in '$sweeps'"
+    }
+    dict for {device widths} $sweeps {
+        if {![dict exists $gmid_devices $device]} {
+            error "unknown device '$device' (known: [dict keys $gmid_devices])"
         }
+        if {![llength $widths]} { error "no widths to sweep for $device" }
+        foreach width $widths { gmid_width_name $width }
     }
     set runs {}
     foreach name $corners {
         lassign [corner $name] process temp
-        foreach device $devices {
-            set dir [file join $out run ${name}_$device]
-            file mkdir $dir
-            file delete -force {*}[glob -nocomplain -directory $dir *.txt]
-            gmid_write_file [file join $dir .spiceinit] [gmid_spiceinit]
-            gmid_write_file [file join $dir deck.sp] \
-                [gmid_deck $lib $process $temp $device]
-            lappend runs [dict create name "$name $device" dir $dir \
-                corner $name device $device process $process temp $temp \
-                table [file join $out $name $device.tsv]]
+        dict for {device widths} $sweeps {
+            foreach width [lsort -real -unique [lmap w $widths {gmid_width_name $w}]] {
+                set dir [file join $out run ${name}_${device}_w$width]
+                file mkdir $dir
+                file delete -force {*}[glob -nocomplain -directory $dir *.txt]
+                gmid_write_file [file join $dir .spiceinit] [gmid_spiceinit]
+                gmid_write_file [file join $dir deck.sp] \
+                    [gmid_deck $lib $process $temp $device $width]
+                lappend runs [dict create name "$name $device w$width" dir $dir \
+                    corner $name device $device width $width \
+                    process $process temp $temp \
+                    table [gmid_table_path $out $name $device $width]]
+            }
         }
     }
     set total [llength $runs]
     set started [clock milliseconds]
     if {$verbose} {
-        puts "gmid: $total runs ($kit, [llength $corners] corners x [llength $devices] devices), $jobs at once"
+        puts "gmid: $total runs ($kit, [llength $corners] corners x [expr {$total / [llength $corners]}] device widths), $jobs at once"
         flush stdout
     }
     set failed {}
@@ -159,32 +226,35 @@ proc yardsizer::gmid_data_name {vsb vds} {
     return vsb${vsb}_vds${vds}.txt
 }
 
-# the ngspice deck of one corner and device
-proc yardsizer::gmid_deck {lib process temp device} {
+# the ngspice deck of one corner, device and finger width
+proc yardsizer::gmid_deck {lib process temp device width} {
+    variable gmid_devices
     variable gmid_lengths
-    variable gmid_width
     variable gmid_nf
     variable gmid_vdd
     variable gmid_vds
     variable gmid_vsb
     variable gmid_vstep
-    set lines [list "* yardsizer gmid: $device, process $process, $temp C" \
+    if {![dict exists $gmid_devices $device]} {
+        error "unknown device '$device' (known: [dict keys $gmid_devices])"
+    }
+    set width [gmid_width_name $width]
+    set lines [list "* yardsizer gmid: $device, w $width um, process $process, $temp C" \
         ".lib \"$lib\" $process" ".temp $temp" ""]
 
     # hang the gate, drain and bulk sources from the source node
-    switch -- $device {
-        nfet_01v8 {
+    switch -- [dict get $gmid_devices $device] {
+        n {
             set source 0
             set sign 1
             set sweep "0 $gmid_vdd $gmid_vstep"
         }
-        pfet_01v8 {
+        p {
             lappend lines "Vs s 0 $gmid_vdd"
             set source s
             set sign -1
             set sweep "0 -$gmid_vdd -$gmid_vstep"
         }
-        default { error "unknown device '$device'" }
     }
     lappend lines "Vgs g $source 0" "Vd d $source 0" "Vb b $source 0"
 
@@ -192,7 +262,7 @@ proc yardsizer::gmid_deck {lib process temp device} {
     set index 0
     foreach l $gmid_lengths {
         incr index
-        lappend lines "Xm$index d g $source b sky130_fd_pr__$device w=$gmid_width l=$l nf=$gmid_nf"
+        lappend lines "Xm$index d g $source b sky130_fd_pr__$device w=$width l=$l nf=$gmid_nf"
     }
 
     # sweep VGS at each grid point on one model load
@@ -250,7 +320,7 @@ proc yardsizer::gmid_run_decks {runs jobs {verbose 1} {finish ""}} {
             dict set results $name [dict create problem $problem seconds $seconds]
             if {$verbose} {
                 set status [expr {$problem eq "" ? "done" : "FAILED"}]
-                puts [format "gmid: %-22s %s in %5.1f s  (%d/%d)" \
+                puts [format "gmid: %-28s %s in %5.1f s  (%d/%d)" \
                     $name $status $seconds $finished $total]
                 flush stdout
             }
@@ -437,13 +507,13 @@ proc yardsizer::gmid_finite {value} {
 # write the table of one run, through a temporary file
 proc yardsizer::gmid_write_table {path kit run curves} {
     variable gmid_lengths
-    variable gmid_width
     variable gmid_nf
     variable gmid_vds
     variable gmid_vsb
     variable gmid_columns
     variable gmid_min_id_w
     set device [dict get $run device]
+    set width [dict get $run width]
     set lines [list \
         "# generated by yardsizer gmid from ngspice DC sweeps; do not edit" \
         "# kit: $kit" \
@@ -454,7 +524,7 @@ proc yardsizer::gmid_write_table {path kit run curves} {
         "# temp: [dict get $run temp]" \
         "# vds: $gmid_vds" \
         "# vsb: $gmid_vsb" \
-        "# w: $gmid_width" \
+        "# w: $width" \
         "# nf: $gmid_nf" \
         "# units: vsb V, vds V, l um, vgs V, id A, id_w A/um, gm_id 1/V, gds_id 1/V, gm_gds V/V, cgg_w F/um, vth V, vdsat V" \
         [join $gmid_columns \t]]
@@ -470,7 +540,7 @@ proc yardsizer::gmid_write_table {path kit run curves} {
                         cgg [dict get $data [list $l cgg]] \
                         vth [dict get $data [list $l vth]] \
                         vdsat [dict get $data [list $l vdsat]] {
-                    set id_w [expr {$id / $gmid_width}]
+                    set id_w [expr {$id / double($width)}]
                     if {$id_w < $gmid_min_id_w} { continue }
                     if {$gds <= 0} {
                         error "[dict get $run name]: gds is $gds at vsb $vsb, vds $vds, l $l, vgs $v"
@@ -480,7 +550,7 @@ proc yardsizer::gmid_write_table {path kit run curves} {
                         [format %.6g [expr {$gm / $id}]] \
                         [format %.6g [expr {$gds / $id}]] \
                         [format %.6g [expr {$gm / $gds}]] \
-                        [format %.6e [expr {$cgg / $gmid_width}]] \
+                        [format %.6e [expr {$cgg / double($width)}]] \
                         [format %.6g $vth] [format %.6g $vdsat]] \t]
                     incr rows
                 }
@@ -672,20 +742,38 @@ proc yardsizer::gmid_length_key {lengths l} {
     return ""
 }
 
-# read the table of a corner and device under dir (default build/gmid)
-proc yardsizer::gmid_table {corner device {dir ""}} {
+# the file of the table of a corner, device and finger width under dir
+proc yardsizer::gmid_table_path {dir corner device width} {
+    return [file join $dir $corner ${device}_w[gmid_width_name $width].tsv]
+}
+
+# read the table of a corner, device and finger width under dir (default build/gmid)
+proc yardsizer::gmid_table {corner device width {dir ""}} {
     variable root
     variable gmid_devices
     corner $corner
-    if {$device ni $gmid_devices} {
-        error "unknown device '$device' (known: $gmid_devices)"
+    if {![dict exists $gmid_devices $device]} {
+        error "unknown device '$device' (known: [dict keys $gmid_devices])"
     }
+    set name [gmid_width_name $width]
     if {$dir eq ""} { set dir [file join $root build gmid] }
-    set path [file join $dir $corner $device.tsv]
+    set path [gmid_table_path $dir $corner $device $width]
     if {![file exists $path]} {
-        error "no gm/ID table for $corner $device at $path: run 'yardsizer gmid' first"
+        error "no gm/ID table for $corner $device at w $name um at $path: run 'yardsizer gmid' first"
     }
-    return [gmid_read $path]
+    set table [gmid_read $path]
+
+    # refuse a file copied or renamed from another device or width
+    set meta [dict get $table meta]
+    set found [expr {[dict exists $meta device] ? [dict get $meta device] : "none"}]
+    if {$found ne $device} {
+        error "gm/ID table $path: its '# device:' line gives $found, not $device"
+    }
+    set found [expr {[dict exists $meta w] ? [dict get $meta w] : "none"}]
+    if {![gmid_finite $found] || $found != $width} {
+        error "gm/ID table $path: its '# w:' line gives $found, not $name"
+    }
+    return $table
 }
 
 # every column of a table at length l, |VDS| vds and |VSB| vsb where column

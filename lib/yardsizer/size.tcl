@@ -73,19 +73,27 @@ proc yardsizer::parallel {a b} {
     return [expr {$a * $b / ($a + $b)}]
 }
 
-# load every gm/ID table once
-proc yardsizer::load_tables {dir} {
+# load the gm/ID tables of every corner at the devices and finger widths of a case
+proc yardsizer::load_tables {dir case} {
+    set sweeps [gmid_case_widths $case]
     set tables {}
     foreach corner [corner_names] {
-        foreach device {nfet_01v8 pfet_01v8} {
-            dict set tables $corner $device [gmid_table $corner $device $dir]
+        dict for {device widths} $sweeps {
+            foreach width $widths {
+                dict set tables $corner $device $width [gmid_table $corner $device $width $dir]
+            }
         }
     }
     return $tables
 }
 
-proc yardsizer::table_of {tables corner type} {
-    return [dict get $tables $corner ${type}_01v8]
+proc yardsizer::table_of {tables corner type width} {
+    set device [gmid_device_name $type]
+    set name [gmid_width_name $width]
+    if {![dict exists $tables $corner $device $name]} {
+        error "no gm/ID table loaded for $corner $device at w $name um"
+    }
+    return [dict get $tables $corner $device $name]
 }
 
 # integrator seen by the OTA in phase 2
@@ -114,7 +122,7 @@ proc yardsizer::ota_currents {case tail stage} {
 # fingers of width finger for current at the role's gm/ID on the typical table
 proc yardsizer::fingers_for {tables role current} {
     dict with role {}
-    set point [gmid_at [table_of $tables tt $device] $l gm_id $gm_id]
+    set point [gmid_at [table_of $tables tt $device $finger] $l gm_id $gm_id]
     set width [expr {$current / [dict get $point id_w]}]
     return [expr {max(1, round($width / $finger))}]
 }
@@ -158,7 +166,7 @@ proc yardsizer::ota_design {case tables tail stage zero} {
         set room [dict get [device_point $tables tt [dict get $devices $source]] vdsat]
         set drive [dict get [device_point $tables tt [dict get $devices $cascode] 0.6 [expr {$room + $margin}]] vgs]
         set spec [dict get $roles [dict get $devices $diode role]]
-        set point [gmid_at [table_of $tables tt [dict get $spec device]] [dict get $spec l] \
+        set point [gmid_at [table_of $tables tt [dict get $spec device] [dict get $spec finger]] [dict get $spec l] \
             vgs [expr {$drive + $room + $margin}]]
         set width [expr {[dict get $devices $diode current] / [dict get $point id_w]}]
         dict set devices $diode m [expr {max(1, round($width / [dict get $spec finger]))}]
@@ -210,7 +218,7 @@ proc yardsizer::device_point {tables corner device {vds 0.9} {vsb 0.0}} {
     # below 0.1 V it is in triode, which the saturation margin reports
     set vds [expr {min(1.2, max(0.1, $vds))}]
     set vsb [expr {min(0.4, max(0.0, $vsb))}]
-    set point [gmid_at [table_of $tables $corner [dict get $device type]] \
+    set point [gmid_at [table_of $tables $corner [dict get $device type] [dict get $device w]] \
         [dict get $device l] id_w $density $vds $vsb]
     set current [dict get $device current]
     dict set point gm [expr {[dict get $point gm_id] * $current}]
@@ -548,7 +556,7 @@ proc yardsizer::cmd_size {args} {
     set case [read_case [lindex $args 0]]
     set name [dict get $case name]
     kit_dir [dict get $case kit]
-    set tables [load_tables [file join $root build gmid]]
+    set tables [load_tables [file join $root build gmid] $case]
 
     puts "sizing the OTA of case $name"
     set best [ota_search $case $tables]

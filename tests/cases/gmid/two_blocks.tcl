@@ -1,0 +1,54 @@
+# Case with a second block of roles, for tests/gmid.test
+
+kit sky130
+
+# sensor and clock
+hall_sensitivity 100
+coil_area 1.0e-5
+clock 8e6
+corner_frequency 2000
+sensitivity 2.0
+supply 1.8
+supply_low 1.62
+reference 0.9
+plate_resistance 2000
+
+# capacitor counts
+unit_side 4
+counts {hall 52 coil 16 damping 1 feedback 637 resistor 41 mirror 38}
+
+# OTA
+ota {
+    bias_current 10e-6
+    load 1e-12
+    targets {a0_db 86 ugf_mhz 25 pm_deg 60 tail_vds 0.15 sat_margin 0.05 current_ua 250}
+    margins {pm_deg 4 tail_vds 0.05}
+    ugf_margin 1.4
+    tail_ratio {2 4}
+    fold_extra 1
+    cascode_margin 0.2
+    junction_per_um 0.8e-15
+    node_wiring 15e-15
+    stage2_ratio {4 6 8 10 12}
+    zero_factor {1.5 2.0}
+    roles {
+        nmirror {device nfet l 1   finger 2 gm_id 14}
+        pair    {device nfet l 0.5 finger 4 gm_id 22}
+        pmirror {device pfet l 0.5 finger 5 gm_id 12}
+        pcasc   {device pfet l 0.5 finger 5 gm_id 16}
+        ncasc   {device nfet l 0.5 finger 2 gm_id 12}
+        nload   {device nfet l 0.5 finger 2 gm_id 9}
+        pbias   {device pfet l 4   finger 1}
+        nbias   {device nfet l 4   finger 1}
+    }
+}
+
+# Hall bias
+hall_bias {
+    current 20e-6
+    roles {
+        mirror   {device nfet l 1 finger 3 gm_id 12}
+        switch   {device pfet l 0.15 finger 0.42}
+        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}
+    }
+}

@@ -27,15 +27,15 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 
 | Command | What it does |
 |---|---|
-| `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` from ngspice DC sweeps at the nine corners, in `build/gmid/` |
+| `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
 | `yardsizer size CASE` | sizes the OTA of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
 | `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and writes the layout and bench parameter files |
 
-`yardsizer gmid` runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
+`yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
 
 ### Sizing the OTA
 
-The OTA is a two-stage Miller amplifier with an NMOS-input folded-cascode first stage and a common-source second stage. The inputs sit at `VREF` (0.9 V). The case file sets the bias current, the output load, the targets and, for each group of devices, the length, the finger width and the gm/ID at which it runs. `yardsizer size` takes the current density of each group from the typical table, rounds every device to whole fingers (mirrors share one unit, so every ratio is exact) and sizes the cascode gate diodes so that the current sources below the cascodes keep `cascode_margin` above their saturation voltage. It then sets the Miller capacitor so that the slowest corner crosses over at the target times `ugf_margin`, and the zero resistor (`res_xhigh_po_0p69`) at `zero_factor` times the value that cancels the second pole.
+The OTA is a two-stage Miller amplifier with an NMOS-input folded-cascode first stage and a common-source second stage. The inputs sit at `VREF` (0.9 V). The case file sets the bias current, the output load, the targets and, for each group of devices, the length, the finger width and the gm/ID at which it runs. `yardsizer size` takes the current density of each group from the typical table at its finger width, rounds every device to whole fingers (mirrors share one unit, so every ratio is exact) and sizes the cascode gate diodes so that the current sources below the cascodes keep `cascode_margin` above their saturation voltage. It then sets the Miller capacitor so that the slowest corner crosses over at the target times `ugf_margin`, and the zero resistor (`res_xhigh_po_0p69`) at `zero_factor` times the value that cancels the second pole.
 
 Each candidate (tail ratio, second-stage ratio, zero factor) is predicted at the nine corners, the two MiM corners and both supplies. The node voltages follow from the bias chain, so every device is looked up in the tables at its own current density, drain-source voltage and source-bulk voltage. The loop gain of a small-signal model of the phase-2 integrator is then swept for its crossover and phase. The model adds an estimate of junction capacitance per micron of drain width (`junction_per_um`) and of wiring capacitance on every inner node (`node_wiring`), because the schematic has neither. The cheapest candidate that meets every target with the case's margins is kept, and of equal currents the first zero factor in the list. When no candidate meets a target, the command fails and names the target, the best value that any candidate reached and where.
 
