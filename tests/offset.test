@@ -86,7 +86,7 @@ proc reference_offset {} {
     set sizes [yardsizer::read_sizes reference]
     set case [yardsizer::read_case reference]
     dict set case ota roles [dict get $sizes roles]
-    set tables [yardsizer::load_tables $::tables_dir]
+    set tables [yardsizer::load_tables $::tables_dir $case]
     return [yardsizer::ota_offset $case $tables [dict get $sizes devices] tt [dict get $case supply_low]]
 }
 
