@@ -1,6 +1,7 @@
-* ota_loop: OTA loop gain in the phase-2 integrator, by double injection
+* ota_loop: OTA loop gain, gain over the output swing and settling in the phase-2 integrator
 
 .include $ROOT/build/reference/integrator.param
+.param step=30m
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -11,23 +12,47 @@ ibias vddb ib {ibias}
 * integrator in phase 2: Cf in feedback, Ch + Cc + Cs to VREF
 xdut vdd 0 vref inn out ib ota
 cf out fb {cf}
-cin fb vref {cin}
+cin fb far {cin}
 rdc out fb 1e12
 cl out 0 {cload}
+
+* charge step on the far plate of Cin, which sits at VREF at DC and in AC
+vstep far vref dc 0 pulse(0 {step} 10n 0.1n)
 
 * probe at the inverting input, voltage source positive on the OTA side
 vprobe inn fb dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
-* second OTA open loop with a DC servo, same load
+* open-loop copies, each with its own supply and bias, held by a DC servo
+* at OUT = VREF, VREF - 0.3 V and VREF + 0.3 V
+vdd2 vdd2 0 {vdd}
 vbias2 vddb2 0 {vdd}
 ibias2 vddb2 ib2 {ibias}
-vdd2 vdd2 0 {vdd}
 vin2 inp2 vref dc 0 ac 1
 xopen vdd2 0 inp2 inn2 out2 ib2 ota
 rservo out2 inn2 1e12
 cservo inn2 vref 1
 cl2 out2 0 {cload + cf*cin/(cf + cin)}
+
+vdd3 vdd3 0 {vdd}
+vbias3 vddb3 0 {vdd}
+ibias3 vddb3 ib3 {ibias}
+vin3 inp3 vref dc 0 ac 1
+xlow vdd3 0 inp3 inn3 out3 ib3 ota
+vshift3 sense3 out3 dc 0.3
+rservo3 sense3 inn3 1e12
+cservo3 inn3 vref 1
+cl3 out3 0 {cload + cf*cin/(cf + cin)}
+
+vdd4 vdd4 0 {vdd}
+vbias4 vddb4 0 {vdd}
+ibias4 vddb4 ib4 {ibias}
+vin4 inp4 vref dc 0 ac 1
+xhigh vdd4 0 inp4 inn4 out4 ib4 ota
+vshift4 out4 sense4 dc 0.3
+rservo4 sense4 inn4 1e12
+cservo4 inn4 vref 1
+cl4 out4 0 {cload + cf*cin/(cf + cin)}
 
 .control
 set num_threads=1
@@ -44,8 +69,13 @@ let tv = -v(fb)/v(inn)
 let a0 = -v(out)/v(inn)
 let a0_db = db(a0[0])
 let a0_open_db = db(v(out2)[0]/v(inp2, vref)[0])
-let a0_check_db = a0_db - a0_open_db
-print a0_db a0_open_db a0_check_db
+let a0_low_db = db(v(out3)[0]/v(inp3, vref)[0])
+let a0_high_db = db(v(out4)[0]/v(inp4, vref)[0])
+let a0_swing_db = a0_low_db
+if a0_high_db < a0_low_db
+  let a0_swing_db = a0_high_db
+end
+print a0_db a0_open_db a0_low_db a0_high_db a0_swing_db
 
 * current injection
 alter vprobe acmag=0
@@ -69,5 +99,29 @@ if real(loop[0]) <= 0
   let pm_deg = -180
 end
 print ugf_mhz pm_deg
+
+* Tighten reltol for the step, because the 0.1% band is a few uV on a node
+* at 0.9 V.
+option reltol=1e-4
+
+* step response, 2 us after the step
+tran 0.1n 2.01u
+let step = @vstep[pulse]
+meas tran out_final avg v(out) from=1.91u to=2.01u
+let out_change = out_final - v(out)[0]
+let out_ideal = -step[1]*@cin[capacitance]/@cf[capacitance]
+
+* Refuse a step that did not reach OUT, because a dead output lies within
+* any band around its own final value.
+if abs(out_change/out_ideal - 1) > 0.2
+  echo no settling figure: OUT moved $&out_change V against $&out_ideal V
+else
+  let band = 1e-3*abs(out_change)
+  let error = abs(v(out) - out_final) - band
+  let index = vector(length(time))
+  let last = vecmax((error gt 0)*index)
+  let settle_ns = (time[last] - step[2])*1e9
+  print settle_ns
+end
 .endc
 .end

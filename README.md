@@ -54,7 +54,22 @@ The command prints the operating point of every device at ss, -40 C and 1.62 V, 
 
 Benches are plain ngspice decks under `benches/`. `signoff` supplies the models, the corner and the cells, and judges every line that a deck prints as `name = value`.
 
-`ota_loop` places the OTA in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output) and measures the loop gain by voltage and current injection at the inverting input, combined as `T = (Tv*Ti - 1)/(Tv + Ti + 2)`. It prints the DC gain of the OTA (`a0_db`, from the voltage-injection run at 1 Hz), the loop crossover (`ugf_mhz`), the phase margin (`pm_deg`), the tail's drain-source voltage (`tail_vds`) and the OTA's supply current (`idd_ua`). A second OTA in the same deck runs open loop with a DC servo, and `a0_check_db` is the difference between the two gains, which must stay within 0.5 dB.
+`ota_loop` places the OTA in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output) and measures the loop gain by voltage and current injection at the inverting input, combined as `T = (Tv*Ti - 1)/(Tv + Ti + 2)`. Three more copies of the OTA run open loop with the same load, each with its own supply and bias sources and held by a DC servo with `OUT` at `VREF`, `VREF - 0.3 V` or `VREF + 0.3 V`. A transient run then applies a 30 mV step with a 0.1 ns edge to the far plate of `Cin`, which moves `OUT` by about -3.3 mV, and records 2 us after it. That plate sits at `VREF` at DC and in the AC runs.
+
+| Figure | Meaning |
+|---|---|
+| `a0_db` | DC gain of the OTA, from the voltage-injection run at 1 Hz |
+| `ugf_mhz`, `pm_deg` | loop crossover and phase margin |
+| `tail_vds` | drain-source voltage of the tail |
+| `idd_ua` | VDD current of the OTA in the loop, without `IBIAS` |
+| `a0_open_db` | DC gain of the open-loop copy at `OUT = VREF` |
+| `a0_low_db`, `a0_high_db` | DC gain of the copies at `VREF - 0.3 V` and `VREF + 0.3 V` |
+| `a0_swing_db` | the lesser of `a0_low_db` and `a0_high_db` |
+| `settle_ns` | time from the step until `OUT` stays within 0.1% of its final change |
+
+The final value of `OUT` is its mean over the last 100 ns of the record. `settle_ns` is left out when `OUT` has moved by less than 80% or more than 120% of the step times `Cin/Cf`, because an output that does not move lies within any band around its own final value. An OTA that is still moving at the end of the record reads close to 2000 ns.
+
+`ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. The bench prints `out_offset_v` (`OUT - VREF`) and `vos_mv`, which is `out_offset_v` over the gain in mV. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
 
 ## Layout
 
