@@ -1,7 +1,6 @@
-* ota_loop: OTA loop gain, gain over the output swing and settling in the phase-2 integrator
+* ota_loop: OTA loop gain and gain over the output swing in the phase-2 integrator
 
 .include $ROOT/build/reference/integrator.param
-.param step=30m
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -12,12 +11,9 @@ ibias vddb ib {ibias}
 * integrator in phase 2: Cf in feedback, Ch + Cc + Cs to VREF
 xdut vdd 0 vref inn out ib ota
 cf out fb {cf}
-cin fb far {cin}
+cin fb vref {cin}
 rdc out fb 1e12
 cl out 0 {cload}
-
-* charge step on the far plate of Cin, which sits at VREF at DC and in AC
-vstep far vref dc 0 pulse(0 {step} 10n 0.1n)
 
 * probe at the inverting input, voltage source positive on the OTA side
 vprobe inn fb dc 0 ac 0
@@ -99,29 +95,5 @@ if real(loop[0]) <= 0
   let pm_deg = -180
 end
 print ugf_mhz pm_deg
-
-* Tighten reltol for the step, because the 0.1% band is a few uV on a node
-* at 0.9 V.
-option reltol=1e-4
-
-* step response, 2 us after the step
-tran 0.1n 2.01u
-let step = @vstep[pulse]
-meas tran out_final avg v(out) from=1.91u to=2.01u
-let out_change = out_final - v(out)[0]
-let out_ideal = -step[1]*@cin[capacitance]/@cf[capacitance]
-
-* Refuse a step that did not reach OUT, because a dead output lies within
-* any band around its own final value.
-if abs(out_change/out_ideal - 1) > 0.2
-  echo no settling figure: OUT moved $&out_change V against $&out_ideal V
-else
-  let band = 1e-3*abs(out_change)
-  let error = abs(v(out) - out_final) - band
-  let index = vector(length(time))
-  let last = vecmax((error gt 0)*index)
-  let settle_ns = (time[last] - step[2])*1e9
-  print settle_ns
-end
 .endc
 .end

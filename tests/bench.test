@@ -93,6 +93,10 @@ proc run_ideal {name args} {
     run_bench ota_loop $name [ideal_ota {*}$args] [ideal_param]
 }
 
+proc run_settle {name args} {
+    run_bench ota_settle $name [ideal_ota {*}$args] [ideal_param]
+}
+
 proc run_offset {name args} {
     run_bench ota_offset $name [ideal_ota {*}$args] [ideal_param]
 }
@@ -108,11 +112,12 @@ proc run_schematic {bench process temp supply} {
     run_bench $bench "schematic_${process}_$supply" $header $param
 }
 
-# true when a settling figure is absent or at least 1 us
+# true when a settling figure is absent or at least 350 ns, seven times the
+# row's limit, in a record of 500 ns
 proc no_small_settle {figures} {
     if {![dict exists $figures settle_ns]} { return 1 }
     puts "  settle_ns = [dict get $figures settle_ns]"
-    expr {[dict get $figures settle_ns] >= 1000}
+    expr {[dict get $figures settle_ns] >= 350}
 }
 
 set pi 3.14159265358979
@@ -198,15 +203,15 @@ test bench-a0-open {the open-loop copy at VREF reads the gain of the probe} -bod
 
 test bench-settle {settle_ns is tau*ln(1000) for one pole} -body {
     set expected [expr {[tau 1e-3 1e7 1e-11] * log(1000) * 1e9}]
-    set figures [run_ideal plain]
+    set figures [run_settle plain]
     puts "  settle_ns = [dict get $figures settle_ns], expected [format %.2f $expected]"
     expr {abs([dict get $figures settle_ns] / $expected - 1) < 0.01}
 } -result 1
 
 test bench-settle-slow {twice the integrating capacitance reads twice the settling time} -body {
     set expected [expr {[tau 1e-3 1e7 2e-11] * log(1000) * 1e9}]
-    set fast [dict get [run_ideal plain] settle_ns]
-    set slow [dict get [run_ideal slow c 2e-11] settle_ns]
+    set fast [dict get [run_settle plain] settle_ns]
+    set slow [dict get [run_settle slow c 2e-11] settle_ns]
     puts "  settle_ns = $fast and $slow, expected [format %.2f $expected]"
     list [expr {abs($slow / $expected - 1) < 0.01}] [expr {abs($slow / $fast - 2) < 0.02}]
 } -result {1 1}
@@ -214,26 +219,26 @@ test bench-settle-slow {twice the integrating capacitance reads twice the settli
 # The step must reach at least 80% of -Cin/Cf times its size at OUT. A gain of
 # 3.94 leaves 78% and one of 5.06 leaves 82%.
 test bench-settle-short-step {a step that reaches 78% of its ideal size gives no settling figure} -body {
-    no_small_settle [run_ideal short_step r 3938]
+    no_small_settle [run_settle short_step r 3938]
 } -result 1
 
 test bench-settle-full-step {a step that reaches 82% of its ideal size gives a settling figure} -body {
-    set figures [run_ideal full_step r 5060]
+    set figures [run_settle full_step r 5060]
     set expected [expr {[tau 1e-3 5060 1e-11] * log(1000) * 1e9}]
     puts "  settle_ns = [dict get $figures settle_ns], expected [format %.2f $expected]"
     expr {abs([dict get $figures settle_ns] / $expected - 1) < 0.01}
 } -result 1
 
 test bench-settle-no-op {an OTA without an operating point gives no small settling figure} -body {
-    no_small_settle [run_ideal clash clash 1]
+    no_small_settle [run_settle clash clash 1]
 } -result 1
 
 test bench-settle-dead {an OTA that hardly moves in the record gives no small settling figure} -body {
-    no_small_settle [run_ideal dead gm 1e-8]
+    no_small_settle [run_settle dead gm 1e-8]
 } -result 1
 
 test bench-settle-runaway {an OTA with the inputs swapped gives no small settling figure} -body {
-    no_small_settle [run_ideal runaway sign -1]
+    no_small_settle [run_settle runaway sign -1]
 } -result 1
 
 # offset in the DC configuration, noise gain 69, open-loop gain 1e6
@@ -290,7 +295,7 @@ test bench-param-cs {the bench parameters hold Cs as the damping count times the
 
 test bench-schematic-a0 {on the schematic at tt and 1.8 V, a0_db agrees with the open-loop copy within 0.5 dB} -body {
     set figures [run_schematic ota_loop tt 27 1.8]
-    foreach name {a0_db a0_open_db a0_low_db a0_high_db settle_ns} {
+    foreach name {a0_db a0_open_db a0_low_db a0_high_db} {
         if {[dict exists $figures $name]} { puts "  $name = [dict get $figures $name]" }
     }
     expr {abs([dict get $figures a0_db] - [dict get $figures a0_open_db]) < 0.5}

@@ -105,6 +105,16 @@ test case-count {a count that is not a whole number fails} -body {
     yardsizer::read_case [write_case count $text]
 } -returnCodes error -match glob -result {*positive integer*}
 
+test case-count-zero {a count of 0 fails} -body {
+    set text [string map {"damping 1 " "damping 0 "} [reference_text]]
+    yardsizer::read_case [write_case zero $text]
+} -returnCodes error -match glob -result {*count 'damping' must be a positive integer, not '0'}
+
+test case-supply-low {a case without the low supply fails} -body {
+    set text [regsub -line {^supply_low .*$} [reference_text] ""]
+    yardsizer::read_case [write_case nolow $text]
+} -returnCodes error -match glob -result {*missing key 'supply_low'}
+
 test case-garbled {an unbalanced brace fails} -body {
     yardsizer::read_case [write_case garbled "[reference_text]\nota2 \{"]
 } -returnCodes error -match glob -result {*not a list of keys and values*}
@@ -228,11 +238,54 @@ test size-unreachable {a target the tables cannot meet names the target and the 
     run_tool size [write_case unreachable $text]
 } -match glob -result {1 *target a0_db >= 200* not met: best *}
 
-test size-reference {the reference case sizes and writes its sizes} -body {
+test size-reference {the reference case writes build/reference/sizes.json anew, with the chosen pair length} -body {
+    set path [file join $::root build reference sizes.json]
+    file delete $path
     lassign [run_tool size reference] code output
-    list $code [regexp {tail drain-source voltage} $output] \
-        [file exists [file join $::root build reference sizes.json]]
-} -result {0 1 1}
+    regexp {pair: device nfet l (\S+)} $output -> printed
+    list $code [regexp {tail drain-source voltage} $output] [regexp {total \S+ mV at the input} $output] \
+        [expr {[file exists $path] && [dict get [yardsizer::read_sizes reference] devices M1 l] == $printed}]
+} -result {0 1 1 1}
+
+test size-overdrive {a PMOS cascode asked for at gm/ID 20 is refused, naming the device and its overdrive} -body {
+    set text [string map {"pcasc   {device pfet l 0.25 finger 5 gm_id 11}" "pcasc   {device pfet l 0.25 finger 5 gm_id 20}"} [reference_text]]
+    run_tool size [write_case weak $text]
+} -match regexp -result {^1 .*target pfet_overdrive >= 0.1 V not met: best -?0\.0\d+ in M[56] at }
+
+test size-offset-unreachable {an offset target the choices cannot reach names the best offset} -body {
+    set text [string map {"offset_mv 1.2}" "offset_mv 0.3}"} [reference_text]]
+    run_tool size [write_case tight $text]
+} -match glob -result {1 *target offset_mv <= 0.2 mV not met: best * mV at tt 1.62*}
+
+# gain model and margins
+
+test gain-hand {the gain model against a hand value: 5 GOhm up and down, 100 uS into 2.5 GOhm, then 1 mS into 250 kOhm, 155.92 dB} -body {
+    set values {gm2 100e-6 gds2 1e-8 gds4 1e-8 gm6 1e-4 gds6 1e-6 gm8 1e-4 gds8 1e-6 gds10 2e-8
+        gm11 1e-3 gds11 2e-6 gds12 2e-6}
+    lassign [yardsizer::ota_gain $values] a0 up down
+    puts "  a0 [format %.3f $a0] dB, up [format %.4g $up] ohm, down [format %.4g $down] ohm"
+    list [format %.0f $up] [format %.0f $down] [format %.2f $a0]
+} -result {5000000000 5000000000 155.92}
+
+test gain-gds-sense {more output conductance in the first stage lowers the gain} -body {
+    set values {gm2 100e-6 gds2 1e-8 gds4 1e-8 gm6 1e-4 gds6 1e-6 gm8 1e-4 gds8 1e-6 gds10 2e-8
+        gm11 1e-3 gds11 2e-6 gds12 2e-6}
+    set base [lindex [yardsizer::ota_gain $values] 0]
+    set more [lindex [yardsizer::ota_gain [dict replace $values gds2 2e-8]] 0]
+    expr {$more < $base}
+} -result 1
+
+test margin-least-first {the least saturation margin wins, listed first} -body {
+    yardsizer::saturation_margin {MB3 0.04 M3 0.12}
+} -result {MB3 0.04}
+
+test margin-least-last {the least saturation margin wins, listed last} -body {
+    yardsizer::saturation_margin {M3 0.12 MB3 0.04}
+} -result {MB3 0.04}
+
+test drain-width {fingers share drain columns in pairs: 5 fingers of 2 um have 6 um of drain} -body {
+    list [yardsizer::drain_width {w 2 m 5}] [yardsizer::drain_width {w 2 m 4}] [yardsizer::drain_width {w 2 m 1}]
+} -result {6 4 2}
 
 # netlist filling
 
