@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OUT = build/$(CASE)
 TOOL = lib/yardsizer/*.tcl yardsizer
 
-.PHONY: all gmid size netlist layout fingers check-guard check-dummies test signoff clean
+.PHONY: all gmid size netlist layout fingers extracted check-guard check-dummies test signoff clean
 
 all: netlist layout fingers check-guard check-dummies
 
@@ -37,6 +37,11 @@ fingers: $(OUT)/pair_fingers.spice
 $(OUT)/pair_fingers.spice: $(OUT)/ota.params.tcl $(OUT)/sizes.json layout/lib.tcl layout/plan.tcl layout/pair_fingers.tcl
 	tclsh layout/pair_fingers.tcl $(OUT)
 
+extracted: build/extracted/ota.spice
+
+build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
+	signoff extract signoff/frontend.toml ota
+
 check-guard: $(OUT)/ota.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
@@ -44,7 +49,7 @@ check-guard: $(OUT)/ota.gds
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
-test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice
 	tclsh tests/run.tcl
 
 signoff: all

@@ -30,7 +30,7 @@ ota {
     junction_per_um 0.8e-15
     overlap_per_um 0.25e-15
     node_wiring 50e-15
-    stage2_ratio {6 8}
+    stage2_ratio {10}
     zero_factor {1.0}
     offset {
         choices {

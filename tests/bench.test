@@ -51,7 +51,7 @@ proc ideal_param {} {
 # is undefined.
 proc ideal_ota {args} {
     set options [dict merge {gm 1e-3 r 1e7 c 1e-11 second 0 sign 1 low {} high {}
-        supply 0 offset 0 clip 0 clash 0} $args]
+        supply 0 offset 0 clip 0 top {} clash 0} $args]
     dict with options {}
     if {$low eq ""} { set low $gm }
     if {$high eq ""} { set high $gm }
@@ -73,6 +73,8 @@ proc ideal_ota {args} {
     # output, limited to 0.1 V and 1.7 V when clipped
     if {$clip} {
         lappend lines "bout OUT VSS v = max(min(v($node,VSS), 1.7), 0.1)"
+    } elseif {$top ne ""} {
+        lappend lines "bout OUT VSS v = min(v($node,VSS), $top)"
     } else {
         lappend lines "eout OUT VSS $node VSS 1"
     }
@@ -91,6 +93,10 @@ proc ideal_ota {args} {
 
 proc run_ideal {name args} {
     run_bench ota_loop $name [ideal_ota {*}$args] [ideal_param]
+}
+
+proc run_gain {name args} {
+    run_bench ota_gain $name [ideal_ota {*}$args] [ideal_param]
 }
 
 proc run_settle {name args} {
@@ -172,7 +178,7 @@ test bench-tail {tail_vds reads the tail node} -body {
     expr {[dict get [run_ideal plain] tail_vds] == 0.3}
 } -result 1
 
-test bench-idd {an OTA that draws 100 uA from VDD reads 100 within 1%, the copies not counted} -body {
+test bench-idd {an OTA that draws 100 uA from VDD reads 100 within 1%} -body {
     set figures [run_ideal supply supply 100e-6]
     puts "  idd_ua = [dict get $figures idd_ua]"
     expr {abs([dict get $figures idd_ua] / 100.0 - 1) < 0.01}
@@ -181,23 +187,28 @@ test bench-idd {an OTA that draws 100 uA from VDD reads 100 within 1%, the copie
 # gain over the output swing: 80 dB at VREF, 73.98 dB and 66.02 dB at the ends
 
 test bench-swing-high-least {a gain lower at VREF + 0.3 V is the least} -body {
-    set figures [run_ideal high_least low 5e-4 high 2e-4]
-    lmap name {a0_db a0_open_db a0_low_db a0_high_db a0_swing_db} {
+    set figures [dict merge [run_ideal high_least low 5e-4 high 2e-4] [run_gain high_least low 5e-4 high 2e-4]]
+    lmap name {a0_db a0_mid_db a0_low_db a0_high_db a0_swing_db} {
         format %.2f [dict get $figures $name]
     }
 } -result {80.00 80.00 73.98 66.02 66.02}
 
 test bench-swing-low-least {a gain lower at VREF - 0.3 V is the least} -body {
-    set figures [run_ideal low_least low 2e-4 high 5e-4]
-    lmap name {a0_db a0_open_db a0_low_db a0_high_db a0_swing_db} {
+    set figures [dict merge [run_ideal low_least low 2e-4 high 5e-4] [run_gain low_least low 2e-4 high 5e-4]]
+    lmap name {a0_db a0_mid_db a0_low_db a0_high_db a0_swing_db} {
         format %.2f [dict get $figures $name]
     }
 } -result {80.00 80.00 66.02 73.98 66.02}
 
-test bench-a0-open {the open-loop copy at VREF reads the gain of the probe} -body {
-    set figures [run_ideal plain]
-    expr {abs([dict get $figures a0_open_db] - [dict get $figures a0_db]) < 0.01}
+test bench-a0-mid {the gain at OUT = VREF reads the gain of the loop bench's probe} -body {
+    set figures [dict merge [run_ideal plain] [run_gain plain]]
+    expr {abs([dict get $figures a0_mid_db] - [dict get $figures a0_db]) < 0.01}
 } -result 1
+
+test bench-swing-unreached {an OTA whose output cannot reach VREF + 0.3 V gives no a0_swing_db} -body {
+    set figures [run_gain ceiling top 1.0]
+    list [dict exists $figures a0_low_db] [dict exists $figures a0_swing_db]
+} -result {1 0}
 
 # settling: one pole settles to 0.1% in tau*ln(1000), within 1%
 
@@ -293,12 +304,36 @@ test bench-param-cs {the bench parameters hold Cs as the damping count times the
             + [dict get $counts damping]) - 1) < 1e-5}]
 } -result {1 1}
 
-test bench-schematic-a0 {on the schematic at tt and 1.8 V, a0_db agrees with the open-loop copy within 0.5 dB} -body {
-    set figures [run_schematic ota_loop tt 27 1.8]
-    foreach name {a0_db a0_open_db a0_low_db a0_high_db} {
+# second method: the same OTA open loop, held at OUT = VREF by a DC servo
+proc open_loop_gain {supply} {
+    set dir [file join $::scratch runs]
+    file mkdir $dir
+    set deck [file join $dir open_loop.sp]
+    set channel [open $deck w]
+    puts $channel [join [list "* open-loop OTA with a DC servo" \
+        ".lib [yardsizer::model_lib sky130] tt" ".temp 27" \
+        ".include [file join $::root build reference ota.spice]" \
+        ".include [file join $::root build reference integrator.param]" \
+        "vdd vdd 0 $supply" "vref vref 0 {vref}" "vbias vddb 0 $supply" "ibias vddb ib {ibias}" \
+        "vin inp vref dc 0 ac 1" "xopen vdd 0 inp inn out ib ota" \
+        "rservo out inn 1e12" "cservo inn vref 1" "cl out 0 {cload + cf*cin/(cf + cin)}" \
+        ".control" "set num_threads=1" "ac dec 1 1 10" \
+        "let a0_open_db = db(v(out)\[0\]/v(inp, vref)\[0\])" "print a0_open_db" ".endc" ".end"] \n]
+    close $channel
+    puts "running the open-loop OTA at tt, $supply V"
+    catch {exec -ignorestderr ngspice -b $deck 2>@1} output
+    if {![regexp -line {^a0_open_db = (\S+)$} $output -> value]} { error "no a0_open_db" }
+    return $value
+}
+
+test bench-schematic-a0 {on the schematic at tt and 1.8 V, a0_db and a0_mid_db agree with an open-loop copy within 0.5 dB} -body {
+    set figures [dict merge [run_schematic ota_loop tt 27 1.8] [run_schematic ota_gain tt 27 1.8]]
+    set open [open_loop_gain 1.8]
+    foreach name {a0_db a0_mid_db a0_low_db a0_high_db} {
         if {[dict exists $figures $name]} { puts "  $name = [dict get $figures $name]" }
     }
-    expr {abs([dict get $figures a0_db] - [dict get $figures a0_open_db]) < 0.5}
-} -result 1
+    puts "  a0_open_db = $open"
+    list [expr {abs([dict get $figures a0_db] - $open) < 0.5}] [expr {abs([dict get $figures a0_mid_db] - $open) < 0.5}]
+} -result {1 1}
 
 cleanupTests

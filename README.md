@@ -9,6 +9,8 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice, M
     make            # gm/ID tables, OTA sizing, netlists and layouts of the reference case
     make test       # the tool's tests, ending in a line 'N passed, N failed'
 
+`make test` builds what the tests read first, including the netlist that `signoff extract` takes from the OTA layout, because the predictions of the sizing are held against it.
+
 `.ci/run` installs what is missing, runs both, and then runs the sign-off on what it has just built.
 
 ## Sign-off
@@ -35,41 +37,52 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 
 ### Sizing the OTA
 
-The OTA is a two-stage Miller amplifier with an NMOS-input folded-cascode first stage and a common-source second stage. The inputs sit at `VREF` (0.9 V). The case file sets the bias current, the output load, the targets and, for each group of devices, the length, the finger width and the gm/ID at which it runs. `yardsizer size` takes the current density of each group from the typical table at its finger width, rounds every device to whole fingers (mirrors share one unit, so every ratio is exact) and sizes the cascode gate diodes so that the current sources below the cascodes keep `cascode_margin` above their saturation voltage. It then sets the Miller capacitor so that the slowest corner crosses over at the target times `ugf_margin`, and the zero resistor (`res_xhigh_po_0p69`) at `zero_factor` times the value that cancels the second pole.
+The OTA is a two-stage Miller amplifier with an NMOS-input folded-cascode first stage and a common-source second stage. The inputs sit at `VREF` (0.9 V). The case file sets the bias current, the output load, the targets and, for each group of devices (a role), the length, the finger width and the gm/ID at which it runs. `yardsizer size` takes the current density of each role from the typical table at its finger width, rounds every device to whole fingers (mirrors share one unit, so every ratio is exact) and sizes the cascode gate diodes so that the current sources below the cascodes keep `cascode_margin` above their saturation voltage (a value for the PMOS and one for the NMOS side). It then sets the Miller capacitor so that the slowest corner crosses over at the target times `ugf_margin`, and the zero resistor (`res_xhigh_po_0p69`) at `zero_factor` times the value that cancels the second pole.
 
-Each candidate (tail ratio, second-stage ratio, zero factor) is predicted at the nine corners, the two MiM corners and both supplies. The node voltages follow from the bias chain, so every device is looked up in the tables at its own current density, drain-source voltage and source-bulk voltage. The loop gain of a small-signal model of the phase-2 integrator is then swept for its crossover and phase. The model adds an estimate of junction capacitance per micron of drain width (`junction_per_um`) and of wiring capacitance on every inner node (`node_wiring`), because the schematic has neither. The cheapest candidate that meets every target with the case's margins is kept, and of equal currents the first zero factor in the list. When no candidate meets a target, the command fails and names the target, the best value that any candidate reached and where.
+The input offset is sized first. Every matched pair adds its threshold mismatch to the input, weighted by its transconductance over that of the input pair (a cascode by the output conductance of the source below it). The threshold sigma of one finger comes from the kit's own mismatch term of each device, written out with its size factors and matching constant, and a device of m fingers has 1/sqrt(m) of it. The case's `offset choices` list the lengths and gm/ID values that the input pair, the PMOS current sources and the NMOS mirror may take. The command predicts the offset of every combination at tt and the low supply and tries those that meet the offset target, least gate area first, until one meets every target. It prints the prediction of every pair:
 
-The command prints the operating point of every device at ss, -40 C and 1.62 V, with the tail's drain-source voltage.
+    input offset sigma at tt, 1.62 V (Pelgrom, kit matching constants, one draw per finger)
+      pair       sigma_mv   weight   input_mv
+      M1/M2         0.447    1.000      0.447
+      ...
 
-| Target | Limit | Design margin in the sizing |
+Each candidate (offset choice, tail ratio, second-stage ratio, zero factor) is predicted at the nine corners, the two MiM corners and both supplies. The node voltages follow from the bias chain, so every device is looked up in the tables at its own current density, drain-source voltage and source-bulk voltage. The loop gain of a small-signal model of the phase-2 integrator is then swept for its crossover and phase. The model adds estimates of junction capacitance per micron of drawn drain width (`junction_per_um`, with fingers sharing their drain columns in pairs), of overlap capacitance per micron of gate width (`overlap_per_um`) and of wiring capacitance on every inner node (`node_wiring`), because the schematic has none of them. The reference case sets `node_wiring` to 50 fF, close to the 27 fF to 70 fF that Magic extracts on the inner nodes of its layout. The cheapest candidate that meets every target with the case's margins is kept. When no candidate meets a target, the command fails and names the target, the best value that any candidate reached and where, and for the PMOS overdrive and the saturation margin also the device.
+
+The command prints the operating point of every device at ss, -40 C and 1.62 V, with each device's gate overdrive (`vov`, `vgs - vth`) and the tail's drain-source voltage.
+
+| Target | Limit of the row | Target in the reference case |
 |---|---|---|
-| DC gain `a0_db` | at least 86 dB | none |
+| DC gain `a0_db` | at least 86 dB | 86 dB |
 | loop crossover `ugf_mhz` | at least 25 MHz | crossover set at 1.4 times the target at the slowest corner |
-| phase margin `pm_deg` | at least 60 degrees | 4 degrees |
-| tail drain-source voltage `tail_vds` | at least 0.15 V | 0.05 V |
-| drain-source voltage above saturation `sat_margin` (signal-path devices) | at least 0.05 V | none |
-| OTA supply current `current_ua` | at most 250 uA | none |
+| phase margin `pm_deg` | at least 60 degrees | 50 degrees, see below |
+| tail drain-source voltage `tail_vds` | at least 0.15 V | 0.2 V |
+| drain-source voltage above saturation `sat_margin` (signal path and the bias sinks MB2, MB3, MB5) | | 0.05 V |
+| OTA supply current `current_ua` | at most 250 uA | 250 uA |
+| least PMOS gate overdrive `pfet_overdrive` | | 0.1 V, where the kit's `pfet_01v8` model holds |
+| input offset sigma `offset_mv` | 0.3 V at `OUT` in every sample, about 1.2 mV at the input | 1.1 mV |
+
+The phase-margin target of the reference case is 50 degrees, below the 60 degrees of the `ota_pm` row, because no sizing that meets the offset target reaches 60 degrees on the extracted layout (see `doc/ota.md`). The row stays open in `signoff/pending` with its best figure.
 
 ## Benches
 
-Benches are plain ngspice decks under `benches/`. `signoff` supplies the models, the corner and the cells, and judges every line that a deck prints as `name = value`.
+Benches are plain ngspice decks under `benches/`. `signoff` supplies the models, the corner and the cells, and judges every line that a deck prints as `name = value`. The OTA benches place it in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output), or in its DC configuration.
 
-`ota_loop` places the OTA in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output) and measures the loop gain by voltage and current injection at the inverting input, combined as `T = (Tv*Ti - 1)/(Tv + Ti + 2)`. Three more copies of the OTA run open loop with the same load, each with its own supply and bias sources and held by a DC servo with `OUT` at `VREF`, `VREF - 0.3 V` or `VREF + 0.3 V`. A transient run then applies a 30 mV step with a 0.1 ns edge to the far plate of `Cin`, which moves `OUT` by about -3.3 mV, and records 2 us after it. That plate sits at `VREF` at DC and in the AC runs.
+| Bench | Figure | Meaning |
+|---|---|---|
+| `ota_loop` | `a0_db` | DC gain of the OTA, from the voltage-injection run at 1 Hz |
+| | `ugf_mhz`, `pm_deg` | loop crossover and phase margin, by voltage and current injection at the inverting input, combined as `T = (Tv*Ti - 1)/(Tv + Ti + 2)` |
+| | `tail_vds` | drain-source voltage of the tail |
+| | `idd_ua` | VDD current of the OTA, without `IBIAS` |
+| `ota_gain` | `a0_low_db`, `a0_mid_db`, `a0_high_db` | DC gain at 1 Hz with `OUT` at `VREF - 0.3 V`, `VREF` and `VREF + 0.3 V` |
+| | `a0_swing_db` | the lesser of `a0_low_db` and `a0_high_db` |
+| `ota_settle` | `settle_ns` | time from a charge step until `OUT` stays within 0.1% of its final change |
+| `ota_offset` | `out_offset_v`, `vos_mv` | `OUT - VREF` in the DC configuration, and the same over the noise gain in mV |
 
-| Figure | Meaning |
-|---|---|
-| `a0_db` | DC gain of the OTA, from the voltage-injection run at 1 Hz |
-| `ugf_mhz`, `pm_deg` | loop crossover and phase margin |
-| `tail_vds` | drain-source voltage of the tail |
-| `idd_ua` | VDD current of the OTA in the loop, without `IBIAS` |
-| `a0_open_db` | DC gain of the open-loop copy at `OUT = VREF` |
-| `a0_low_db`, `a0_high_db` | DC gain of the copies at `VREF - 0.3 V` and `VREF + 0.3 V` |
-| `a0_swing_db` | the lesser of `a0_low_db` and `a0_high_db` |
-| `settle_ns` | time from the step until `OUT` stays within 0.1% of its final change |
+`ota_gain` moves `OUT` with a DC current into the virtual ground, which flows through the 1 TOhm DC path of the integrator, and checks with an operating point that `OUT` sits within 10 mV of each level. `a0_swing_db` is left out when a level is not reached.
 
-The final value of `OUT` is its mean over the last 100 ns of the record. `settle_ns` is left out when `OUT` has moved by less than 80% or more than 120% of the step times `Cin/Cf`, because an output that does not move lies within any band around its own final value. An OTA that is still moving at the end of the record reads close to 2000 ns.
+`ota_settle` applies a 30 mV step with a 0.1 ns edge to the far plate of `Cin`, which moves `OUT` by about -3.3 mV, and records 500 ns after it. The final value of `OUT` is its mean over the last 100 ns. `settle_ns` is left out when `OUT` has moved by less than 80% or more than 120% of the step times `Cin/Cf`, because an output that does not move lies within any band around its own final value. An OTA that is still moving at the end of the record reads close to 500 ns.
 
-`ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. The bench prints `out_offset_v` (`OUT - VREF`) and `vos_mv`, which is `out_offset_v` over the gain in mV. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
+`ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
 
 `pair_lod` finds the input offset of the pair alone at the inputs' common mode, with an ideal tail of twice the pair current and both drains held at 1.5 V. It sweeps `INN` against `INP` and prints the difference at which the two drain currents are equal, for the pair as drawn (`offset_dummies_mv`) and for the same pair without dummies (`offset_bare_mv`). `layout/pair_fingers.tcl` writes the pair for it, one device for every finger, with the distances from the gate edges to the ends of its diffusion (`sa`, `sb`, in um like `w` and `l`) taken from the rows that the layout draws. `make` writes it to `build/CASE/pair_fingers.spice`. This bench is not part of the sign-off, and `tests/layout.test` runs it at tt and 27 C.
 
