@@ -93,3 +93,97 @@ The plan of the front end went through two design reviews before any block was b
      - pending, ``hall_bias`` is not built
 
 The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 88.5 kOhm with ``Nr = 41`` and ``Cu = 34.445 fF``, and 14 pF gives a pole at 128 kHz. No simulation of S1 to S3 was run, because the blocks they concern do not exist yet.
+
+Review of the landed OTA and of the ``hall_bias`` plan
+------------------------------------------------------
+
+The landed OTA was reviewed as a circuit, as a layout with its guard ring check, and through its own tests, with the extracted netlist, mismatch samples of the kit and crafted layouts. The revised ``hall_bias`` part of the plan was reviewed with hand calculations and single-device runs. The findings O1 to O9 concern the OTA and are repaired in this release. H1 to H4 concern ``hall_bias``, which is not built yet, and are taken into the design as rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 8 22 15
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Severity
+     - Test or run
+     - Status
+   * - O1
+     - The OTA's input offset, 4.4 mV sigma in 30 mismatch samples at tt and 1.62 V, is multiplied by 69 at ``OUT`` and drives a third of the samples out of the output range. The PMOS current sources and the NMOS mirror gave most of it.
+     - ``yardsizer size`` predicts the offset of every matched pair from the kit's mismatch terms and chooses the lengths and current-source gm/ID that meet 1.1 mV. The reference case predicts 1.06 mV.
+     - serious
+     - Bench ``ota_offset`` and the own row ``ota_offset`` (every one of 40 samples within 0.3 V at ``OUT``). Test ``offset-monte-carlo`` compares the predicted sigma with 40 samples of the schematic within a factor of 1.4.
+     - exists, met
+   * - O2
+     - The input pair had no dummies, and M1 held both row ends, which the kit's stress model turns into a systematic offset.
+     - Two dummy fingers at each end of every pair row, gates on ``VSS``, outer columns on ``TAIL``.
+     - serious
+     - ``layout/check_dummies`` in ``make`` and ``tests/layout.test``, and the ``pair_lod`` bench with ``sa`` and ``sb`` of the drawn fingers.
+     - exists
+   * - O3
+     - The guard ring check counted contacts per quarter, so a ring contacted only at two opposite corners passed.
+     - Contacts are judged per side, with the longest uncontacted stretch of each side held to ``--max-gap`` (2 um).
+     - serious
+     - Guard test cases with corner contacts and with gaps of 2.005 um and 1.995 um.
+     - exists
+   * - O4
+     - The check took a ``VSS`` label on the ring's own metal as its connection.
+     - The ring's net must hold every top-level ``VSS`` label of the cell.
+     - serious
+     - Guard test case with the ring's own label, which must fail.
+     - exists
+   * - O5
+     - The check saw only devices in subcells, and the Miller capacitor was painted flat in ``ota``.
+     - The check fails on device layers painted in the checked cell, and the Miller capacitor is its own cell ``ota_cc``.
+     - serious
+     - Guard test cases with a flat nfet inside and outside the rings.
+     - exists
+   * - O6
+     - The zero resistor at 1.5 times its cancelling value left a slow doublet.
+     - The zero sits at cancellation. Settling is measured after a charge step.
+     - moderate
+     - Bench ``ota_settle`` and the own row ``ota_settle`` (at most 50 ns).
+     - exists, missed at one corner, see ``signoff/pending``
+   * - O7
+     - The row ``ota_a0_check`` compared two identical instances and could not fail, and A0 was measured at ``OUT`` = ``VREF`` only.
+     - Bench ``ota_gain`` measures A0 with ``OUT`` at ``VREF`` and ``VREF`` +- 0.3 V. The comparison of two methods became a test.
+     - moderate
+     - Own row ``ota_swing`` (at least 86 dB), test ``bench-schematic-a0``.
+     - exists, met
+   * - O8
+     - The PMOS cascodes ran in weak inversion, where the kit's pfet model is not trusted.
+     - Every PMOS runs at an overdrive of at least 0.1 V, and the sizer refuses a design below it, naming the device. The gm/ID tables are swept at the finger widths of the case.
+     - moderate
+     - Test ``size-overdrive``, and the second-deck tests of the tables in ``tests/gmid.test``.
+     - exists
+   * - O9
+     - A mutation draw let 11 of 20 product changes through the tests.
+     - A test for each survivor, second-deck checks of ``id_w``, ``cgg_w`` and ``vdsat``, and the predictions held against the extracted bench in both senses.
+     - serious
+     - ``tests/gmid.test``, ``tests/size.test``, ``tests/offset.test``, ``tests/bench.test``, ``tests/guard.test``, ``tests/predict.test``. The gain prediction is a listed miss (``miss-predict-a0``).
+     - exists
+   * - H1
+     - The start-up of ``hall_bias`` is slew-limited when the loop amplifier's output current is divided by a mirror.
+     - A largest amplifier current of at least ``CG`` x 1 V / 50 us, and ``G`` clamped past the mirror's off point.
+     - serious
+     - ``startup`` bench from discharged nodes, both clock orders.
+     - pending, ``hall_bias`` is not built
+   * - H2
+     - Standard-threshold switches at 0.9 V barely conduct at ss, -40 C and 1.62 V, so the charge packet depends on the clock.
+     - Low-threshold transmission gates sized for an on-resistance times ``Cr`` of at most one eighth of a phase.
+     - serious
+     - ``ih_clock`` at the nine corners and at 1.62 V.
+     - pending, ``hall_bias`` is not built
+   * - H3
+     - The loop amplifier's finite gain was missing from the budget of ``Ih``.
+     - ``loop_amp`` has at least 40 dB, and the term is carried in the prediction.
+     - moderate
+     - Own row on ``ih_clock.ih_err_pct``.
+     - pending, ``hall_bias`` is not built
+   * - H4
+     - The ``phases`` bench never ran at 1.62 V.
+     - The nine corners at 1.8 V and 1.62 V.
+     - moderate
+     - ``phases`` rows.
+     - pending, ``clockgen`` is not built
