@@ -147,12 +147,14 @@ test emit-dummies-odd {an odd row ends on drains, so one inner dummy sits on F1 
     yardsizer::pair_dummies [resized 4 1 7]
 } -result {MD 2 MDA 1 MDB 1}
 
-test emit-netlist {the built netlist holds the tail dummies and leaves out lines with m=0} -body {
+test emit-netlist {the built netlist holds the tail dummies at the size of M1 and leaves out lines with m=0} -body {
     set channel [open [file join $::built ota.spice]]
     set text [read $channel]
     close $channel
-    regexp -all -inline -line {^XMD\S* .*$} $text
-} -result {{XMD TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4}}
+    set pair [dict get [yardsizer::read_sizes reference] devices M1]
+    set expected "XMD TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=[dict get $pair w] l=[dict get $pair l] m=4"
+    expr {[regexp -all -inline -line {^XMD\S* .*$} $text] eq [list $expected]}
+} -result 1
 
 # Finger netlist with sa and sb
 
@@ -243,7 +245,8 @@ test fingers-reference {the reference pair gives one finger line each, sa and sb
     if {$status} {
         return $output
     }
-    list [row_problems [finger_rows $out pair_dummies] 2 12] [row_problems [finger_rows $out pair_bare] 0 12] \
+    set m [dict get [yardsizer::read_sizes reference] devices M1 m]
+    list [row_problems [finger_rows $out pair_dummies] 2 $m] [row_problems [finger_rows $out pair_bare] 0 $m] \
         [dict size [finger_rows $out pair_dummies]]
 } -result {{} {} 1}
 
@@ -336,15 +339,30 @@ test lod-model {nfet_01v8 takes sa and sb in um: an end finger has the higher th
     expr {$shift > 5 && $shift < 30}
 } -result 1
 
-test lod-offset {the pair offset is below 0.5 mV with its dummies and larger without} -body {
+test lod-offset {the built pair's offset from the stress of its fingers is below 0.5 mV} -body {
     set out [file join $::scratch fingers_lod.spice]
     lassign [fingers $::built $out] status output
     if {$status} {
         return $output
     }
     lassign [pair_offsets $out] with without
-    puts [format "pair offset at tt, 27 C: %.3f mV with dummies, %.3f mV without" $with $without]
-    list [expr {abs($with) < 0.5}] [expr {abs($without) > abs($with)}]
+    puts [format "built pair: offset at tt, 27 C: %.3f mV with dummies, %.3f mV without" $with $without]
+    expr {abs($with) < 0.5}
+} -result 1
+
+# A pair of 12 fingers a side in one row (4 um x 0.5 um, the first sizing)
+# puts M1 at both row ends, which the review found to cost 1.9 mV. A pair
+# whose row ends on M1 and M2 cancels the stress without dummies.
+test lod-offset-ends {a 12-finger pair has an offset above 1 mV without dummies and below 0.5 mV with them} -body {
+    set folder [case_folder ends 4 0.5 12]
+    set out [file join $folder pair_fingers.spice]
+    lassign [fingers $folder $out] status output
+    if {$status} {
+        return $output
+    }
+    lassign [pair_offsets $out] with without
+    puts [format "12-finger pair: offset at tt, 27 C: %.3f mV with dummies, %.3f mV without" $with $without]
+    list [expr {abs($with) < 0.5}] [expr {abs($without) > 1.0}]
 } -result {1 1}
 
 test lod-no-fingers {a missing finger netlist gives no offset} -body {

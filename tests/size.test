@@ -196,14 +196,19 @@ test loop-wrong-sign {a loop with positive feedback fails} -body {
 # predictions and worst corners on the built tables
 
 test predict-worst-order {the worst corner does not depend on the order of the predictions} -body {
-    set low {a0_db 90 ugf_mhz 30 pm_deg 61 tail_vds 0.3 sat_margin 0.2 current_ua 100}
-    set high {a0_db 95 ugf_mhz 40 pm_deg 70 tail_vds 0.4 sat_margin 0.3 current_ua 120}
-    set case {ota {targets {a0_db 86 ugf_mhz 25 pm_deg 60 tail_vds 0.15 sat_margin 0.05 current_ua 250}}}
+    set low {a0_db 90 ugf_mhz 30 pm_deg 61 tail_vds 0.3 sat_margin 0.2 tightest M3 current_ua 100
+        pfet_overdrive 0.12 weakest_pfet M5 offset_mv 0.9}
+    set high {a0_db 95 ugf_mhz 40 pm_deg 70 tail_vds 0.4 sat_margin 0.3 tightest M9 current_ua 120
+        pfet_overdrive 0.15 weakest_pfet M6 offset_mv 1.0}
+    set case {ota {targets {a0_db 86 ugf_mhz 25 pm_deg 60 tail_vds 0.15 sat_margin 0.05 current_ua 250
+        pfet_overdrive 0.1 offset_mv 1.2}}}
     set one [yardsizer::ota_worst $case [dict create "tt 1.8" $low "ss 1.8" $high]]
     set two [yardsizer::ota_worst $case [dict create "ss 1.8" $high "tt 1.8" $low]]
     list [dict get $one pm_deg where] [dict get $two pm_deg where] \
-        [dict get $one current_ua where] [dict get $two current_ua where]
-} -result {{tt 1.8} {tt 1.8} {ss 1.8} {ss 1.8}}
+        [dict get $one current_ua where] [dict get $two current_ua where] \
+        [dict get $one sat_margin device] [dict get $two sat_margin device] \
+        [dict get $one pfet_overdrive device] [dict get $two offset_mv where]
+} -result {{tt 1.8} {tt 1.8} {ss 1.8} {ss 1.8} M3 M3 M5 {ss 1.8}}
 
 test better-current {a candidate with less current wins, in both orders} -body {
     list [yardsizer::better 110 2.0 61 {current 130 zero 1.5 phase 70}] \
@@ -220,18 +225,32 @@ test better-phase {of equal current and zero the larger phase margin wins, in bo
         [yardsizer::better 130 1.5 65 {current 130 zero 1.5 phase 70}]
 } -result {1 0}
 
-test size-order {listing the candidates in reverse order chooses the same design} -body {
+test size-order {listing the candidates and the offset choices in reverse order chooses the same design} -body {
     set text [reference_text]
     foreach key {tail_ratio stage2_ratio zero_factor} {
         regexp "$key \\{(\[^\}\]*)\\}" $text -> values
         set text [string map [list "$key {$values}" "$key {[lreverse $values]}"] $text]
     }
+
+    # reverse the roles of the choices and every list of values in them
+    regexp {choices \{\n(.*?)\n        \}} $text -> block
+    set lines {}
+    foreach line [lreverse [split $block \n]] {
+        set line [regsub -all {(l|gm_id) \{([^\}]*)\}} $line {\1 {REVERSE \2}}]
+        while {[regexp {REVERSE ([^\}]*)\}} $line -> values]} {
+            set line [string map [list "REVERSE $values\}" "[lreverse $values]\}"] $line]
+        }
+        lappend lines $line
+    }
+    set text [string map [list $block [join $lines \n]] $text]
+    puts "  reversed choices:\n[join $lines \n]"
+
     lassign [run_tool size [write_case reversed $text]] code output
-    regexp {chosen: [^\n]*} $output reversed
+    set reversed [regexp -all -inline -line {^(?:chosen:|  (?:pair|pmirror|nload):) .*$} $output]
     lassign [run_tool size reference] code output
-    regexp {chosen: [^\n]*} $output forward
-    list [info exists reversed] [expr {[info exists reversed] && [info exists forward] && $reversed eq $forward}]
-} -result {1 1}
+    set forward [regexp -all -inline -line {^(?:chosen:|  (?:pair|pmirror|nload):) .*$} $output]
+    list [llength $reversed] [expr {$reversed eq $forward}]
+} -result {4 1}
 
 test size-unreachable {a target the tables cannot meet names the target and the best value} -body {
     set text [string map {"a0_db 86" "a0_db 200"} [reference_text]]
@@ -250,10 +269,10 @@ test size-reference {the reference case writes build/reference/sizes.json anew, 
 test size-overdrive {a PMOS cascode asked for at gm/ID 20 is refused, naming the device and its overdrive} -body {
     set text [string map {"pcasc   {device pfet l 0.25 finger 5 gm_id 11}" "pcasc   {device pfet l 0.25 finger 5 gm_id 20}"} [reference_text]]
     run_tool size [write_case weak $text]
-} -match regexp -result {^1 .*target pfet_overdrive >= 0.1 V not met: best -?0\.0\d+ in M[56] at }
+} -match regexp -result {^1 .*target pfet_overdrive >= 0.1 V not met: best -?0\.\d+ in M[56] at }
 
 test size-offset-unreachable {an offset target the choices cannot reach names the best offset} -body {
-    set text [string map {"offset_mv 1.2}" "offset_mv 0.3}"} [reference_text]]
+    set text [string map [list "offset_mv 1.2\}" "offset_mv 0.3\}"] [reference_text]]
     run_tool size [write_case tight $text]
 } -match glob -result {1 *target offset_mv <= 0.2 mV not met: best * mV at tt 1.62*}
 

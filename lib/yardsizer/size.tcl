@@ -531,9 +531,13 @@ proc yardsizer::offset_candidates {case tables tail} {
         if {$offset <= $limit} { lappend found [list $area $offset $combo] }
     }
     if {![llength $found]} {
-        error [format "target offset_mv <= %s mV not met: best %.4g mV at tt %s (tail %s, %s)" \
+        error [format "target offset_mv <= %.4g mV not met: best %.4g mV at tt %s (tail %s, %s)" \
             $limit [lindex $best 0] $supply $tail [lindex $best 1]]
     }
+    # least area first; of equal areas the lower offset, then the choice's text,
+    # so the order of the case's lists does not matter
+    set found [lsort -dictionary -index 2 $found]
+    set found [lsort -real -index 1 $found]
     return [lsort -real -index 0 $found]
 }
 
@@ -586,7 +590,7 @@ proc yardsizer::ota_search {case tables} {
             if {![meets [dict get $entry value] $limit $sense]} {
                 set device ""
                 if {[dict exists $entry device]} { set device " in [dict get $entry device]" }
-                lappend lines [format "target %s %s %s %s not met: best %.4g%s at %s (tail %s, stage %s, zero %s)" \
+                lappend lines [format "target %s %s %.4g %s not met: best %.4g%s at %s (tail %s, stage %s, zero %s)" \
                     $figure [expr {$sense eq "min" ? ">=" : "<="}] $limit $unit \
                     [dict get $entry value] $device [dict get $entry where] \
                     [dict get $entry tail] [dict get $entry stage] [dict get $entry zero]]
@@ -677,13 +681,13 @@ proc yardsizer::cmd_size {args} {
     set predictions [ota_predictions $case $tables $devices]
     puts [format "chosen: tail %s x, second stage %s x the bias current, zero resistor %s x" \
         [dict get $best tail] [dict get $best stage] [dict get $best zero]]
-    dict for {role values} [dict get $best choice] {
+    foreach role [lsort [dict keys [dict get $best choice]]] {
         puts "  $role: [dict get $case ota roles $role]"
     }
     dict for {figure entry} [dict get $best worst] {
         set device ""
         if {[dict exists $entry device]} { set device " in [dict get $entry device]" }
-        puts [format "  %-14s worst %9.3f %s%s at %s (limit %s)" $figure \
+        puts [format "  %-14s worst %9.3f %s%s at %s (limit %.4g)" $figure \
             [dict get $entry value] [dict get $entry unit] $device [dict get $entry where] [dict get $entry limit]]
     }
     print_offset $case $tables $devices tt [dict get $case supply_low]
