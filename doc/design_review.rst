@@ -97,7 +97,7 @@ The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 
 Review of the landed OTA and of the ``hall_bias`` plan
 ------------------------------------------------------
 
-The landed OTA was reviewed as a circuit, as a layout with its guard ring check, and through its own tests, with the extracted netlist, mismatch samples of the kit and crafted layouts. The revised ``hall_bias`` part of the plan was reviewed with hand calculations and single-device runs. The findings O1 to O9 concern the OTA and are repaired in this release. H1 to H4 concern ``hall_bias``, which is not built yet, and are taken into the design as rules.
+The findings O1 to O9 came from the design review of the landed OTA, which looked at the circuit, the layout with its guard ring check, and the OTA's own tests. H1 to H4 came from the review of the revised ``hall_bias`` plan. This release answers O1 to O9, and the status column says where a row is still missed. H1 to H4 concern ``hall_bias``, which is not built yet, and are taken into the design as rules.
 
 .. list-table::
    :header-rows: 1

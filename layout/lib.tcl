@@ -189,16 +189,18 @@ proc draw::strip {kind w l columns gates bars} {
         bbox [list $xmin $ymin $xmax $ymax]]
 }
 
+# Name the tap and contact layers of a p or n tap
+proc draw::tap_layers {kind} {
+    if {$kind eq "p"} {
+        return {psd psc}
+    }
+    return {nsd nsc}
+}
+
 # Draw a closed tap ring with contacts, li and met1 inside its outer edges
 proc draw::tap_ring {kind x0 y0 x1 y1} {
     set side 0.29
-    if {$kind eq "p"} {
-        set tap psd
-        set contact psc
-    } else {
-        set tap nsd
-        set contact nsc
-    }
+    lassign [tap_layers $kind] tap contact
 
     # paint the four sides
     foreach {a b c d} [list \
@@ -227,13 +229,7 @@ proc draw::tap_ring {kind x0 y0 x1 y1} {
 
 # Draw a straight contacted tap bar
 proc draw::tap_bar {kind x0 y0 x1 y1} {
-    if {$kind eq "p"} {
-        set tap psd
-        set contact psc
-    } else {
-        set tap nsd
-        set contact nsc
-    }
+    lassign [tap_layers $kind] tap contact
     rect $tap $x0 $y0 $x1 $y1
     rect li $x0 $y0 $x1 $y1
     rect m1 $x0 $y0 $x1 $y1
