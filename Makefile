@@ -21,15 +21,19 @@ size: $(OUT)/sizes.json
 $(OUT)/sizes.json: build/gmid/done cases/$(CASE).tcl $(TOOL)
 	./yardsizer size $(CASE)
 
-netlist: $(OUT)/ota.spice
+netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice
 
-$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param: $(OUT)/sizes.json spice/ota.spice layout/lib.tcl layout/plan.tcl
+$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
-layout: $(OUT)/ota.gds
+layout: $(OUT)/ota.gds $(OUT)/clockgen.gds
 
 $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
+	test -s $@
+
+$(OUT)/clockgen.gds: $(OUT)/clockgen.params.tcl layout/lib.tcl layout/clockgen.tcl
+	PARAMS=$(OUT)/clockgen.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/clockgen.tcl </dev/null
 	test -s $@
 
 fingers: $(OUT)/pair_fingers.spice
@@ -42,14 +46,15 @@ extracted: build/extracted/ota.spice
 build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
 	signoff extract signoff/frontend.toml ota
 
-check-guard: $(OUT)/ota.gds
+check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
+	layout/check_guard $(OUT)/clockgen.mag --cell clockgen --devices '*' --net VSS
 
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
-test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice $(OUT)/clockgen.spice
 	tclsh tests/run.tcl
 
 signoff: all

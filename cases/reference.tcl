@@ -51,3 +51,18 @@ ota {
         nbias   {device nfet l 4   finger 1}
     }
 }
+
+# clock generator: sizes in um, load in F on every output
+clockgen {
+    load 100e-15
+    delay_stages 1
+    advance_stages 1
+    sizes {
+        logic   {n {w 0.84 l 0.15 m 1} p {w 1.26 l 0.15 m 1}}
+        nand    {n {w 0.84 l 0.15 m 2} p {w 1.26 l 0.15 m 1}}
+        delay   {n {w 2 l 1.5 m 2} p {w 2 l 1.5 m 4}}
+        advance {n {w 2 l 1 m 1} p {w 2 l 1 m 2}}
+        driver  {n {w 1 l 0.15 m 2} p {w 1 l 0.15 m 4}}
+        gate    {n {w 1 l 0.15 m 4} p {w 1 l 0.15 m 4}}
+    }
+}

@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. The two blocks around it are not built yet, and `signoff/pending` lists everything that is still open.
+yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`). The two blocks around it are not built yet, and `signoff/pending` lists everything that is still open.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 |---|---|
 | `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
 | `yardsizer size CASE` | sizes the OTA of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
-| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, and writes the layout and bench parameter files |
+| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` from the `clockgen` block of the case, and writes the layout and bench parameter files |
 
 `yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
 
@@ -77,12 +77,16 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 | | `a0_swing_db` | the lesser of `a0_low_db` and `a0_high_db` |
 | `ota_settle` | `settle_ns` | time from a charge step until `OUT` stays within 0.1% of its final change |
 | `ota_offset` | `out_offset_v`, `vos_mv` | `OUT - VREF` in the DC configuration, and the same over the noise gain in mV |
+| `phases` | `gap_min_ns`, `gap_max_ns` | least and greatest non-overlap gap of `clockgen` between `P1` and `P2`, both ways, at 8 MHz and 4 MHz |
+| | `advance_min_ns` | least time by which `P1A` and `P2A` fall before `P1` and `P2` |
 
 `ota_gain` moves `OUT` with a DC current into the virtual ground, which flows through the 1 TOhm DC path of the integrator, and checks with an operating point that `OUT` sits within 10 mV of each level. `a0_swing_db` is left out when a level is not reached.
 
 `ota_settle` applies a 30 mV step with a 0.1 ns edge to the far plate of `Cin`, which moves `OUT` by about -3.3 mV, and records 500 ns after it. The final value of `OUT` is its mean over the last 100 ns. `settle_ns` is left out when `OUT` has moved by less than 80% or more than 120% of the step times `Cin/Cf`, because an output that does not move lies within any band around its own final value. An OTA that is still moving at the end of the record reads close to 500 ns.
 
 `ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
+
+`phases` loads every output of `clockgen` with `cload` from `build/CASE/clockgen.param` (100 fF in the reference case) and prints no figure when an edge is missing or the phases overlap.
 
 `pair_lod` finds the input offset of the pair alone at the inputs' common mode, with an ideal tail of twice the pair current and both drains held at 1.5 V. It sweeps `INN` against `INP` and prints the difference at which the two drain currents are equal, for the pair as drawn (`offset_dummies_mv`) and for the same pair without dummies (`offset_bare_mv`). `layout/pair_fingers.tcl` writes the pair for it, one device for every finger, with the distances from the gate edges to the ends of its diffusion (`sa`, `sb`, in um like `w` and `l`) taken from the rows that the layout draws. `make` writes it to `build/CASE/pair_fingers.spice`. This bench is not part of the sign-off, and `tests/layout.test` runs it at tt and 27 C.
 
@@ -126,6 +130,8 @@ Every row of the pair ends in two dummy fingers on each side, on the same diffus
 It ends in `dummies: PASS` or `dummies: FAIL` with the reason, and exits non-zero unless it passed. With `--list FILE` it judges a listing in the format that it reads from Magic instead.
 
 Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). The rings cover the lines near them, and a wide column leaves the middle of the other lines too far from the rings at its sides. The generator then draws a contacted tap bar across the column under such a line (p+ on `VSS` under n lines and the pair, n+ on `VDD` in the well), so that no diffusion is more than 14.5 um from a tap.
+
+`layout/clockgen.tcl` draws `clockgen` from `build/CASE/clockgen.params.tcl`, one subcell for each transistor, inside one p+ ring on `VSS`, and `make check-guard` checks that ring too.
 
 ## Repository
 
