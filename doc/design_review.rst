@@ -185,5 +185,5 @@ The landed OTA was reviewed as a circuit, as a layout with its guard ring check,
      - The ``phases`` bench never ran at 1.62 V.
      - The nine corners at 1.8 V and 1.62 V.
      - moderate
-     - ``phases`` rows.
-     - pending, ``clockgen`` is not built
+     - Own rows ``clock_gap``, ``clock_gap_max`` and ``clock_advance`` on the ``phases`` bench, at the nine corners and at 1.62 V and 1.8 V. The extracted ``clockgen`` opens at least 4.62 ns (ff, -40 C, 1.8 V) with an advance of at least 1.38 ns.
+     - exists, met
