@@ -7,7 +7,6 @@ proc say {text} {
 
 set part_gap 1.1
 set line_gap 0.6
-set bus_pitch 0.62
 set trunk_pitch 0.8
 set ring_width 0.29
 
@@ -89,28 +88,12 @@ proc build_lines {parts kind limit} {
     return $lines
 }
 
-# Order the nets of a line, drains and sources first and gates last
-proc line_nets {placed} {
-    set nets {}
-    foreach key {straps exits} index {1 2} {
-        foreach info $placed {
-            foreach item [dict get $info $key] {
-                set net [lindex $item $index]
-                if {$net ni $nets} {
-                    lappend nets $net
-                }
-            }
-        }
-    }
-    return $nets
-}
-
 # Choose the nets that need met3 trunks, the supplies first
 proc trunk_places {lines} {
     global trunk_pitch
     set counts {}
     foreach line $lines {
-        foreach net [line_nets [lindex $line 1]] {
+        foreach net [draw::line_nets [lindex $line 1]] {
             dict incr counts $net
         }
     }
@@ -125,20 +108,6 @@ proc trunk_places {lines} {
     return $places
 }
 
-# Measure a line from its lowest shape to its top bus
-proc line_height {placed} {
-    global bus_pitch
-    set top 0.0
-    set bottom 0.0
-    foreach info $placed {
-        lassign [dict get $info bbox] bx0 by0 bx1 by1
-        set top [expr {max($top, $by1)}]
-        set bottom [expr {min($bottom, $by0)}]
-    }
-    set nets [llength [line_nets $placed]]
-    return [expr {$top - $bottom + 0.45 + ($nets - 1) * $bus_pitch + 0.16}]
-}
-
 # Estimate the outline for one line width limit
 proc outline {parts limit} {
     global line_gap ring_width
@@ -150,94 +119,9 @@ proc outline {parts limit} {
     set height 0.0
     foreach line $lines {
         set width [expr {max($width, [lindex $line 2] + 0.2)}]
-        set height [expr {$height + [line_height [lindex $line 1]] + $line_gap + 0.2 + $ring_width + 0.9}]
+        set height [expr {$height + [draw::line_height [lindex $line 1]] + $line_gap + 0.2 + $ring_width + 0.9}]
     }
     return [list [expr {$width + 4.0}] [expr {$height + 5.0}]]
-}
-
-# Find the line width limit with the smallest outline
-proc pick_limit {parts} {
-    set best {}
-    set limit 20.0
-    while {$limit <= 400.0} {
-        lassign [outline $parts $limit] width height
-        set aspect [expr {max($width, $height) / min($width, $height)}]
-        set cost [expr {$width * $height * pow($aspect, 0.25)}]
-        if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
-            set best [list $limit $cost]
-        }
-        set limit [expr {$limit * 1.1}]
-    }
-    return [lindex $best 0]
-}
-
-# Place one line at base y and draw its buses
-#
-# Each bus runs from its trunk, if it has one, to its last strap.  Returns
-# the top of the line and a dict of net to {y x0 x1}.
-proc draw_line {placed base trunk_x} {
-    global bus_pitch
-    set top 0.0
-    foreach info $placed {
-        lassign [dict get $info bbox] bx0 by0 bx1 by1
-        set top [expr {max($top, $by1)}]
-    }
-
-    # find bus heights and spans
-    set spans {}
-    foreach info $placed {
-        set x0 [dict get $info x]
-        foreach strap [dict get $info straps] {
-            dict lappend spans [lindex $strap 1] [expr {$x0 + [lindex $strap 0]}]
-        }
-        foreach exit [dict get $info exits] {
-            dict lappend spans [lindex $exit 2] [expr {$x0 + [lindex $exit 0]}]
-        }
-    }
-    set buses {}
-    set y [expr {$base + $top + 0.45}]
-    foreach net [line_nets $placed] {
-        set xs [dict get $spans $net]
-        if {[dict exists $trunk_x $net]} {
-            lappend xs [dict get $trunk_x $net]
-        }
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        draw::rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        dict set buses $net [list $y $x0 $x1]
-        set y [expr {$y + $bus_pitch}]
-    }
-
-    # place parts and run straps up to their buses
-    foreach info $placed {
-        set x0 [dict get $info x]
-        draw::place [dict get $info cell] [dict get $info id] $x0 $base
-        set w [dict get $info w]
-        foreach strap [dict get $info straps] {
-            lassign $strap xs net
-            set xs [expr {$x0 + $xs}]
-            set yb [lindex [dict get $buses $net] 0]
-            draw::rect m1 [expr {$xs - 0.13}] [expr {$base + $w - 0.1}] \
-                [expr {$xs + 0.13}] [expr {$yb + 0.16}]
-            draw::via1 $xs $yb
-        }
-        foreach exit [dict get $info exits] {
-            lassign $exit xe ye net
-            set xe [expr {$x0 + $xe}]
-            set yb [lindex [dict get $buses $net] 0]
-            draw::rect m1 [expr {$xe - 0.13}] [expr {$base + $ye - 0.1}] \
-                [expr {$xe + 0.13}] [expr {$yb + 0.16}]
-            draw::via1 $xe $yb
-        }
-    }
-    return [list [expr {$y - $bus_pitch + 0.16}] $buses]
-}
-
-# Label a bus near its left end
-proc label_bus {net bus} {
-    lassign $bus y x0 x1
-    draw::rect m2 $x0 [expr {$y - 0.16}] [expr {$x0 + 0.3}] [expr {$y + 0.16}]
-    label $net c m2
 }
 
 proc main {} {
@@ -275,7 +159,7 @@ proc main {} {
     set parts [device_parts $device_order]
 
     # draw device cells
-    set limit [pick_limit $parts]
+    set limit [draw::pick_limit 20.0 [list ::outline $parts]]
     say "drawing [llength $parts] device cells, lines up to [format %.1f $limit] um"
     set lines [concat [build_lines $parts n $limit] [build_lines $parts p $limit]]
     set trunk_x [trunk_places $lines]
@@ -310,7 +194,7 @@ proc main {} {
             set bottom [expr {min($bottom, [lindex [dict get $info bbox] 1])}]
         }
         set base [expr {$y - $bottom}]
-        lassign [draw_line $placed $base $trunk_x] top buses
+        lassign [draw::line $placed $base $trunk_x] top buses
         dict for {net bus} $buses {
             dict lappend bus_at $net $bus
         }
@@ -358,38 +242,12 @@ proc main {} {
         if {![dict exists $bus_at $net]} {
             error "port $net has no bus"
         }
-        label_bus $net [lindex [dict get $bus_at $net] 0]
+        draw::label_bus $net [lindex [dict get $bus_at $net] 0]
         port make $index
         incr index
     }
 
-    # check DRC and report the size
-    say "running DRC"
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    if {$errors eq ""} {
-        set errors 0
-    }
-    lassign [box values] bx0 by0 bx1 by1
-    set dx [draw::um [expr {$bx1 - $bx0}]]
-    set dy [draw::um [expr {$by1 - $by0}]]
-    say [format "size %.2f x %.2f um, %.0f um2" $dx $dy [expr {$dx * $dy}]]
-
-    # write the GDS only from a clean layout
-    save clockgen
-    if {$errors > 0} {
-        foreach {why boxes} [drc listall why] {
-            say "DRC: $why ([llength $boxes])"
-            foreach b [lrange $boxes 0 4] {
-                say "    at [lmap v $b {draw::um $v}]"
-            }
-        }
-        error "$errors DRC errors, no GDS written"
-    }
-    gds write clockgen
-    say "DRC clean, wrote [file join $out clockgen.mag] and clockgen.gds"
+    draw::finish clockgen $out ::say
 }
 
 if {[catch main message]} {

@@ -3,6 +3,7 @@
 namespace eval draw {
     variable scale 200
     variable dry 0
+    variable bus_pitch 0.62
 }
 
 # Convert microns to internal units
@@ -243,4 +244,157 @@ proc draw::m1_to_m3 {x y} {
     via1 $x $y
     square m2 $x $y 0.2
     via2 $x $y
+}
+
+# Order the nets of a line, sources first and gates last
+proc draw::line_nets {placed} {
+    set nets {}
+    foreach info $placed {
+        foreach strap [dict get $info straps] {
+            set net [lindex $strap 1]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    foreach info $placed {
+        foreach exit [dict get $info exits] {
+            set net [lindex $exit 2]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Measure a line from its lowest shape to its top bus
+proc draw::line_height {placed} {
+    variable bus_pitch
+    set top 0.0
+    set bottom 0.0
+    foreach info $placed {
+        lassign [dict get $info bbox] bx0 by0 bx1 by1
+        set top [expr {max($top, $by1)}]
+        set bottom [expr {min($bottom, $by0)}]
+    }
+    set nets [llength [line_nets $placed]]
+    return [expr {$top - $bottom + 0.45 + ($nets - 1) * $bus_pitch + 0.16}]
+}
+
+# Place one line at base y and draw its buses
+#
+# Each bus runs from its trunk, if it has one, to its last strap.  Returns
+# the top of the line and a dict of net to {y x0 x1}.
+proc draw::line {placed base trunk_x} {
+    variable bus_pitch
+    set top 0.0
+    foreach info $placed {
+        lassign [dict get $info bbox] bx0 by0 bx1 by1
+        set top [expr {max($top, $by1)}]
+    }
+
+    # find bus heights and spans
+    set spans {}
+    foreach info $placed {
+        set x0 [dict get $info x]
+        foreach strap [dict get $info straps] {
+            dict lappend spans [lindex $strap 1] [expr {$x0 + [lindex $strap 0]}]
+        }
+        foreach exit [dict get $info exits] {
+            dict lappend spans [lindex $exit 2] [expr {$x0 + [lindex $exit 0]}]
+        }
+    }
+    set buses {}
+    set y [expr {$base + $top + 0.45}]
+    foreach net [line_nets $placed] {
+        set xs [dict get $spans $net]
+        if {[dict exists $trunk_x $net]} {
+            lappend xs [dict get $trunk_x $net]
+        }
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+        dict set buses $net [list $y $x0 $x1]
+        set y [expr {$y + $bus_pitch}]
+    }
+
+    # place parts and run straps up to their buses
+    foreach info $placed {
+        set x0 [dict get $info x]
+        place [dict get $info cell] [dict get $info id] $x0 $base
+        set w [dict get $info w]
+        foreach strap [dict get $info straps] {
+            lassign $strap xs net
+            set xs [expr {$x0 + $xs}]
+            set yb [lindex [dict get $buses $net] 0]
+            rect m1 [expr {$xs - 0.13}] [expr {$base + $w - 0.1}] \
+                [expr {$xs + 0.13}] [expr {$yb + 0.16}]
+            via1 $xs $yb
+        }
+        foreach exit [dict get $info exits] {
+            lassign $exit xe ye net
+            set xe [expr {$x0 + $xe}]
+            set yb [lindex [dict get $buses $net] 0]
+            rect m1 [expr {$xe - 0.13}] [expr {$base + $ye - 0.1}] \
+                [expr {$xe + 0.13}] [expr {$yb + 0.16}]
+            via1 $xe $yb
+        }
+    }
+    return [list [expr {$y - $bus_pitch + 0.16}] $buses]
+}
+
+# Label a bus near its left end
+proc draw::label_bus {net bus} {
+    lassign $bus y x0 x1
+    rect m2 $x0 [expr {$y - 0.16}] [expr {$x0 + 0.3}] [expr {$y + 0.16}]
+    label $net c m2
+}
+
+# Check DRC of a cell, report its size, save it and write its GDS only when clean
+proc draw::finish {cell out report} {
+    {*}$report "running DRC"
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    if {$errors eq ""} {
+        set errors 0
+    }
+    lassign [box values] bx0 by0 bx1 by1
+    set dx [um [expr {$bx1 - $bx0}]]
+    set dy [um [expr {$by1 - $by0}]]
+    {*}$report [format "size %.2f x %.2f um, %.0f um2" $dx $dy [expr {$dx * $dy}]]
+    save $cell
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] {
+            {*}$report "DRC: $why ([llength $boxes])"
+            foreach b [lrange $boxes 0 4] {
+                {*}$report "    at [lmap v $b {um $v}]"
+            }
+        }
+        error "$errors DRC errors, no GDS written"
+    }
+    gds write $cell
+    {*}$report "DRC clean, wrote [file join $out $cell.mag] and $cell.gds"
+}
+
+# Find the line width limit, from start up in steps of 10%, whose outline
+# (width and height from the command prefix) costs least
+#
+# Long narrow outlines are charged a little extra, because their trunks
+# grow with the height.
+proc draw::pick_limit {start outline} {
+    set best {}
+    set limit $start
+    while {$limit <= 400.0} {
+        lassign [{*}$outline $limit] width height
+        set aspect [expr {max($width, $height) / min($width, $height)}]
+        set cost [expr {$width * $height * pow($aspect, 0.25)}]
+        if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
+            set best [list $limit $cost]
+        }
+        set limit [expr {$limit * 1.1}]
+    }
+    return [lindex $best 0]
 }

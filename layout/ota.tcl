@@ -8,75 +8,6 @@ proc say {text} {
 set ports {VDD VSS INP INN OUT IBIAS}
 set probes {TAIL F1 F2 N1 O1 S1 S2 PB PC NC}
 
-# Place one line at base y and draw its buses
-#
-# Each bus runs from its trunk, if it has one, to its last strap.  Returns
-# the top of the line and a dict of net to {y x0 x1}.
-proc draw_line {placed base trunk_x} {
-    global bus_pitch
-    set top 0.0
-    foreach info $placed {
-        lassign [dict get $info bbox] bx0 by0 bx1 by1
-        set top [expr {max($top, $by1)}]
-    }
-
-    # find bus heights and spans
-    set spans {}
-    foreach info $placed {
-        set x0 [dict get $info x]
-        foreach strap [dict get $info straps] {
-            dict lappend spans [lindex $strap 1] [expr {$x0 + [lindex $strap 0]}]
-        }
-        foreach exit [dict get $info exits] {
-            dict lappend spans [lindex $exit 2] [expr {$x0 + [lindex $exit 0]}]
-        }
-    }
-    set buses {}
-    set y [expr {$base + $top + 0.45}]
-    foreach net [line_nets $placed] {
-        set xs [dict get $spans $net]
-        if {[dict exists $trunk_x $net]} {
-            lappend xs [dict get $trunk_x $net]
-        }
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        draw::rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        dict set buses $net [list $y $x0 $x1]
-        set y [expr {$y + $bus_pitch}]
-    }
-
-    # place parts and run straps up to their buses
-    foreach info $placed {
-        set x0 [dict get $info x]
-        draw::place [dict get $info cell] [dict get $info id] $x0 $base
-        set w [dict get $info w]
-        foreach strap [dict get $info straps] {
-            lassign $strap xs net
-            set xs [expr {$x0 + $xs}]
-            set yb [lindex [dict get $buses $net] 0]
-            draw::rect m1 [expr {$xs - 0.13}] [expr {$base + $w - 0.1}] \
-                [expr {$xs + 0.13}] [expr {$yb + 0.16}]
-            draw::via1 $xs $yb
-        }
-        foreach exit [dict get $info exits] {
-            lassign $exit xe ye net
-            set xe [expr {$x0 + $xe}]
-            set yb [lindex [dict get $buses $net] 0]
-            draw::rect m1 [expr {$xe - 0.13}] [expr {$base + $ye - 0.1}] \
-                [expr {$xe + 0.13}] [expr {$yb + 0.16}]
-            draw::via1 $xe $yb
-        }
-    }
-    return [list [expr {$y - $bus_pitch + 0.16}] $buses]
-}
-
-# Label a bus near its left end
-proc label_bus {net bus} {
-    lassign $bus y x0 x1
-    draw::rect m2 $x0 [expr {$y - 0.16}] [expr {$x0 + 0.3}] [expr {$y + 0.16}]
-    label $net c m2
-}
-
 proc main {} {
     global env ports probes line_gap ring_width
 
@@ -159,7 +90,7 @@ proc main {} {
     draw::via2 $x_rz $y_cz
     draw::square m3 $x_rz $y_cz 0.25
     draw::via3 $x_rz $y_cz
-    label_bus CZ [list $y_cz [expr {$x_rz - 0.15}] [expr {$x_rz + 0.15}]]
+    draw::label_bus CZ [list $y_cz [expr {$x_rz - 0.15}] [expr {$x_rz + 0.15}]]
     set x_mid [expr {$cx0 + 0.2 + $cap_w / 2.0}]
     set y_mid [expr {$cy0 + 0.2 + $cap_l / 2.0}]
     draw::rect m4 [expr {$x_rz - 0.25}] [expr {$y_cz - 0.25}] [expr {$x_mid + 0.25}] [expr {$y_cz + 0.25}]
@@ -202,7 +133,7 @@ proc main {} {
             set bottom [expr {min($bottom, [lindex [dict get $info bbox] 1])}]
         }
         set base [expr {$y - $bottom}]
-        lassign [draw_line $placed $base $trunk_x] top buses
+        lassign [draw::line $placed $base $trunk_x] top buses
         dict for {net bus} $buses {
             dict lappend bus_at $net $bus
         }
@@ -268,43 +199,17 @@ proc main {} {
     say "labelling"
     set index 1
     foreach net $ports {
-        label_bus $net [lindex [dict get $bus_at $net] 0]
+        draw::label_bus $net [lindex [dict get $bus_at $net] 0]
         port make $index
         incr index
     }
     foreach net $probes {
         if {[dict exists $bus_at $net]} {
-            label_bus $net [lindex [dict get $bus_at $net] 0]
+            draw::label_bus $net [lindex [dict get $bus_at $net] 0]
         }
     }
 
-    # check DRC and report the size
-    say "running DRC"
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    if {$errors eq ""} {
-        set errors 0
-    }
-    lassign [box values] bx0 by0 bx1 by1
-    set dx [draw::um [expr {$bx1 - $bx0}]]
-    set dy [draw::um [expr {$by1 - $by0}]]
-    say [format "size %.2f x %.2f um, %.0f um2" $dx $dy [expr {$dx * $dy}]]
-
-    # write the GDS only from a clean layout
-    save ota
-    if {$errors > 0} {
-        foreach {why boxes} [drc listall why] {
-            say "DRC: $why ([llength $boxes])"
-            foreach b [lrange $boxes 0 4] {
-                say "    at [lmap v $b {draw::um $v}]"
-            }
-        }
-        error "$errors DRC errors, no GDS written"
-    }
-    gds write ota
-    say "DRC clean, wrote [file join $out ota.mag] and ota.gds"
+    draw::finish ota $out ::say
 }
 
 if {[catch main message]} {

@@ -33,7 +33,6 @@ set plan {
 
 set part_gap 1.1
 set line_gap 0.6
-set bus_pitch 0.62
 set trunk_pitch 0.8
 set ring_width 0.29
 set tap_reach 14.5
@@ -261,33 +260,11 @@ proc draw_parts {lines} {
     return $result
 }
 
-# Order the nets of a line, sources first and gates last
-proc line_nets {placed} {
-    set nets {}
-    foreach info $placed {
-        foreach strap [dict get $info straps] {
-            set net [lindex $strap 1]
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    foreach info $placed {
-        foreach exit [dict get $info exits] {
-            set net [lindex $exit 2]
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    return $nets
-}
-
 # Choose the nets that need met3 trunks, O1 and OUT first
 proc trunk_nets {lines} {
     set counts {}
     foreach line $lines {
-        foreach net [line_nets [lindex $line 1]] {
+        foreach net [draw::line_nets [lindex $line 1]] {
             dict incr counts $net
         }
     }
@@ -313,20 +290,6 @@ proc trunk_places {trunks} {
         set x [expr {$x + ($net eq "O1" ? 2.2 : $trunk_pitch)}]
     }
     return $places
-}
-
-# Measure a line from its lowest shape to its top bus
-proc line_height {placed} {
-    global bus_pitch
-    set top 0.0
-    set bottom 0.0
-    foreach info $placed {
-        lassign [dict get $info bbox] bx0 by0 bx1 by1
-        set top [expr {max($top, $by1)}]
-        set bottom [expr {min($bottom, $by0)}]
-    }
-    set nets [llength [line_nets $placed]]
-    return [expr {$top - $bottom + 0.45 + ($nets - 1) * $bus_pitch + 0.16}]
 }
 
 # Measure from the bottom of a line to its lowest and highest diffusion edge
@@ -364,7 +327,7 @@ proc tap_bars {lines} {
         set depth [expr {$line_gap + 0.2}]
         for {set i $top} {$i >= $bottom} {incr i -1} {
             set placed [lindex $lines $i 1]
-            set height [line_height $placed]
+            set height [draw::line_height $placed]
             lassign [line_diffusion $placed] low high
             if {$depth + $height - $low <= $tap_reach} {
                 set depth [expr {$depth + $height + $line_gap}]
@@ -375,7 +338,7 @@ proc tap_bars {lines} {
             if {$kind ne "n"} {
                 set rise [expr {$ring_width + 0.9 + $high}]
                 foreach line [lrange $lines $bottom $i-1] {
-                    set rise [expr {$rise + [line_height [lindex $line 1]] + $line_gap}]
+                    set rise [expr {$rise + [draw::line_height [lindex $line 1]] + $line_gap}]
                 }
                 if {$rise <= $tap_reach} {
                     break
@@ -400,7 +363,7 @@ proc outline {limit} {
     set height 0.0
     foreach line $lines flag [tap_bars $lines] {
         set width [expr {max($width, [lindex $line 2] + 0.2)}]
-        set height [expr {$height + [line_height [lindex $line 1]] + $line_gap}]
+        set height [expr {$height + [draw::line_height [lindex $line 1]] + $line_gap}]
         if {$flag} {
             set height [expr {$height + 0.2 + $ring_width + 0.9}]
         }
@@ -413,22 +376,8 @@ proc outline {limit} {
 }
 
 # Find the line width limit with the smallest outline
-#
-# Long narrow outlines are charged a little extra, because their trunks
-# grow with the height.
 proc pick_limit {} {
-    set best {}
-    set limit 12.0
-    while {$limit <= 400.0} {
-        lassign [outline $limit] width height
-        set aspect [expr {max($width, $height) / min($width, $height)}]
-        set cost [expr {$width * $height * pow($aspect, 0.25)}]
-        if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
-            set best [list $limit $cost]
-        }
-        set limit [expr {$limit * 1.1}]
-    }
-    return [lindex $best 0]
+    return [draw::pick_limit 12.0 ::outline]
 }
 
 # List the rows of the input pair in the chosen outline
