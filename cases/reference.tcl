@@ -66,3 +66,22 @@ clockgen {
         gate    {n {w 1 l 0.15 m 4} p {w 1 l 0.15 m 4}}
     }
 }
+
+# loop amplifier of hall_bias: sizes in um, resistor lengths in um at 0.35 um
+# width, gate capacitor in F and input step of the current figures in V
+loop_amp {
+    cg 15e-12
+    step 0.9
+    resistors {rb 200 rn 90 rp 40 rd 1000}
+    sizes {
+        pair    {w 2 l 1 m 2}
+        tail    {w 1 l 4 m 3}
+        clamp   {w 4 l 0.15 m 6}
+        fold    {w 2 l 4 m 8}
+        pcasc   {w 2 l 1 m 4}
+        ncasc   {w 1 l 1 m 2}
+        nmirror {w 1 l 4 m 2}
+        nbias   {w 1 l 4 m 4}
+        pbias   {w 2 l 4 m 4}
+    }
+}
