@@ -21,12 +21,12 @@ size: $(OUT)/sizes.json
 $(OUT)/sizes.json: build/gmid/done cases/$(CASE).tcl $(TOOL)
 	./yardsizer size $(CASE)
 
-netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice
+netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice
 
-$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice layout/lib.tcl layout/plan.tcl
+$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param $(OUT)/loop_amp.spice $(OUT)/loop_amp.params.tcl $(OUT)/loop_amp.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice spice/loop_amp.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
-layout: $(OUT)/ota.gds $(OUT)/clockgen.gds
+layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds
 
 $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
@@ -34,6 +34,10 @@ $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 
 $(OUT)/clockgen.gds: $(OUT)/clockgen.params.tcl layout/lib.tcl layout/clockgen.tcl
 	PARAMS=$(OUT)/clockgen.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/clockgen.tcl </dev/null
+	test -s $@
+
+$(OUT)/loop_amp.gds: $(OUT)/loop_amp.params.tcl layout/lib.tcl layout/loop_amp.tcl
+	PARAMS=$(OUT)/loop_amp.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop_amp.tcl </dev/null
 	test -s $@
 
 fingers: $(OUT)/pair_fingers.spice
@@ -46,15 +50,16 @@ extracted: build/extracted/ota.spice
 build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
 	signoff extract signoff/frontend.toml ota
 
-check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds
+check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
 	layout/check_guard $(OUT)/clockgen.mag --cell clockgen --devices '*' --net VSS
+	layout/check_guard $(OUT)/loop_amp.mag --cell loop_amp --devices '*' --net VSS
 
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
-test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice $(OUT)/clockgen.spice
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice
 	tclsh tests/run.tcl
 
 signoff: all
