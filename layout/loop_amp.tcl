@@ -268,9 +268,12 @@ proc make_resistor {name} {
     set entry $resistor($name)
     set length [dict get $entry l]
     set legs [expr {2 * int(ceil($length / (2.0 * $leg_max)))}]
-    set leg [expr {round(double($length) / $legs * 100) / 100.0}]
-    if {abs($leg * $legs - $length) > 0.01} {
-        error "$name: $length um does not split into $legs legs on the grid"
+
+    # take the bends and ends off the legs, because the kit's LVS counts
+    # 0.13 um a leg and 1.07 um for the ends on top of the drawn legs
+    set leg [expr {round((double($length) - 1.07 - 0.13 * $legs) / $legs * 100) / 100.0}]
+    if {$leg < 0.5} {
+        error "$name: $length um is too short for $legs legs"
     }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
         l $leg nx $legs snake 1 guard 0]
@@ -283,25 +286,26 @@ proc make_resistor {name} {
     }
     save loop_amp_$name
 
-    # find both end contacts in the saved cell
+    # find both end contacts in the saved cell, whose units the box scales
     set channel [open loop_amp_$name.mag]
     set text [read $channel]
     close $channel
-    set scale 1
-    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
-    if {[info exists numerator]} {
-        set scale [expr {double($denominator) / $numerator}]
-    }
     set ends {}
+    set xs {}
     set section ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> section]} {
             continue
         }
-        if {$section eq "xpolycontact" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend ends [list [expr {($a + $c) * $scale / 2.0}] [expr {($b + $d) * $scale / 2.0}]]
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d] && $section in {xpolycontact xpolyres}} {
+            lappend xs $a $c
+            if {$section eq "xpolycontact"} {
+                lappend ends [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+            }
         }
     }
+    set scale [expr {double($x1 - $x0) / ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+    set ends [lmap end $ends {lmap value $end {expr {$value * $scale}}}]
     if {[llength $ends] != 2} {
         error "$name: [llength $ends] end contacts, not 2"
     }
