@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`). The two blocks around it are not built yet, and `signoff/pending` lists everything that is still open.
+yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), and the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`). The two blocks around them are not built yet, and `signoff/pending` lists everything that is still open.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 |---|---|
 | `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
 | `yardsizer size CASE` | sizes the OTA of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
-| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` from the `clockgen` block of the case, and writes the layout and bench parameter files |
+| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, and writes the layout and bench parameter files |
 
 `yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
 
@@ -79,6 +79,10 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 | `ota_offset` | `out_offset_v`, `vos_mv` | `OUT - VREF` in the DC configuration, and the same over the noise gain in mV |
 | `phases` | `gap_min_ns`, `gap_max_ns` | least and greatest non-overlap gap of `clockgen` between `P1` and `P2`, both ways, at 8 MHz and 4 MHz |
 | | `advance_min_ns` | least time by which `P1A` and `P2A` fall before `P1` and `P2` |
+| `loop_amp` | `gm_us`, `gm_cg_per_s` | transconductance of `loop_amp` into `G` held at `VDD - 0.75 V`, and the same over `cg` (15 pF) |
+| | `a0_db` | least DC gain from the inputs to `G` with `G` held by a servo at `VDD - 1.1 V`, `VDD - 0.75 V` and `VDD - 0.4 V` |
+| | `isource_ua`, `isink_ua`, `imax_ua` | current into and out of `G` for an input step of `step` (0.9 V) both ways, and the lesser of the two |
+| | `idd_ua` | VDD current of `loop_amp` |
 
 `ota_gain` moves `OUT` with a DC current into the virtual ground, which flows through the 1 TOhm DC path of the integrator, and checks with an operating point that `OUT` sits within 10 mV of each level. `a0_swing_db` is left out when a level is not reached.
 
@@ -131,7 +135,7 @@ It ends in `dummies: PASS` or `dummies: FAIL` with the reason, and exits non-zer
 
 Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). The rings cover the lines near them, and a wide column leaves the middle of the other lines too far from the rings at its sides. The generator then draws a contacted tap bar across the column under such a line (p+ on `VSS` under n lines and the pair, n+ on `VDD` in the well), so that no diffusion is more than 14.5 um from a tap.
 
-`layout/clockgen.tcl` draws `clockgen` from `build/CASE/clockgen.params.tcl`, one subcell for each transistor, inside one p+ ring on `VSS`, and `make check-guard` checks that ring too.
+`layout/clockgen.tcl` draws `clockgen` from `build/CASE/clockgen.params.tcl`, one subcell for each transistor, inside one p+ ring on `VSS`, and `make check-guard` checks that ring too. `layout/loop_amp.tcl` draws `loop_amp` in the same way from `build/CASE/loop_amp.params.tcl`, with its four resistors from the kit's generator in a row under the transistors, and `make check-guard` checks its ring as well.
 
 ## Repository
 
