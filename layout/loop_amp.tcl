@@ -262,7 +262,9 @@ proc resistor_nets {} {
 }
 
 # Generate one resistor as a snake with an even leg count, so that both
-# ends land at its bottom.  Returns {cell width height x_a x_b y_ends}.
+# ends land at its bottom.  Returns the cell, its width and height, the x of
+# both ends and their y from its lower left corner, and that corner in the
+# cell's own coordinates.
 proc make_resistor {name} {
     global resistor leg_max
     set entry $resistor($name)
