@@ -56,7 +56,7 @@ The figures below come from `signoff sim signoff/frontend.toml loop_amp` on the 
 
 The schematic reads the same figures within 0.01 dB and 0.1%, because every figure is taken at DC or at 10 mHz.
 
-The rows leave out the two MiM corners, because `CG` lies in `hall_bias` and those corners move it together with the resistors of this cell. At `tt_caplow` (resistors and MiM capacitors low) and 1.8 V, `RD` is lower and the transconductance reads 0.293 uS, which is 19600 /s on 15 pF but 23000 /s on a `CG` 15% low. `hall_bias` must therefore size `CG` at about 17.6 pF, or `rd` must be lengthened, before its loop rows run at that corner. The gain reads 44.3 dB there and the largest current 0.52 uA, and at `tt_caphigh` the figures are 0.218 uS, 45.5 dB and 0.39 uA (0.34 uA at 1.62 V).
+The rows leave out the two MiM corners, because `CG` lies in `hall_bias` and those corners move it together with the resistors of this cell. At `tt_caplow` (resistors and MiM capacitors low) and 1.8 V, `RD` is lower and the transconductance reads 0.293 uS, which is 19600 /s on 15 pF but 23000 /s on a `CG` 15% low. `hall_bias` must therefore size `CG` at 17.3 pF or more, or `rd` must be lengthened, before its loop rows run at that corner. The gain reads 44.3 dB there and the largest current 0.52 uA, and at `tt_caphigh` the figures are 0.218 uS, 45.5 dB and 0.39 uA (0.34 uA at 1.62 V).
 
 ## Design numbers
 
