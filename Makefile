@@ -32,11 +32,11 @@ $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
 	test -s $@
 
-$(OUT)/clockgen.gds: $(OUT)/clockgen.params.tcl layout/lib.tcl layout/clockgen.tcl
+$(OUT)/clockgen.gds: $(OUT)/clockgen.params.tcl layout/lib.tcl layout/rows.tcl layout/clockgen.tcl
 	PARAMS=$(OUT)/clockgen.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/clockgen.tcl </dev/null
 	test -s $@
 
-$(OUT)/loop_amp.gds: $(OUT)/loop_amp.params.tcl layout/lib.tcl layout/loop_amp.tcl
+$(OUT)/loop_amp.gds: $(OUT)/loop_amp.params.tcl layout/lib.tcl layout/rows.tcl layout/loop_amp.tcl
 	PARAMS=$(OUT)/loop_amp.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop_amp.tcl </dev/null
 	test -s $@
 
