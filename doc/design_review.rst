@@ -167,8 +167,8 @@ The findings O1 to O9 came from the design review of the landed OTA, which looke
      - The start-up of ``hall_bias`` is slew-limited when the loop amplifier's output current is divided by a mirror.
      - A largest amplifier current of at least ``CG`` x 1 V / 50 us, and ``G`` clamped past the mirror's off point.
      - serious
-     - ``startup`` bench from discharged nodes, both clock orders.
-     - pending, ``hall_bias`` is not built
+     - ``startup`` bench from discharged nodes, both clock orders. The own row ``loop_amp_imax`` holds the amplifier's lesser output current at 0.3 uA or more.
+     - partly, ``loop_amp`` meets ``loop_amp_imax``; ``startup`` waits for ``hall_bias``
    * - H2
      - Standard-threshold switches at 0.9 V barely conduct at ss, -40 C and 1.62 V, so the charge packet depends on the clock.
      - Low-threshold transmission gates sized for an on-resistance times ``Cr`` of at most one eighth of a phase.
@@ -179,8 +179,8 @@ The findings O1 to O9 came from the design review of the landed OTA, which looke
      - The loop amplifier's finite gain was missing from the budget of ``Ih``.
      - ``loop_amp`` has at least 40 dB, and the term is carried in the prediction.
      - moderate
-     - Own row on ``ih_clock.ih_err_pct``.
-     - pending, ``hall_bias`` is not built
+     - Own row ``loop_amp_a0`` (at least 40 dB over the range of ``G``), and the own row on ``ih_clock.ih_err_pct``.
+     - partly, ``loop_amp`` meets ``loop_amp_a0``; the term in the prediction of ``Ih`` waits for ``hall_bias``
    * - H4
      - The ``phases`` bench never ran at 1.62 V.
      - The nine corners at 1.8 V and 1.62 V.
