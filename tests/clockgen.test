@@ -179,11 +179,11 @@ test clockgen-emit-params {the layout parameters list every transistor of the ne
 } -result {1 1 1}
 
 test clockgen-case-bad-stages {a delay stage count of 0 is refused} -body {
-    yardsizer::clockgen_block [file join $::cases clockgen no_stages.tcl]
+    yardsizer::clockgen_block [edited_case no_stages "    delay_stages 1\n" "    delay_stages 0\n"]
 } -returnCodes error -match glob -result {*delay_stages must be a positive integer*}
 
 test clockgen-case-no-role {a case without a driver role is refused} -body {
-    yardsizer::clockgen_block [file join $::cases clockgen no_driver.tcl]
+    yardsizer::clockgen_block [edited_case no_driver "        driver  {n {w 1 l 0.15 m 2} p {w 1 l 0.15 m 4}}\n" ""]
 } -returnCodes error -match glob -result {*have no role 'driver'*}
 
 # schematic at tt

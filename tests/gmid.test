@@ -143,7 +143,8 @@ test gmid-command-fails-on-an-unknown-case {--case nocase exits 1 and names the 
 
 test gmid-command-fails-on-a-garbled-finger {--case bad_finger.tcl (pair finger 4x) exits 1 before any run} -body {
     set out [file join $::gscratch badfinger]
-    lassign [run_tool gmid --case [gcase bad_finger.tcl] --out $out] code output
+    set case [edited_case bad_finger "pair    \{device nfet l 0.5 finger 4 " "pair    \{device nfet l 0.5 finger 4x "]
+    lassign [run_tool gmid --case $case --out $out] code output
     list $code $output [file exists $out]
 } -match glob -result {1 {*bad_finger.tcl: ota role pair: finger width '4x' is not a positive number of um*} 0}
 
@@ -154,7 +155,8 @@ test gmid-case-widths-of-the-reference-case {nfet fingers 1, 2 and 4 um, pfet fi
 } -result {nfet_01v8 {1 2 4} pfet_01v8 {1 5}}
 
 test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds hall_bias roles at 3, 0.42 and 2 um} -body {
-    yardsizer::gmid_case_widths [yardsizer::read_case [gcase two_blocks.tcl]]
+    set block "hall_bias {\n    current 20e-6\n    roles {\n        mirror   {device nfet l 1 finger 3 gm_id 12}\n        switch   {device pfet l 0.15 finger 0.42}\n        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}\n    }\n}\n\n# OTA\n"
+    yardsizer::gmid_case_widths [yardsizer::read_case [edited_case two_blocks "# OTA\n" $block]]
 } -result {nfet_01v8 {1 2 3 4} pfet_01v8 {0.42 1 5}}
 
 test gmid-case-widths-sort-in-both-orders {fingers 5 then 0.5, and 0.5 then 5} -body {

@@ -154,19 +154,19 @@ test loop_amp-no-cell {a deck without the loop_amp cell gives no figure} -body {
 } -result 0
 
 test loop_amp-case-no-clamp {a case without a clamp role is refused} -body {
-    yardsizer::loop_amp_block [file join $::cases loop_amp no_clamp.tcl]
+    yardsizer::loop_amp_block [edited_case no_clamp "        clamp   {w 4 l 0.15 m 6}\n" ""]
 } -returnCodes error -match glob -result {*sizes have no role 'clamp'*}
 
 test loop_amp-case-bad-step {a step that is no number is refused} -body {
-    yardsizer::loop_amp_block [file join $::cases loop_amp bad_step.tcl]
+    yardsizer::loop_amp_block [edited_case bad_step "    step 0.9\n" "    step large\n"]
 } -returnCodes error -match glob -result {*step must be a positive number*}
 
 test loop_amp-case-short-resistor {a degeneration resistor of 0.2 um is refused} -body {
-    yardsizer::loop_amp_block [file join $::cases loop_amp short_resistor.tcl]
+    yardsizer::loop_amp_block [edited_case short_resistor "rd 1000" "rd 0.2"]
 } -returnCodes error -match glob -result {*resistor rd length must be at least 0.5 um*}
 
 test loop_amp-case-no-resistors {a case without resistor lengths is refused} -body {
-    yardsizer::loop_amp_block [file join $::cases loop_amp no_resistors.tcl]
+    yardsizer::loop_amp_block [edited_case no_resistors "    resistors {rb 200 rn 90 rp 40 rd 1000}\n" ""]
 } -returnCodes error -match glob -result {*loop_amp has no 'resistors'*}
 
 # emitted netlist

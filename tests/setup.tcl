@@ -21,3 +21,18 @@ file mkdir $::scratch
 proc ::tcltest::cleanupTestsHook {} {
     file delete -force $::scratch
 }
+
+# write the reference case with one edit into the scratch folder; the edit
+# must take, so a changed reference case cannot leave a test checking nothing
+proc edited_case {name from to} {
+    set channel [open [file join $::root cases reference.tcl]]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} { error "the reference case has no '$from'" }
+    set path [file join $::scratch $name.tcl]
+    file mkdir $::scratch
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
