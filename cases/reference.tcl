@@ -85,3 +85,26 @@ loop_amp {
         pbias   {w 2 l 4 m 4}
     }
 }
+
+# Hall bias: clocks of the ih_clock bench in Hz, the MiM array of the SC
+# resistor (columns and rows of unit positions, the units beyond the
+# resistor's count and one ring around them are dummies), sizes in um,
+# resistor lengths in um at 0.35 um width; the mirror and cascode sizes are
+# those of one unit of the mirror
+hall_bias {
+    clocks {8e6 4e6}
+    ibias_load 0.8
+    cr_array {cols 7 rows 6}
+    resistors {rf 80 rpc 70}
+    sizes {
+        mirror {w 6 l 4 m 5}
+        casc   {w 5 l 0.5 m 2}
+        cbias  {w 1 l 4 m 1}
+        swn    {w 4 l 0.15 m 1}
+        swp    {w 4 l 0.35 m 2}
+        swg    {w 2 l 0.15 m 1}
+        cx     {w 8 l 8 m 34}
+        cg     {w 8 l 8 m 32}
+        cf     {w 8 l 8 m 4}
+    }
+}
