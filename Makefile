@@ -26,7 +26,7 @@ netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hal
 $(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param $(OUT)/loop_amp.spice $(OUT)/loop_amp.params.tcl $(OUT)/loop_amp.param $(OUT)/hall_bias.spice $(OUT)/hall_bias.params.tcl $(OUT)/hall_bias.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice spice/loop_amp.spice spice/hall_bias.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
-layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds
+layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds
 
 $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
@@ -40,6 +40,10 @@ $(OUT)/loop_amp.gds: $(OUT)/loop_amp.params.tcl layout/lib.tcl layout/rows.tcl l
 	PARAMS=$(OUT)/loop_amp.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop_amp.tcl </dev/null
 	test -s $@
 
+$(OUT)/hall_bias.gds: $(OUT)/hall_bias.params.tcl $(OUT)/clockgen.gds $(OUT)/loop_amp.gds layout/lib.tcl layout/rows.tcl layout/hall_bias.tcl
+	PARAMS=$(OUT)/hall_bias.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/hall_bias.tcl </dev/null
+	test -s $@
+
 fingers: $(OUT)/pair_fingers.spice
 
 $(OUT)/pair_fingers.spice: $(OUT)/ota.params.tcl $(OUT)/sizes.json layout/lib.tcl layout/plan.tcl layout/pair_fingers.tcl
@@ -50,11 +54,12 @@ extracted: build/extracted/ota.spice
 build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
 	signoff extract signoff/frontend.toml ota
 
-check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds
+check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
 	layout/check_guard $(OUT)/clockgen.mag --cell clockgen --devices '*' --net VSS
 	layout/check_guard $(OUT)/loop_amp.mag --cell loop_amp --devices '*' --net VSS
+	layout/check_guard $(OUT)/hall_bias.mag --cell hall_bias --devices '*' --net VSS
 
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS

@@ -88,13 +88,15 @@ loop_amp {
 
 # Hall bias: clocks of the ih_clock bench in Hz, the MiM array of the SC
 # resistor (columns and rows of unit positions, the units beyond the
-# resistor's count and one ring around them are dummies), sizes in um,
-# resistor lengths in um at 0.35 um width; the mirror and cascode sizes are
-# those of one unit of the mirror
+# resistor's count and one ring around them are dummies), the lines that the
+# mirror's bottom devices are laid out in (two dummy fingers at each end of
+# every line), sizes in um, resistor lengths in um at 0.35 um width; the
+# mirror and cascode sizes are those of one unit of the mirror
 hall_bias {
     clocks {8e6 4e6}
     ibias_load 0.8
     cr_array {cols 7 rows 6}
+    mirror_lines 5
     resistors {rf 80 rpc 70}
     sizes {
         mirror {w 6 l 4 m 5}

@@ -4,6 +4,7 @@ namespace eval draw {
     variable scale 200
     variable dry 0
     variable bus_pitch 0.62
+    variable bus_widths {}
 }
 
 # Convert microns to internal units
@@ -88,7 +89,8 @@ namespace eval draw {
 # their exits outwards in the order of bars.  The origin is the lower left
 # corner of the diffusion.  Returns a dict with the strip width, the drain
 # and source straps {x net}, the gate exits {x y net} and the bounding box.
-proc draw::strip {kind w l columns gates bars} {
+# A flavour of lvt marks every gate as a low-threshold device.
+proc draw::strip {kind w l columns gates bars {flavour svt}} {
     variable bar_gap
     variable bar_height
     variable exit_offset
@@ -106,6 +108,9 @@ proc draw::strip {kind w l columns gates bars} {
     } else {
         set diff pdiff
         set contact pdc
+    }
+    if {$flavour ni {svt lvt}} {
+        error "strip: flavour '$flavour' is neither svt nor lvt"
     }
 
     # paint the diffusion
@@ -125,6 +130,9 @@ proc draw::strip {kind w l columns gates bars} {
             set y0 [expr {-$bar_gap - $bar_height}]
         }
         rect poly $x0 $y0 [expr {$x0 + $l}] $y1
+        if {$flavour eq "lvt"} {
+            rect ${kind}fetlvt $x0 0 [expr {$x0 + $l}] $w
+        }
         dict lappend fingers $bar $x0
     }
 
@@ -246,6 +254,20 @@ proc draw::m1_to_m3 {x y} {
     via2 $x $y
 }
 
+# Join a met2 bus to a met3 trunk where they cross, with a single via2 or,
+# where either is wide, an array of them over the crossing
+proc draw::bus_via2 {x trunk_width y bus_width} {
+    if {$trunk_width <= 0.4 && $bus_width <= 0.32} {
+        via2 $x $y
+        return
+    }
+    set half_x [expr {max(0.14, $trunk_width / 2.0 - 0.1)}]
+    set half_y [expr {max(0.14, $bus_width / 2.0 - 0.1)}]
+    rect m2 [expr {$x - $half_x - 0.06}] [expr {$y - $half_y - 0.06}] \
+        [expr {$x + $half_x + 0.06}] [expr {$y + $half_y + 0.06}]
+    rect via2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
 # Order the nets of a line, sources first and gates last
 proc draw::line_nets {placed} {
     set nets {}
@@ -268,9 +290,40 @@ proc draw::line_nets {placed} {
     return $nets
 }
 
+# Give the width of a bus, wider for the nets listed in bus_widths
+proc draw::bus_width {net} {
+    variable bus_widths
+    if {[dict exists $bus_widths $net]} {
+        return [dict get $bus_widths $net]
+    }
+    return 0.32
+}
+
+# Stack buses from their lowest edge, 0.3 um apart or 0.4 um beside a wide
+# one.  Returns the centre of every bus and the height of the stack.
+proc draw::bus_stack {nets} {
+    variable bus_pitch
+    set centres {}
+    set edge 0.0
+    set previous ""
+    foreach net $nets {
+        set half [expr {[bus_width $net] / 2.0}]
+        if {$previous ne ""} {
+            set gap [expr {$bus_pitch - 0.32}]
+            if {$half > 0.16 || $previous > 0.16} {
+                set gap [expr {max($gap, 0.4)}]
+            }
+            set edge [expr {$edge + $gap}]
+        }
+        lappend centres [expr {$edge + $half}]
+        set edge [expr {$edge + 2 * $half}]
+        set previous $half
+    }
+    return [list $centres $edge]
+}
+
 # Measure a line from its lowest shape to its top bus
 proc draw::line_height {placed} {
-    variable bus_pitch
     set top 0.0
     set bottom 0.0
     foreach info $placed {
@@ -278,16 +331,15 @@ proc draw::line_height {placed} {
         set top [expr {max($top, $by1)}]
         set bottom [expr {min($bottom, $by0)}]
     }
-    set nets [llength [line_nets $placed]]
-    return [expr {$top - $bottom + 0.45 + ($nets - 1) * $bus_pitch + 0.16}]
+    lassign [bus_stack [line_nets $placed]] centres height
+    return [expr {$top - $bottom + 0.29 + $height}]
 }
 
 # Place one line at base y and draw its buses
 #
 # Each bus runs from its trunk, if it has one, to its last strap.  Returns
-# the top of the line and a dict of net to {y x0 x1}.
+# the top of the line and a dict of net to {y x0 x1 width}.
 proc draw::line {placed base trunk_x} {
-    variable bus_pitch
     set top 0.0
     foreach info $placed {
         lassign [dict get $info bbox] bx0 by0 bx1 by1
@@ -306,17 +358,20 @@ proc draw::line {placed base trunk_x} {
         }
     }
     set buses {}
-    set y [expr {$base + $top + 0.45}]
-    foreach net [line_nets $placed] {
+    set nets [line_nets $placed]
+    lassign [bus_stack $nets] centres height
+    set floor [expr {$base + $top + 0.29}]
+    foreach net $nets centre $centres {
+        set y [expr {$floor + $centre}]
+        set half [expr {[bus_width $net] / 2.0}]
         set xs [dict get $spans $net]
         if {[dict exists $trunk_x $net]} {
             lappend xs [dict get $trunk_x $net]
         }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        dict set buses $net [list $y $x0 $x1]
-        set y [expr {$y + $bus_pitch}]
+        rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+        dict set buses $net [list $y $x0 $x1 [expr {2 * $half}]]
     }
 
     # place parts and run straps up to their buses
@@ -341,7 +396,7 @@ proc draw::line {placed base trunk_x} {
             via1 $xe $yb
         }
     }
-    return [list [expr {$y - $bus_pitch + 0.16}] $buses]
+    return [list [expr {$floor + $height}] $buses]
 }
 
 # Label a bus near its left end

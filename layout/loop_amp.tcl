@@ -8,7 +8,6 @@ proc say {text} {
 }
 
 
-set leg_max 25.0
 set resistor_gap 2.0
 
 # List the nets at the ends of every resistor
@@ -24,66 +23,6 @@ proc resistor_nets {} {
         }
     }
     return $nets
-}
-
-# Generate one resistor as a snake with an even leg count, so that both
-# ends land at its bottom.  Returns the cell, its width and height, the x of
-# both ends and their y from its lower left corner, and that corner in the
-# cell's own coordinates.
-proc make_resistor {name} {
-    global resistor leg_max
-    set entry $resistor($name)
-    set length [dict get $entry l]
-    set legs [expr {2 * int(ceil($length / (2.0 * $leg_max)))}]
-
-    # take the bends and ends off the legs, because the kit's LVS counts
-    # 0.13 um a leg and 1.07 um for the ends on top of the drawn legs
-    set leg [expr {round((double($length) - 1.07 - 0.13 * $legs) / $legs * 100) / 100.0}]
-    if {$leg < 0.5} {
-        error "$name: $length um is too short for $legs legs"
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        l $leg nx $legs snake 1 guard 0]
-    cellname rename $cell loop_amp_$name
-    load loop_amp_$name
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    if {$y1 <= $y0} {
-        error "the resistor generator drew nothing for $name"
-    }
-    save loop_amp_$name
-
-    # find both end contacts in the saved cell, whose units the box scales
-    set channel [open loop_amp_$name.mag]
-    set text [read $channel]
-    close $channel
-    set ends {}
-    set xs {}
-    set section ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} {
-            continue
-        }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d] && $section in {xpolycontact xpolyres}} {
-            lappend xs $a $c
-            if {$section eq "xpolycontact"} {
-                lappend ends [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
-            }
-        }
-    }
-    set scale [expr {double($x1 - $x0) / ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-    set ends [lmap end $ends {lmap value $end {expr {$value * $scale}}}]
-    if {[llength $ends] != 2} {
-        error "$name: [llength $ends] end contacts, not 2"
-    }
-    set ends [lsort -real -index 0 $ends]
-    lassign $ends end_a end_b
-    if {[lindex $end_a 1] != [lindex $end_b 1] || [lindex $end_a 1] > ($y0 + $y1) / 2.0} {
-        error "$name: the ends are not both at the bottom"
-    }
-    return [list loop_amp_$name [draw::um [expr {$x1 - $x0}]] [draw::um [expr {$y1 - $y0}]] \
-        [draw::um [expr {[lindex $end_a 0] - $x0}]] [draw::um [expr {[lindex $end_b 0] - $x0}]] \
-        [draw::um [expr {[lindex $end_a 1] - $y0}]] [draw::um $x0] [draw::um $y0]]
 }
 
 # Place the resistors in a row above their buses and return the top of the
@@ -121,10 +60,7 @@ proc draw_resistors {trunk_x} {
         set xs [list [dict get $trunk_x $net]]
         foreach end [dict get $spans $net] {
             lassign $end xe ye
-            draw::rect li [expr {$xe - 0.1}] [expr {$ye - 0.3}] [expr {$xe + 0.1}] [expr {$ye + 0.3}]
-            draw::square mcon $xe $ye 0.085
-            draw::rect m1 [expr {$xe - 0.13}] [expr {$y - 0.16}] [expr {$xe + 0.13}] [expr {$ye + 0.2}]
-            draw::via1 $xe $y
+            resistor_end $xe $ye $y
             lappend xs $xe
         }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]

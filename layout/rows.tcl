@@ -2,8 +2,8 @@
 
 set part_gap 1.1
 set line_gap 0.6
-set trunk_pitch 0.8
 set ring_width 0.29
+set leg_max 25.0
 
 # Read one device of the parameter file, rounded to the grid
 proc read_device {name} {
@@ -24,20 +24,27 @@ proc read_device {name} {
     if {$type ni {n p}} {
         error "$name has type '$type', not n or p"
     }
-    return [list $type $w $l $m [dict get $entry d] [dict get $entry g] [dict get $entry s]]
+    set flavour svt
+    if {[dict exists $entry flavour]} {
+        set flavour [dict get $entry flavour]
+    }
+    if {$flavour ni {svt lvt}} {
+        error "$name has flavour '$flavour', not svt or lvt"
+    }
+    return [list $type $w $l $m [dict get $entry d] [dict get $entry g] [dict get $entry s] $flavour]
 }
 
 # List every device as a part of one strip, in the order of the netlist
 proc device_parts {order} {
     set parts {}
     foreach name $order {
-        lassign [read_device $name] type w l m d g s
+        lassign [read_device $name] type w l m d g s flavour
         set columns {}
         for {set i 0} {$i <= $m} {incr i} {
             lappend columns [expr {$i % 2 ? $d : $s}]
         }
         set gates [lrepeat $m $g]
-        lappend parts [list $name $type $w $l $columns $gates [dict create $g {top left}]]
+        lappend parts [list $name $type $w $l $columns $gates [dict create $g {top left}] $flavour]
     }
     return $parts
 }
@@ -49,15 +56,18 @@ proc build_lines {parts kind limit} {
     set placed {}
     set x 0.2
     foreach part $parts {
-        lassign $part id type w l columns gates bars
+        lassign $part id type w l columns gates bars flavour
         if {$type ne $kind} {
             continue
+        }
+        if {$flavour eq ""} {
+            set flavour svt
         }
         set cell ${::cell_name}_$id
         if {!$draw::dry} {
             draw::new_cell $cell
         }
-        set info [draw::strip $type $w $l $columns $gates $bars]
+        set info [draw::strip $type $w $l $columns $gates $bars $flavour]
         if {!$draw::dry} {
             save $cell
         }
@@ -83,9 +93,83 @@ proc build_lines {parts kind limit} {
     return $lines
 }
 
-# Choose the nets that need met3 trunks, the supplies first
+# Generate one resistor as a snake with an even leg count, so that both
+# ends land at its bottom.  Returns the cell, its width and height, the x of
+# both ends and their y from its lower left corner, and that corner in the
+# cell's own coordinates.
+proc make_resistor {name} {
+    global resistor leg_max
+    set entry $resistor($name)
+    set length [dict get $entry l]
+    set legs [expr {2 * int(ceil($length / (2.0 * $leg_max)))}]
+
+    # take the bends and ends off the legs, because the kit's LVS counts
+    # 0.13 um a leg and 1.07 um for the ends on top of the drawn legs
+    set leg [expr {round((double($length) - 1.07 - 0.13 * $legs) / $legs * 100) / 100.0}]
+    if {$leg < 0.5} {
+        error "$name: $length um is too short for $legs legs"
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+        l $leg nx $legs snake 1 guard 0]
+    set own ${::cell_name}_$name
+    cellname rename $cell $own
+    load $own
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    if {$y1 <= $y0} {
+        error "the resistor generator drew nothing for $name"
+    }
+    save $own
+
+    # find both end contacts in the saved cell, whose units the box scales
+    set channel [open $own.mag]
+    set text [read $channel]
+    close $channel
+    set ends {}
+    set xs {}
+    set section ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            continue
+        }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d] && $section in {xpolycontact xpolyres}} {
+            lappend xs $a $c
+            if {$section eq "xpolycontact"} {
+                lappend ends [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+            }
+        }
+    }
+    set scale [expr {double($x1 - $x0) / ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+    set ends [lmap end $ends {lmap value $end {expr {$value * $scale}}}]
+    if {[llength $ends] != 2} {
+        error "$name: [llength $ends] end contacts, not 2"
+    }
+    set ends [lsort -real -index 0 $ends]
+    lassign $ends end_a end_b
+    if {[lindex $end_a 1] != [lindex $end_b 1] || [lindex $end_a 1] > ($y0 + $y1) / 2.0} {
+        error "$name: the ends are not both at the bottom"
+    }
+    return [list $own [draw::um [expr {$x1 - $x0}]] [draw::um [expr {$y1 - $y0}]] \
+        [draw::um [expr {[lindex $end_a 0] - $x0}]] [draw::um [expr {[lindex $end_b 0] - $x0}]] \
+        [draw::um [expr {[lindex $end_a 1] - $y0}]] [draw::um $x0] [draw::um $y0]]
+}
+
+# Take a resistor end at x, ye down to the met2 bus at y
+proc resistor_end {x ye y} {
+    draw::rect li [expr {$x - 0.1}] [expr {$ye - 0.3}] [expr {$x + 0.1}] [expr {$ye + 0.3}]
+    draw::square mcon $x $ye 0.085
+    draw::rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ye + 0.2}]
+    draw::via1 $x $y
+}
+
+# Give the width of a met3 trunk, as wide as the net's bus where that is wide
+proc trunk_width {net} {
+    return [expr {max(0.4, [draw::bus_width $net])}]
+}
+
+# Choose the nets that need met3 trunks, the supplies first, and place them
+# 0.4 um apart from x = 0.3
 proc trunk_places {lines {extra {}}} {
-    global trunk_pitch
     set counts {}
     foreach net $extra {
         dict set counts $net 2
@@ -95,15 +179,32 @@ proc trunk_places {lines {extra {}}} {
             dict incr counts $net
         }
     }
-    set places [dict create VSS 0.5 VDD [expr {0.5 + $trunk_pitch}]]
-    set x [expr {0.5 + 2 * $trunk_pitch}]
-    dict for {net count} $counts {
-        if {$count > 1 && ![dict exists $places $net]} {
-            dict set places $net $x
-            set x [expr {$x + $trunk_pitch}]
+    set places {}
+    set edge 0.3
+    foreach net [concat {VSS VDD} [dict keys $counts]] {
+        if {[dict exists $places $net]} {
+            continue
         }
+        if {$net ni {VSS VDD} && [dict get $counts $net] < 2} {
+            continue
+        }
+        set half [expr {[trunk_width $net] / 2.0}]
+        if {[dict size $places]} {
+            set edge [expr {$edge + 0.4}]
+        }
+        dict set places $net [expr {$edge + $half}]
+        set edge [expr {$edge + 2 * $half}]
     }
     return $places
+}
+
+# Find the right edge of the trunks
+proc trunk_right {places} {
+    set right 0.0
+    dict for {net x} $places {
+        set right [expr {max($right, $x + [trunk_width $net] / 2.0)}]
+    }
+    return $right
 }
 
 # Estimate the outline for one line width limit
@@ -113,13 +214,30 @@ proc outline {parts extra limit} {
     set lines [concat [build_lines $parts n $limit] [build_lines $parts p $limit]]
     set draw::dry 0
     set places [trunk_places $lines $extra]
-    set width [expr {[tcl::mathfunc::max {*}[dict values $places]] + 0.5}]
+    set width [expr {[trunk_right $places] + 0.3}]
     set height 0.0
     foreach line $lines {
         set width [expr {max($width, [lindex $line 2] + 0.2)}]
         set height [expr {$height + [draw::line_height [lindex $line 1]] + $line_gap + 0.2 + $ring_width + 0.9}]
     }
     return [list [expr {$width + 4.0}] [expr {$height + 5.0}]]
+}
+
+# Pick the first of the widest buses {y x0 x1 ?width?} of a net
+proc widest_bus {buses} {
+    set best {}
+    set most 0.0
+    foreach bus $buses {
+        set width [lindex $bus 3]
+        if {$width eq ""} {
+            set width 0.32
+        }
+        if {$width > $most} {
+            set best $bus
+            set most $width
+        }
+    }
+    return $best
 }
 
 # Stack the lines from y up, each on a tap bar of the other type, with one
@@ -173,9 +291,17 @@ proc stack_lines {cell lines trunk_x width y bus_at ports out} {
     # run the trunks with a via at every bus and tap of their net
     say "drawing [dict size $trunk_x] trunks"
     dict for {net xt} $trunk_x {
-        set ys [lmap bus [dict get $bus_at $net] {lindex $bus 0}]
-        foreach yb $ys {
-            draw::via2 $xt $yb
+        set half [expr {[trunk_width $net] / 2.0}]
+        set ys {}
+        set reach 0.2
+        foreach bus [dict get $bus_at $net] {
+            lassign $bus yb bx0 bx1 bus_width
+            if {$bus_width eq ""} {
+                set bus_width 0.32
+            }
+            draw::bus_via2 $xt [expr {2 * $half}] $yb $bus_width
+            lappend ys $yb
+            set reach [expr {max($reach, $bus_width / 2.0)}]
         }
         if {[dict exists $taps $net]} {
             foreach yt [dict get $taps $net] {
@@ -185,7 +311,7 @@ proc stack_lines {cell lines trunk_x width y bus_at ports out} {
         }
         set y0 [tcl::mathfunc::min {*}$ys]
         set y1 [tcl::mathfunc::max {*}$ys]
-        draw::rect m3 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
+        draw::rect m3 [expr {$xt - $half}] [expr {$y0 - $reach}] [expr {$xt + $half}] [expr {$y1 + $reach}]
     }
 
     # label ports in order
@@ -195,7 +321,7 @@ proc stack_lines {cell lines trunk_x width y bus_at ports out} {
         if {![dict exists $bus_at $net]} {
             error "port $net has no bus"
         }
-        draw::label_bus $net [lindex [dict get $bus_at $net] 0]
+        draw::label_bus $net [widest_bus [dict get $bus_at $net]]
         port make $index
         incr index
     }

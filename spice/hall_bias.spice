@@ -40,4 +40,8 @@ XMBC IBIAS VPC NB VDD sky130_fd_pr__pfet_01v8_lvt w=@CASC_W@ l=@CASC_L@ m=@CASC_
 XMO NO GF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=@MIRROR_W@ l=@MIRROR_L@ m=@OUT_M@
 XMOC IHALL VPC NO VDD sky130_fd_pr__pfet_01v8_lvt w=@CASC_W@ l=@CASC_L@ m=@CASC_OUT_M@
 
+* dummy fingers at both ends of every line of the mirror's bottom devices,
+* off with every terminal on VDD
+XMDM VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=@MIRROR_W@ l=@MIRROR_L@ m=@MIRROR_DUMMY_M@
+
 .ends hall_bias

@@ -355,7 +355,7 @@ proc yardsizer::hall_bias_block {name} {
     if {![dict exists $case hall_bias]} { error "$path: no hall_bias block" }
     set block [dict get $case hall_bias]
     if {[catch {dict size $block}]} { error "$path: hall_bias is not a list of keys and values" }
-    foreach key {clocks ibias_load cr_array resistors sizes} {
+    foreach key {clocks ibias_load cr_array mirror_lines resistors sizes} {
         if {![dict exists $block $key]} { error "$path: hall_bias has no '$key'" }
     }
     foreach count {resistor mirror} {
@@ -382,6 +382,10 @@ proc yardsizer::hall_bias_block {name} {
         if {![string is integer -strict $value] || $value < 1} {
             error "$path: hall_bias cr_array $key must be a positive integer, not '$value'"
         }
+    }
+    set lines [dict get $block mirror_lines]
+    if {![string is integer -strict $lines] || $lines < 1} {
+        error "$path: hall_bias mirror_lines must be a positive integer, not '$lines'"
     }
     set places [expr {[dict get $block cr_array cols] * [dict get $block cr_array rows]}]
     if {$places < [dict get $case counts resistor]} {
@@ -451,6 +455,7 @@ proc yardsizer::emit_hall_bias {name} {
     close $channel
     set map [list @UNIT_W@ $side @UNIT_L@ $side @CR_M@ $units @CRD_M@ $dummies \
         @OUT_M@ [expr {$ratio * [dict get $sizes mirror m]}] \
+        @MIRROR_DUMMY_M@ [expr {4 * [dict get $block mirror_lines]}] \
         @CASC_OUT_M@ [expr {$ratio * [dict get $sizes casc m]}]]
     dict for {role device} $sizes {
         foreach key {w l m} {
