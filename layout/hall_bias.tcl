@@ -353,9 +353,10 @@ proc mim_places {} {
 
 # Draw the MiM array in its own cell: every place a unit with its top
 # plate on met4 and bottom plate on met3, units and dummies each strapped
-# to their own kind, T leaving on met4 and B on met2 through the top ring,
-# and the dummies tied to VSS at the left.  Returns the cell size and the
-# T, B and VSS points in its coordinates.
+# to their own kind, the top plates leaving on met4 and the bottom plates
+# on met2 through the top ring, and the dummies tied to VSS at the left.
+# Returns the cell size and the top plate, bottom plate and VSS points in
+# its coordinates.
 proc draw_mim_array {} {
     global unit_gap capm_clear
     lassign [mim_places] cols rows side places
@@ -376,8 +377,8 @@ proc draw_mim_array {} {
         }
     }
 
-    # choose the gaps where T and B leave through the top ring
-    set top [expr {$rows}]
+    # choose the gaps where the plates leave through the top ring
+    set top $rows
     set exit_t ""
     set exit_b ""
     set centre [expr {$cols / 2}]
@@ -459,7 +460,7 @@ proc draw_mim_array {} {
 
     set width [expr {($ncol - 1) * $pitch + $side + 0.4}]
     return [dict create width $width height [expr {$exit_y + 0.25 + 0.2}] \
-        T [list $xt $exit_y] B [list $xb $exit_y] VSS [list -0.6 $yv] top $exit_y]
+        top [list $xt $exit_y] bottom [list $xb $exit_y] VSS [list -0.6 $yv]]
 }
 
 # List the channel nets of a lane, VSS and VDD first
@@ -575,7 +576,7 @@ proc device_roles {} {
 
 proc main {} {
     global env ports device device_order resistor resistor_order instance instance_order
-    global line_gap ring_width block_gap wide_width capm_clear part_gap
+    global capacitor capacitor_order block_gap wide_width capm_clear
 
     set here [file dirname [file normalize [info script]]]
     uplevel #0 [list source [file join $here lib.tcl]]
@@ -656,7 +657,8 @@ proc main {} {
             lappend channel_nets [lindex $pin 0]
         }
     }
-    set plates [list T B]
+    set unit $capacitor([lindex $capacitor_order 0])
+    set plates [list [dict get $unit top] [dict get $unit bottom]]
     set switch_nets {VSS VDD}
     foreach line $switch_lines {
         foreach net [draw::line_nets [lindex $line 1]] {
@@ -743,8 +745,8 @@ proc main {} {
     set ax [expr {$lane_right + $capm_clear + 0.2}]
     draw::place hall_bias_cr cr $ax $block_y
     set array_right [expr {$ax + [dict get $array width]}]
-    lassign [dict get $array T] tx ty
-    lassign [dict get $array B] bx by
+    lassign [dict get $array top] tx ty
+    lassign [dict get $array bottom] bx by
     set tx [expr {$ax + $tx}]
     set bx [expr {$ax + $bx}]
     set pad_y [expr {$block_y + $ty}]
@@ -755,8 +757,8 @@ proc main {} {
     set switch_x [expr {($tx + $bx) / 2.0 - $switch_width / 2.0}]
     set switch_x [expr {max($switch_x, $lane_right + 1.0)}]
     set local $drops
-    dict set local T $tx
-    dict set local B $bx
+    dict set local [lindex $plates 0] $tx
+    dict set local [lindex $plates 1] $bx
     set right $array_right
     foreach line $switch_lines {
         set right [expr {max($right, $switch_x + [lindex $line 2] + 1.0)}]
@@ -764,7 +766,7 @@ proc main {} {
     lassign [draw_switches $switch_lines [expr {$x + 0.1}] $right $switch_x [expr {$pad_y + 0.8}] $local] \
         switch_pins switch_taps switch_top
     set lane_pins {}
-    set plate_ys {T {} B {}}
+    set plate_ys [dict create [lindex $plates 0] {} [lindex $plates 1] {}]
     foreach pin $switch_pins {
         lassign $pin net y_bus
         if {$net in $plates} {
