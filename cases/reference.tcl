@@ -88,23 +88,30 @@ loop_amp {
 
 # Hall bias: clocks of the ih_clock bench in Hz, the MiM array of the SC
 # resistor (columns and rows of unit positions, the units beyond the
-# resistor's count and one ring around them are dummies), sizes in um,
-# resistor lengths in um at 0.35 um width; the mirror and cascode sizes are
-# those of one unit of the mirror
+# resistor's count and one ring around them are dummies), the phase timing of
+# clockgen in ns (least and greatest of its sign-off), the loop amplifier's
+# least gain, systematic offset in V and gate level at balance in V below VDD,
+# and the roles and switches that yardsizer size sizes; the mirror is sized as
+# one unit, and its l lists the lengths to try
 hall_bias {
     clocks {8e6 4e6}
     ibias_load 0.8
     cr_array {cols 7 rows 6}
-    resistors {rf 80 rpc 70}
-    sizes {
-        mirror {w 6 l 4 m 5}
-        casc   {w 5 l 0.5 m 2}
-        cbias  {w 1 l 4 m 1}
-        swn    {w 4 l 0.15 m 1}
-        swp    {w 4 l 0.35 m 2}
-        swg    {w 2 l 0.15 m 1}
-        cx     {w 8 l 8 m 34}
-        cg     {w 8 l 8 m 32}
-        cf     {w 8 l 8 m 4}
+    phases {gap {4.6 7.7} advance {1.4 2.3}}
+    amplifier {gain 100 offset 0 balance 0.75}
+    targets {ratio_pct 2.5 headroom 0.05 cr_cx 0.1 gm_cg 2e4 pm_deg 60 ripple_db 30 settle_taus 8}
+    margins {ratio_pct 0.2 gm_cg 1e3 pm_deg 2}
+    roles {
+        mirror {device pfet_01v8_lvt l {2 4 8} finger 6 gm_id 8}
+        casc   {device pfet_01v8_lvt l 0.5 finger 5 gm_id 12}
+        cbias  {device pfet_01v8_lvt l 4 finger 1}
+        cx     {device nfet_01v8_lvt l 8 finger 8}
+        cg     {device nfet_01v8_lvt l 8 finger 8}
+        cf     {device nfet_01v8_lvt l 8 finger 8 m 4}
+    }
+    switches {
+        swn {device nfet_01v8_lvt l 0.15 finger 4}
+        swp {device pfet_01v8_lvt l 0.35 finger 4}
+        swg {device nfet_01v8 l 0.15 finger 2}
     }
 }

@@ -150,14 +150,25 @@ test gmid-command-fails-on-a-garbled-finger {--case bad_finger.tcl (pair finger 
 
 # finger widths of a case
 
-test gmid-case-widths-of-the-reference-case {nfet fingers 1, 2 and 4 um, pfet fingers 1 and 5 um} -body {
+test gmid-case-widths-of-the-reference-case {nfet fingers 1, 2 and 4 um, pfet fingers 1 and 5 um, and the hall_bias lvt fingers} -body {
     yardsizer::gmid_case_widths [yardsizer::read_case reference]
-} -result {nfet_01v8 {1 2 4} pfet_01v8 {1 5}}
+} -result {nfet_01v8 {1 2 4} pfet_01v8 {1 5} pfet_01v8_lvt {1 5 6} nfet_01v8_lvt 8}
 
-test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds hall_bias roles at 3, 0.42 and 2 um} -body {
-    set block "hall_bias {\n    current 20e-6\n    roles {\n        mirror   {device nfet l 1 finger 3 gm_id 12}\n        switch   {device pfet l 0.15 finger 0.42}\n        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}\n    }\n}\n\n# OTA\n"
+test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds sc_lowpass roles at 3, 0.42 and 2 um} -body {
+    set block "sc_lowpass {\n    current 20e-6\n    roles {\n        mirror   {device nfet l 1 finger 3 gm_id 12}\n        switch   {device pfet l 0.15 finger 0.42}\n        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}\n    }\n}\n\n# OTA\n"
     yardsizer::gmid_case_widths [yardsizer::read_case [edited_case two_blocks "# OTA\n" $block]]
-} -result {nfet_01v8 {1 2 3 4} pfet_01v8 {0.42 1 5}}
+} -result {nfet_01v8 {1 2 3 4} pfet_01v8 {0.42 1 5} pfet_01v8_lvt {1 5 6} nfet_01v8_lvt 8}
+
+test gmid-case-widths-of-the-loop-amplifier {a loop_amp pair of 3 um fingers is swept for the hall_bias loop model} -body {
+    yardsizer::gmid_case_widths [yardsizer::read_case [edited_case pair_three "pair    {w 2 l 1 m 2}" "pair    {w 3 l 1 m 2}"]]
+} -result {nfet_01v8 {1 2 3 4} pfet_01v8 {1 5} pfet_01v8_lvt {1 5 6} nfet_01v8_lvt 8}
+
+test gmid-lengths-per-device {pfet_01v8_lvt starts at 0.35 um, where the kit's model does; nfet_01v8 keeps its six lengths} -body {
+    set lines [split [yardsizer::gmid_deck models.lib tt 27 pfet_01v8_lvt 6] \n]
+    list [yardsizer::gmid_lengths_of pfet_01v8_lvt] [yardsizer::gmid_lengths_of nfet_01v8] \
+        [llength [lsearch -all -glob $lines "Xm* sky130_fd_pr__pfet_01v8_lvt w=6 l=* nf=1"]] \
+        [llength [yardsizer::gmid_vectors nfet_01v8_lvt]]
+} -result {{0.35 0.5 1 2 4 8} {0.15 0.25 0.5 1 2 4} 6 42}
 
 test gmid-case-widths-sort-in-both-orders {fingers 5 then 0.5, and 0.5 then 5} -body {
     set one {path a.tcl ota {roles {a {device nfet finger 5} b {device nfet finger 0.5}}}}
@@ -171,7 +182,7 @@ test gmid-case-widths-fail-on-a-garbled-role {no finger, finger 0, an unknown de
         [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet_99v9 finger 1}}}} }] \
         [failure { yardsizer::gmid_case_widths {path a.tcl ota {roles {pair {device nfet finger}}}} }] \
         [failure { yardsizer::gmid_case_widths {path a.tcl ota {bias_current 1e-5}} }]
-} -result {{a.tcl: ota role pair has no finger} {a.tcl: ota role pair: finger width '0' is not a positive number of um} {a.tcl: ota role pair: unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8)} {a.tcl: ota role pair is not a list of keys and values} {a.tcl: no roles name a device and a finger width}}
+} -result {{a.tcl: ota role pair has no finger} {a.tcl: ota role pair: finger width '0' is not a positive number of um} {a.tcl: ota role pair: unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt)} {a.tcl: ota role pair is not a list of keys and values} {a.tcl: no roles name a device and a finger width}}
 
 test gmid-load-tables-fails-on-a-width-of-the-case-with-no-table {the reference case needs nfet at w 1, which named/ has not} -body {
     failure { yardsizer::load_tables [gcase named] [yardsizer::read_case reference] }
@@ -324,7 +335,7 @@ test gmid-deck-places-its-finger-width {w 2.0 places six nfet of w=2 nf=1, one p
     set lines [split [yardsizer::gmid_deck models.lib tt 27 nfet_01v8 2.0] \n]
     list [lindex $lines 0] [llength [lsearch -all -glob $lines "Xm* sky130_fd_pr__nfet_01v8 w=2 l=* nf=1"]] \
         [llength [lsearch -all -glob $lines "Xm*"]] [failure { yardsizer::gmid_deck models.lib tt 27 nfet_99v9 2 }]
-} -result {{* yardsizer gmid: nfet_01v8, w 2 um, process tt, 27 C} 6 6 {unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8)}}
+} -result {{* yardsizer gmid: nfet_01v8, w 2 um, process tt, 27 C} 6 6 {unknown device 'nfet_99v9' (known: nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt)}}
 
 test gmid-parse-data-reads-a-finite-file {wrdata_good.txt: 181 sweep points, gm of l 0.5 at every one} -body {
     set data [yardsizer::gmid_parse_data [gcase wrdata_good.txt] nfet_01v8]

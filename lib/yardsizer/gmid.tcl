@@ -5,9 +5,16 @@ namespace eval yardsizer {
     variable gmid_devices {
         nfet_01v8 n
         pfet_01v8 p
+        nfet_01v8_lvt n
+        pfet_01v8_lvt p
     }
-    # drawn lengths in um and fingers (the widths come from the case)
+    # drawn lengths in um and fingers (the widths come from the case); the
+    # kit's pfet_01v8_lvt has no model below 0.35 um
     variable gmid_lengths {0.15 0.25 0.5 1 2 4}
+    variable gmid_device_lengths {
+        nfet_01v8_lvt {0.15 0.25 0.5 1 2 4 8}
+        pfet_01v8_lvt {0.35 0.5 1 2 4 8}
+    }
     variable gmid_nf 1
     # rail, the |VDS| and |VSB| grids and the |VGS| sweep, V
     variable gmid_vdd 1.8
@@ -87,6 +94,16 @@ proc yardsizer::gmid_device_name {type} {
     error "unknown device '$type' (known: [dict keys $gmid_devices])"
 }
 
+# the drawn lengths swept for a device
+proc yardsizer::gmid_lengths_of {device} {
+    variable gmid_lengths
+    variable gmid_device_lengths
+    if {[dict exists $gmid_device_lengths $device]} {
+        return [dict get $gmid_device_lengths $device]
+    }
+    return $gmid_lengths
+}
+
 # a width in um as it appears in table names and keys
 proc yardsizer::gmid_width_name {width} {
     if {![gmid_finite $width] || $width <= 0} {
@@ -122,6 +139,17 @@ proc yardsizer::gmid_case_widths {case} {
                 error "$source: $block role $role: finger $width"
             }
             dict lappend widths $device $width
+        }
+    }
+
+    # add the loop amplifier's pair and bias, which the hall_bias loop model reads
+    if {[dict exists $case hall_bias] && [dict exists $case loop_amp]} {
+        foreach role {pair tail nbias} {
+            if {[catch {dict get $case loop_amp sizes $role w} width]} { continue }
+            if {[catch {gmid_width_name $width} width]} {
+                error "$source: loop_amp $role: width $width"
+            }
+            dict lappend widths nfet_01v8 $width
         }
     }
     if {![dict size $widths]} {
@@ -208,11 +236,11 @@ proc yardsizer::gmid_spiceinit {} {
 
 # the names of the vectors a deck saves, in the order wrdata writes them
 proc yardsizer::gmid_vectors {device} {
-    variable gmid_lengths
     variable gmid_quantities
+    set lengths [gmid_lengths_of $device]
     set vectors {}
     set index 0
-    foreach l $gmid_lengths {
+    foreach l $lengths {
         incr index
         foreach quantity $gmid_quantities {
             lappend vectors "@m.xm$index.msky130_fd_pr__$device\[$quantity\]"
@@ -229,7 +257,6 @@ proc yardsizer::gmid_data_name {vsb vds} {
 # the ngspice deck of one corner, device and finger width
 proc yardsizer::gmid_deck {lib process temp device width} {
     variable gmid_devices
-    variable gmid_lengths
     variable gmid_nf
     variable gmid_vdd
     variable gmid_vds
@@ -238,6 +265,7 @@ proc yardsizer::gmid_deck {lib process temp device width} {
     if {![dict exists $gmid_devices $device]} {
         error "unknown device '$device' (known: [dict keys $gmid_devices])"
     }
+    set lengths [gmid_lengths_of $device]
     set width [gmid_width_name $width]
     set lines [list "* yardsizer gmid: $device, w $width um, process $process, $temp C" \
         ".lib \"$lib\" $process" ".temp $temp" ""]
@@ -260,7 +288,7 @@ proc yardsizer::gmid_deck {lib process temp device width} {
 
     # place one device per length
     set index 0
-    foreach l $gmid_lengths {
+    foreach l $lengths {
         incr index
         lappend lines "Xm$index d g $source b sky130_fd_pr__$device w=$width l=$l nf=$gmid_nf"
     }
@@ -409,13 +437,21 @@ proc yardsizer::gmid_check_run {state} {
     if {[llength $problems]} {
         return [join $problems "; "]
     }
-    set missing [lmap name [gmid_data_names] {
+
+    # a run other than a gm/ID sweep names the files it must write
+    set expected [gmid_data_names]
+    set what "grid points"
+    if {[dict exists $state run outputs]} {
+        set expected [dict get $state run outputs]
+        set what outputs
+    }
+    set missing [lmap name $expected {
         if {[file exists [file join $dir $name]]} { continue }
         set name
     }]
     if {[llength $missing]} {
         return "ngspice wrote no [lindex $missing 0] ([llength $missing] of\
-            [llength [gmid_data_names]] grid points missing)"
+            [llength $expected] $what missing)"
     }
     return ""
 }
@@ -450,8 +486,8 @@ proc yardsizer::gmid_parse_run {dir device} {
 # read the wrdata output of one grid point: a dict with vgs (a list of
 # |VGS|) and, under the key {l quantity}, the list of that quantity's magnitudes
 proc yardsizer::gmid_parse_data {path device} {
-    variable gmid_lengths
     variable gmid_quantities
+    set lengths [gmid_lengths_of $device]
     variable gmid_vdd
     variable gmid_vstep
     if {![file exists $path]} {
@@ -487,7 +523,7 @@ proc yardsizer::gmid_parse_data {path device} {
         # the sweep has steps of a few mV: round away its float noise
         lappend vgs [format %.6g [expr {round(abs([lindex $line 0]) * 1e9) / 1e9}]]
         set column 1
-        foreach l $gmid_lengths {
+        foreach l $lengths {
             foreach quantity $gmid_quantities {
                 dict lappend data [list $l $quantity] [expr {abs([lindex $line $column])}]
                 incr column
@@ -506,13 +542,13 @@ proc yardsizer::gmid_finite {value} {
 
 # write the table of one run, through a temporary file
 proc yardsizer::gmid_write_table {path kit run curves} {
-    variable gmid_lengths
     variable gmid_nf
     variable gmid_vds
     variable gmid_vsb
     variable gmid_columns
     variable gmid_min_id_w
     set device [dict get $run device]
+    set lengths [gmid_lengths_of $device]
     set width [dict get $run width]
     set lines [list \
         "# generated by yardsizer gmid from ngspice DC sweeps; do not edit" \
@@ -532,7 +568,7 @@ proc yardsizer::gmid_write_table {path kit run curves} {
         foreach vds $gmid_vds {
             set data [dict get $curves [list $vsb $vds]]
             set vgs [dict get $data vgs]
-            foreach l $gmid_lengths {
+            foreach l $lengths {
                 set rows 0
                 foreach v $vgs id [dict get $data [list $l id]] \
                         gm [dict get $data [list $l gm]] \

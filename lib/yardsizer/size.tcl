@@ -693,6 +693,13 @@ proc yardsizer::cmd_size {args} {
     print_offset $case $tables $devices tt [dict get $case supply_low]
     print_points $case $tables $devices ss_cold [dict get $case supply_low]
 
+    # size hall_bias after the OTA
+    set blocks {}
+    if {[dict exists $case hall_bias]} {
+        puts "sizing hall_bias of case $name"
+        lappend blocks hall_bias [hall_bias_json [hall_bias_size [dict get $case path] $tables]]
+    }
+
     # write the sizes
     set load [integrator $case]
     set out [file join $root build $name]
@@ -720,7 +727,7 @@ proc yardsizer::cmd_size {args} {
         roles [json_dict [dict get $case ota roles] 2] \
         devices [json::write object {*}$devicejson] \
         predicted [json::write object {*}$predictjson] \
-        worst [json::write object {*}$worstjson]]
+        worst [json::write object {*}$worstjson] {*}$blocks]
     set channel [open [file join $out sizes.json] w]
     puts $channel $text
     close $channel
