@@ -22,6 +22,8 @@ namespace eval yardsizer {
     # largest finger count of a MOS capacitor or a switch
     variable hall_bias_most_fingers 400
     variable hall_bias_most_switch 24
+    # longest RF in um
+    variable hall_bias_longest 5000.0
 }
 
 # read and check the sizing inputs of the hall_bias block of a case (a name or a path)
@@ -247,11 +249,14 @@ proc yardsizer::hall_bias_branches {inputs tables devices corner supply vpc iref
     set result {}
     foreach {bottom cascode load} $hall_bias_branches {
         set vsd 0.3
-        for {set pass 0} {$pass < 4} {incr pass} {
+        for {set pass 0} {$pass < 6} {incr pass} {
             set drain [expr {$supply - $vsd - [dict get $loads $load]}]
             set point [device_point $tables $corner [dict get $devices $cascode] $drain $vsd]
-            set vsd [expr {$supply - $vpc - [dict get $point vgs]}]
+            set next [expr {$supply - $vpc - [dict get $point vgs]}]
+            if {abs($next - $vsd) < 1e-4} { break }
+            set vsd $next
         }
+        set vsd $next
         set drain [expr {$supply - $vsd - [dict get $loads $load]}]
         set low [device_point $tables $corner [dict get $devices $bottom] $vsd]
         set high [device_point $tables $corner [dict get $devices $cascode] $drain $vsd]
@@ -383,7 +388,7 @@ proc yardsizer::hall_bias_headroom {inputs tables devices rpc} {
             set iref [hall_bias_nominal_iref $inputs $rc $clock]
             set point [hall_bias_bias_point $inputs $tables $devices $rpc $entry $supply $iref]
             dict for {device values} [dict get $point branches] {
-                dict set margins "$device [lindex $entry 0] [format %g $clock]" [dict get $values margin]
+                dict set margins "$device [lindex $entry 0] [format %g $clock] Hz" [dict get $values margin]
             }
         }
     }
@@ -529,6 +534,9 @@ proc yardsizer::hall_bias_switches {inputs runs} {
 
 # series on-resistance of the top gate and the bottom switch at one corner and supply
 proc yardsizer::hall_bias_switch_ohms {runs counts corner supply} {
+    if {![dict exists $runs $corner [format %g $supply]]} {
+        error "no switch results at corner '$corner' and [format %g $supply] V"
+    }
     set values [dict get $runs $corner [format %g $supply]]
     set top [expr {1.0 / ([dict get $counts swn] * [dict get $values swn g] + [dict get $counts swp] * [dict get $values swp g])}]
     return [expr {$top + 1.0 / ([dict get $counts swg] * [dict get $values swg g])}]
@@ -706,8 +714,16 @@ proc yardsizer::hall_bias_cg {inputs points} {
         if {$pass} { return $count }
     }
     set margins {}
+    set rates {}
     foreach point $points {
-        dict set margins [hall_bias_where $point] [dict get [hall_bias_loop_figures $point $hall_bias_most_fingers] pm_deg]
+        set figures [hall_bias_loop_figures $point $hall_bias_most_fingers]
+        dict set margins [hall_bias_where $point] [dict get $figures pm_deg]
+        dict set rates [hall_bias_where $point] [dict get $figures gm_cg]
+    }
+    lassign [worst $rates max] where value
+    if {$value > $gm_limit} {
+        error [format "target gm_cg <= %.4g 1/s not met: best %.4g 1/s at %s with %d fingers of CG" \
+            $gm_limit $value $where $hall_bias_most_fingers]
     }
     lassign [worst $margins min] where value
     error [format "target pm_deg >= %.4g not met: best %.4g deg at %s with %d fingers of CG" \
@@ -728,6 +744,7 @@ proc yardsizer::hall_bias_ripple {ohms farads clock} {
 # target at every point, with CF of the case's finger count
 proc yardsizer::hall_bias_rf {inputs points} {
     variable pi
+    variable hall_bias_longest
     set kit [dict get $inputs case kit]
     set limit [hall_bias_limit $inputs ripple_db]
     set count [dict get $inputs roles cf m]
@@ -740,7 +757,8 @@ proc yardsizer::hall_bias_rf {inputs points} {
     }
 
     # lengthen in steps of 0.01 um until every point meets the target
-    for {set step 0} {$step < 1000} {incr step} {
+    set length [expr {min($length, $hall_bias_longest)}]
+    for {set step 0} {$step < 1000 && $length <= $hall_bias_longest} {incr step} {
         set least ""
         foreach point $points {
             set ohms [xhigh_resistance $kit 0.35 $length [dict get $point rc]]
@@ -750,7 +768,8 @@ proc yardsizer::hall_bias_rf {inputs points} {
         if {$least >= $limit} { return $length }
         set length [expr {$length + 0.01}]
     }
-    error [format "target ripple_db >= %.4g not met: best %.4g dB with RF of %.2f um" $limit $least $length]
+    error [format "target ripple_db >= %.4g not met: best %.4g dB with RF of %.2f um" $limit $least \
+        [expr {min($length, $hall_bias_longest)}]]
 }
 
 # size hall_bias from the tables; return the sizes, the predictions and the worst figures
@@ -807,13 +826,12 @@ proc yardsizer::hall_bias_size {name tables {verbose 1}} {
     set limit [hall_bias_limit $inputs headroom]
     lassign [worst $headroom min] where margin
     if {$verbose} {
-        puts [format "hall_bias cascode gate: MPD %d fingers, RPC %.2f um; least VSD - vdsat %.3f V in %s Hz at %s V" \
-            [dict get $devices MPD m] $rpc $margin $where $supply_low]
+        puts [format "hall_bias cascode gate: MPD %d fingers, RPC %.2f um; least VSD - vdsat %.3f V in %s at %s %s V" \
+            [dict get $devices MPD m] $rpc $margin [lindex $where 0] [lrange $where 1 end] $supply_low]
     }
     if {$margin < $limit} {
-        lassign $where device corner clock
-        error [format "target headroom >= %.4g V not met: best %.4g V in %s at %s %s Hz %s V (MPD %d fingers, RPC %.2f um)" \
-            $limit $margin $device $corner $clock $supply_low [dict get $devices MPD m] $rpc]
+        error [format "target headroom >= %.4g V not met: best %.4g V in %s at %s %s V (MPD %d fingers, RPC %.2f um)" \
+            $limit $margin [lindex $where 0] [lrange $where 1 end] $supply_low [dict get $devices MPD m] $rpc]
     }
 
     # switches, CX, then the loop at every corner, supply and clock
@@ -885,6 +903,21 @@ proc yardsizer::hall_bias_size {name tables {verbose 1}} {
         dict set k $label [dict get $predicted "tt [format %g $clock] Hz [format %g [dict get $case supply]] V" k]
     }
 
+    # k at tt over the clockgen's range of gap and advance
+    set spread {}
+    foreach point $points {
+        if {[dict get $point corner] ne "tt" || [dict get $point supply] != [dict get $case supply]} { continue }
+        set clock [dict get $point clock]
+        set r [expr {[dict get $point cr] / [dict get $point cx]}]
+        set values {}
+        foreach end {0 1} {
+            set window [hall_bias_window $clock [lindex [dict get $inputs phases gap] $end] [lindex [dict get $inputs phases advance] $end]]
+            lappend values [expr {[dict get $point k] / [dict get $point wave] \
+                * [hall_bias_k_wave $r [expr {1.0 / $clock}] $window [dict get $point tau]]}]
+        }
+        dict set spread [format %g $clock] [lsort -real $values]
+    }
+
     # sizes of every role in the form emit reads
     set sizes {}
     foreach {role device} {mirror MR casc MRC cbias MPD} {
@@ -899,8 +932,8 @@ proc yardsizer::hall_bias_size {name tables {verbose 1}} {
         set spec [dict get $inputs roles $role]
         dict set sizes $role [dict create w [dict get $spec finger] l [dict get $spec l] m $count]
     }
-    set result [dict create sizes $sizes resistors [dict create rf $rf rpc $rpc] k $k \
-        predicted $predicted worst $worst switch_ohms [dict get $switches ohms]]
+    set result [dict create sizes $sizes resistors [dict create rf $rf rpc $rpc] k $k k_range $spread \
+        predicted $predicted worst $worst switch_ohms [dict get $switches ohms] points $points]
     if {$verbose} { hall_bias_print $inputs $result $runs }
     return $result
 }
@@ -925,6 +958,9 @@ proc yardsizer::hall_bias_print {inputs result runs} {
             [dict get $entry iref_ua] [dict get $entry ih_ua] [dict get $entry ibias_ua] [dict get $entry k] \
             [dict get $entry ugf_khz] [dict get $entry pm_deg]]
     }
+    dict for {clock range} [dict get $result k_range] {
+        puts [format "  k at tt, %s Hz: %.5f to %.5f over the gap and advance of the case" $clock {*}$range]
+    }
     puts "hall_bias worst figures over every corner, both supplies and both clocks"
     dict for {figure entry} [dict get $result worst] {
         puts [format "  %-12s worst %10.4g %-4s at %s (limit %.4g)" $figure [dict get $entry value] \
@@ -946,6 +982,7 @@ proc yardsizer::hall_bias_json {result} {
         sizes [json_dict [dict get $result sizes] 2] \
         resistors [json_dict [dict get $result resistors] 1] \
         k [json_dict [dict get $result k] 1] \
+        k_range [json_dict [dict get $result k_range] 1] \
         switch_ohms [dict get $result switch_ohms] \
         predicted [json::write object {*}$predicted] \
         worst [json::write object {*}$worst]]
