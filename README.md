@@ -29,11 +29,11 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 
 | Command | What it does |
 |---|---|
-| `yardsizer gmid` | gm/ID tables of `nfet_01v8` and `pfet_01v8` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
-| `yardsizer size CASE` | sizes the OTA of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
-| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, and writes the layout and bench parameter files |
+| `yardsizer gmid` | gm/ID tables of `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` and `pfet_01v8_lvt` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
+| `yardsizer size CASE` | sizes the OTA and then `hall_bias` of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
+| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, fills `spice/hall_bias.spice` from the `hall_bias` entry of `sizes.json`, and writes the layout and bench parameter files |
 
-`yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread.
+`yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. When the case has a `hall_bias` block, the pair, tail and bias widths of `loop_amp` are swept too, because the loop model of `hall_bias` looks them up. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread. Every device is swept at 0.15, 0.25, 0.5, 1, 2 and 4 um, except `pfet_01v8_lvt`, whose model starts at 0.35 um (0.35 to 8 um), and `nfet_01v8_lvt`, which also has 8 um for the MOS capacitors.
 
 ### Sizing the OTA
 
@@ -62,6 +62,69 @@ The command prints the operating point of every device at ss, -40 C and 1.62 V, 
 | input offset sigma `offset_mv` | 0.3 V at `OUT` in every sample, about 1.2 mV at the input | 1.1 mV |
 
 The phase-margin target of the reference case is 50 degrees, below the 60 degrees of the `ota_pm` row, because no sizing that meets the offset target reaches 60 degrees on the extracted layout (see `doc/ota.md`). The row stays open in `signoff/pending` with its best figure.
+
+### Sizing the Hall bias
+
+`hall_bias` is sized after the OTA, from the `hall_bias` block of the case. The topology is fixed by `spice/hall_bias.spice`. The result is written into the `hall_bias` entry of `sizes.json` (sizes of every role, resistor lengths, `k` of each clock at tt and the predictions). `yardsizer emit` fills the netlist from that entry and writes `k_fast` and `k_slow` into `build/CASE/hall_bias.param`, where the `ih_clock` bench takes them for its operating point. The steps are as follows:
+
+1. The mirror unit (`MR`, and `MB` and the 38 units of `MO`) is given whole fingers at the role's gm/ID and finger width for `Cr*VREF*fclk` at 8 MHz. Each length in the role's `l` list is tried, least gate area first, until the 3-sigma error of the Hall mirror's ratio meets `ratio_pct` at tt and 1.62 V at both clocks. The error is 3 x gm/ID x the kit's threshold sigma of one finger (`vth_sigma`) x sqrt(1/m + 1/(38 m)). The cascode unit gets its fingers in the same way.
+2. The cascode gate diode `MPD` and its resistor `RPC` are chosen so that the least `VSD - vdsat` of `MR`, `MRC`, `MO`, `MOC`, `MB` and `MBC` is as large as possible at 1.62 V, every corner and both clocks. `X` sits at `VREF`, `IHALL` at `Ih` times the plate resistance and `IBIAS` at `ibias_load`. The least value must meet `headroom`, and the command names the device and corner when it does not.
+3. The switches are sized from an ngspice run of one finger of each switch, on and with 20 mV across it at the level it passes when the packet settles (`VREF` for the transmission gate, `VSS` for the bottom switch). The run is made once for each corner in `build/switches/` and is reused while its deck is unchanged. The least gate area is chosen at which half a period at 8 MHz holds `settle_taus` time constants of the series resistance (top gate and bottom switch) and `Cr` at the MiM high corner, at ss, -40 C and 1.62 V.
+4. `CX` gets the fewest fingers for which `Cr` at the MiM high corner over `CX` meets `cr_cx` at every corner. The capacitance of a MOS capacitor is the table's `cgg` at the finger's length with the gate at `VREF` for `CX` and at `G` for `CG` and `CF`. The tables start at a drain-source voltage of 0.1 V, which stands for the capacitor's 0 V.
+5. `CG` gets the fewest fingers that meet `gm_cg` and `pm_deg` at every point, and `RF` the shortest length that attenuates the clock ripple at `G` by `ripple_db` with `CF` of the role's `m`, at each clock.
+
+The loop gain is `T(s) = gm_a/(s*C_G) * A/(1 + s/wp)`. `C_G` is `CG` with the gate of `MR`, `A` is the gm/ID of `MR` times `k*VREF`, and `wp` is `Cr*fclk/CX`. The phase margin is 90 degrees less `atan(wc/wp)` and less the delay of half a period at the crossover `wc`. `gm_a` of `loop_amp` is `2/(RD + 2/gm1)`, where `gm1` comes from the tables at the tail current that its own bias (`RB`, `RN` and `MBN`) sets. This reads about 5% above the extracted `loop_amp` figures (0.263 uS against 0.250 uS at tt, see `doc/loop_amp.md`), which errs on the safe side for both loop targets.
+
+`k` is the reference current over `Cr*VREF*fclk`. It follows from the sawtooth at `X`. When the top plate connects, `X` shares with `Cr` through the switches with the time constant `tau` of their series resistance and `Cr` in series with `CX`. `X` then ramps at `Iref/(CX+Cr)` while the top plate is on it and at `Iref/CX` after that. `Cr` leaves with the voltage across it when the top switch opens on `P2A`, which is half a period less the gap and the advance after it closed. The loop holds the mean of `X` at `VREF` plus the amplifier's systematic offset and the change of `G` from its balance level over the amplifier's gain. The gap and the advance are taken at the middle of the case's range, and the command also prints `k` at both ends of it.
+
+The predictions cover the nine corners and the two MiM corners, both supplies and both clocks. Note that `res_xhigh_po` is taken without a temperature coefficient. The kit's model gives its body one (about -0.25% per degree), but ngspice applies none, because the model sets the resistance of the body by an expression, and the sign-off runs in ngspice.
+
+| Key of `hall_bias` | Meaning |
+|---|---|
+| `clocks` | the clock frequencies of the `ih_clock` bench in Hz, the fast one first |
+| `ibias_load` | voltage on `IBIAS` in the benches |
+| `cr_array` | columns and rows of the MiM array of `Cr` |
+| `phases` | least and greatest gap and advance of `clockgen` in ns, from its sign-off figures |
+| `amplifier` | least DC gain of `loop_amp` (V/V), its systematic offset in V and the level of `G` below `VDD` at which its inputs balance, in V |
+| `targets`, `margins` | the targets below, and the margins that raise a lower target or lower an upper one |
+| `roles` | device, length, finger width of `mirror`, `casc`, `cbias`, `cx`, `cg` and `cf`; `l` of `mirror` lists the lengths to try, `mirror` and `casc` give the gm/ID at 8 MHz and tt, and `cf` gives its finger count `m` |
+| `switches` | device, length and finger width of `swn` and `swp` (the transmission gates) and `swg` (the phase-2 bottom switch) |
+
+| Target | Meaning | Reference case |
+|---|---|---|
+| `ratio_pct` | 3-sigma ratio error of the Hall mirror in %, at most | 2.5, margin 0.2 |
+| `headroom` | least `VSD - vdsat` of the mirror and cascode devices in V, at least | 0.05 |
+| `cr_cx` | `Cr` at the MiM high corner over `CX`, at most | 0.1 |
+| `gm_cg` | `gm_a/C_G` in 1/s, at most | 2e4, margin 1e3 |
+| `pm_deg` | phase margin of the loop in degrees, at least | 60, margin 2 |
+| `ripple_db` | attenuation of the clock ripple from `G` to the output gates in dB, at least | 30 |
+| `settle_taus` | half a period at 8 MHz over the series switch resistance times `Cr`, at least | 8 |
+
+When a target cannot be met, the command fails and names the target, the best value reached and where, and for `headroom` the device.
+
+The reference case gives the sizes below (`yardsizer size reference` on the tables of this release). The mirror and cascode are one unit. The Hall branch has 38 of them.
+
+| Role | Size |
+|---|---|
+| `mirror` | 11 fingers of 6 um x 8 um |
+| `casc` | 3 fingers of 5 um x 0.5 um |
+| `cbias` | 1 finger of 1 um x 4 um, `RPC` 77.58 um |
+| `swn`, `swp`, `swg` | 1 x 4/0.15, 2 x 4/0.35, 1 x 2/0.15 |
+| `cx`, `cg`, `cf` | 36, 35 and 4 fingers of 8 um x 8 um, `RF` 105.64 um |
+
+The same run predicts the figures below at 1.8 V.
+
+| Corner | Clock | `Iref` | `Ih` | `k` | Crossover | Phase margin |
+|---|---|---|---|---|---|---|
+| tt | 8 MHz | 10.096 uA | 383.67 uA | 0.99295 | 15.4 kHz | 81.5 deg |
+| tt | 4 MHz | 5.070 uA | 192.65 uA | 0.99717 | 19.0 kHz | 69.5 deg |
+| ss, -40 C | 8 MHz | 10.073 uA | 382.76 uA | 0.99062 | 19.4 kHz | 79.2 deg |
+| ss, -40 C | 4 MHz | 5.058 uA | 192.21 uA | 0.99491 | 23.6 kHz | 65.1 deg |
+| ff, 125 C | 8 MHz | 10.120 uA | 384.57 uA | 0.99529 | 12.4 kHz | 83.1 deg |
+| ff, 125 C | 4 MHz | 5.083 uA | 193.14 uA | 0.99971 | 15.6 kHz | 73.1 deg |
+| tt_caplow | 4 MHz | 4.312 uA | 163.86 uA | 0.99816 | 22.5 kHz | 62.6 deg |
+
+The least phase margin is 62.4 degrees at tt_caplow, 4 MHz and 1.62 V, and the least headroom is 0.087 V in `MRC` at ff, 125 C and 4 MHz. The mirror needs 8 um because the ratio error at 4 MHz, where its gm/ID is higher, is 2.96% at 4 um.
 
 ## Benches
 
