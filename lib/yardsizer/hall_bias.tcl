@@ -656,8 +656,8 @@ proc yardsizer::hall_bias_point {inputs tables sized entry supply clock} {
     set cx [expr {[dict get $sized cx m] * [hall_bias_cap_finger $tables $tables_corner [dict get $inputs roles cx] $reference]}]
 
     # k from the sawtooth, the packet's settling and the amplifier's offset
-    set runs_corner [expr {$rc eq "nom" ? $tables_corner : "tt"}]
-    set ohms [hall_bias_switch_ohms [dict get $sized runs] [dict get $sized switches] $runs_corner $supply]
+    set switch_corner [expr {$rc eq "nom" ? $tables_corner : "tt"}]
+    set ohms [hall_bias_switch_ohms [dict get $sized runs] [dict get $sized switches] $switch_corner $supply]
     set tau [expr {$ohms * $cr * $cx / ($cr + $cx)}]
     set gap [expr {([lindex [dict get $inputs phases gap] 0] + [lindex [dict get $inputs phases gap] 1]) / 2.0}]
     set advance [expr {([lindex [dict get $inputs phases advance] 0] + [lindex [dict get $inputs phases advance] 1]) / 2.0}]
@@ -867,7 +867,6 @@ proc yardsizer::hall_bias_size {name tables {verbose 1}} {
         foreach figure {pm_deg gm_cg ripple_db} { dict set figures $figure $where [dict get $entry $figure] }
     }
     set cr_high [hall_bias_cr $inputs high]
-    set least_cx ""
     foreach corner [corner_names] {
         set value [expr {$cx * [hall_bias_cap_finger $tables $corner [dict get $inputs roles cx] [dict get $case reference]]}]
         dict set figures cr_cx "$corner, Cr at the MiM high corner" [expr {$cr_high / $value}]
