@@ -74,7 +74,7 @@ foreach dut fast slow
   let index = vector(count)
   let outside = abs(moved - 1) gt 0.02
   let last = vecmax(outside*index)
-  let settle[column] = (last + 1 - before)*step*1e-3
+  let settle[column] = ((last + 1)*step + 10 - c_delay*1e9)*1e-3
   let column = column + 1
 end
 
