@@ -6,9 +6,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OUT = build/$(CASE)
 TOOL = lib/yardsizer/*.tcl yardsizer
 
-.PHONY: all gmid size netlist layout fingers extracted check-guard check-dummies test signoff clean
+.PHONY: all gmid size netlist layout fingers extracted merged check-guard check-dummies test signoff clean
 
-all: netlist layout fingers check-guard check-dummies
+all: netlist layout fingers check-guard check-dummies merged
 
 gmid: build/gmid/done
 
@@ -53,6 +53,14 @@ extracted: build/extracted/ota.spice
 
 build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
 	signoff extract signoff/frontend.toml ota
+
+# hall_bias is simulated with its parallel fingers joined, which is about
+# five times faster than Magic's netlist of one instance per finger
+merged: build/merged/hall_bias.spice
+
+build/merged/hall_bias.spice: $(OUT)/hall_bias.gds $(OUT)/hall_bias.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice signoff/frontend.toml lib/yardsizer/merge.tcl
+	signoff extract signoff/frontend.toml hall_bias -D hall_bias_netlist=
+	./yardsizer merge build/extracted/hall_bias.spice $@
 
 check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone

@@ -1,7 +1,7 @@
 * bias_loop: step response of the Hall bias loop at two clocks
 
 .include $ROOT/benches/hall_bias_pair.inc
-.param record=48u delay=4u share=0.02
+.param record=48u delay=1 share=0.02
 .csparam c_record={record} c_delay={delay}
 
 * a current step into X of a small share of the reference current
@@ -9,29 +9,9 @@ istep_fast 0 xfast.x pwl(0 0 {delay} 0 {delay + 10n} {share*k_fast*cr*vref*fast}
 istep_slow 0 xslow.x pwl(0 0 {delay} 0 {delay + 10n} {share*k_slow*cr*vref*slow})
 
 .control
-set num_threads=1
 
-* store the operating point with the equivalent resistors
-op
-let gfast = v(xfast.g)
-set gfast = "$&gfast"
-alterparam icgfast = $gfast
-let xfast = v(xfast.x)
-set xfast = "$&xfast"
-alterparam icxfast = $xfast
-let gffast = v(xfast.gf)
-set gffast = "$&gffast"
-alterparam icgffast = $gffast
-let gslow = v(xslow.g)
-set gslow = "$&gslow"
-alterparam icgslow = $gslow
-let xslow = v(xslow.x)
-set xslow = "$&xslow"
-alterparam icxslow = $xslow
-let gfslow = v(xslow.gf)
-set gfslow = "$&gfslow"
-alterparam icgfslow = $gfslow
-alterparam closed = 0
+* step 4 us into the record, not in the operating-point run
+alterparam delay = 4e-6
 reset
 
 * G is sampled at the start of every period, from the clock's first edge on
@@ -58,13 +38,19 @@ foreach dut fast slow
     let i = i + 1
   end
 
-  * level before the step, final level from the last ten periods
+  * level before the step, final level from the last ten periods, which
+  * must lie within 1% of the change from the ten before them
   let before = floor(c_delay*1e9/step) - 1
   let start = samples[before]
   let final = mean(samples[count - 10, count - 1])
+  let earlier = mean(samples[count - 20, count - 11])
   let change = final - start
   if abs(change) < 1e-4
     echo the step did not move G at $dut
+    let failed = 1
+  end
+  if abs(final - earlier) > 0.01*abs(change)
+    echo G still moves at the end of the record at $dut
     let failed = 1
   end
   let moved = (samples - start)/change

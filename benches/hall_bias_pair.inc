@@ -1,29 +1,30 @@
 * hall_bias at two clocks, each with its plate and IBIAS load
 
 .include $ROOT/build/reference/hall_bias.param
-.param closed=1
+.param closed=1 rsc_fast={1/(k_fast*cr*fast)} rsc_slow={1/(k_slow*cr*slow)}
 .param icgfast=0 icxfast=0 icgffast=0 icgslow=0 icxslow=0 icgfslow=0
 
-* supplies and the two clocks, which start after the operating point
-vdd vdd 0 {vdd}
+* a supply for each instance, and the two clocks, which start after the
+* operating point
+vdd_fast vdd_fast 0 {vdd}
+vdd_slow vdd_slow 0 {vdd}
 vref ref 0 {vref}
 vck_fast ck_fast 0 pulse(0 {vdd} 10n 0.2n 0.2n {0.5/fast - 0.2n} {1/fast})
 vck_slow ck_slow 0 pulse(0 {vdd} 10n 0.2n 0.2n {0.5/slow - 0.2n} {1/slow})
 
 * the IBIAS load sits at the gate voltage of the OTA's bias diode
-xfast vdd 0 ck_fast ref ih_fast ib_fast hall_bias
-xslow vdd 0 ck_slow ref ih_slow ib_slow hall_bias
+xfast vdd_fast 0 ck_fast ref ih_fast ib_fast hall_bias
+xslow vdd_slow 0 ck_slow ref ih_slow ib_slow hall_bias
 rp_fast ih_fast 0 {rplate}
 rp_slow ih_slow 0 {rplate}
 vib_fast ib_fast 0 {ibias_load}
 vib_slow ib_slow 0 {ibias_load}
 
-* The operating point takes the SC resistor as its mean resistance
-* 1/(k*Cr*fclk) between X and VSS. The switch is opened for the transient,
-* which starts from the stored G, X and filter node.
-vclosed closed 0 {closed}
-rsc_fast xfast.x sc_fast {1/(k_fast*cr*fast)}
-rsc_slow xslow.x sc_slow {1/(k_slow*cr*slow)}
+* The operating point takes the SC resistor as a resistor between X and
+* VSS, switched out 1 ns into a transient.
+vclosed closed 0 pwl(0 {closed} 1n 0)
+rsc_fast xfast.x sc_fast {rsc_fast}
+rsc_slow xslow.x sc_slow {rsc_slow}
 sop_fast sc_fast 0 closed 0 opswitch
 sop_slow sc_slow 0 closed 0 opswitch
 .model opswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
@@ -31,3 +32,59 @@ sop_slow sc_slow 0 closed 0 opswitch
 .ic v(xslow.g)={icgslow} v(xslow.x)={icxslow} v(xslow.gf)={icgfslow}
 .csparam c_fast={fast} c_slow={slow} c_ratio={ratio} c_k_fast={k_fast} c_k_slow={k_slow}
 .csparam c_cr={cr} c_vref={vref}
+
+.control
+set num_threads=1
+
+* Two passes store G, X and the filter node of an operating point. The
+* first starts from the nominal 1/(k*Cr*fclk) and runs a few microseconds
+* to find the mean resistance of each SC resistor as built, mean X over the
+* mean reference current, because the loop would take many time constants
+* to make up a difference in Cr. The second stores the operating point with
+* that resistance for the record. A run whose X or IHALL is far off keeps
+* the nominal resistance.
+set prerun = 1
+repeat 2
+  op
+  let gfast = v(xfast.g)
+  set gfast = "$&gfast"
+  alterparam icgfast = $gfast
+  let xfast = v(xfast.x)
+  set xfast = "$&xfast"
+  alterparam icxfast = $xfast
+  let gffast = v(xfast.gf)
+  set gffast = "$&gffast"
+  alterparam icgffast = $gffast
+  let gslow = v(xslow.g)
+  set gslow = "$&gslow"
+  alterparam icgslow = $gslow
+  let xslow = v(xslow.x)
+  set xslow = "$&xslow"
+  alterparam icxslow = $xslow
+  let gfslow = v(xslow.gf)
+  set gfslow = "$&gfslow"
+  alterparam icgfslow = $gfslow
+  reset
+  if $prerun = 1
+    tran 1n 8.01u 0 20n
+    meas tran start_x_fast avg v(xfast.x) from=6.01u to=8.01u
+    meas tran start_x_slow avg v(xslow.x) from=6.01u to=8.01u
+    meas tran start_ih_fast avg v(ih_fast) from=6.01u to=8.01u
+    meas tran start_ih_slow avg v(ih_slow) from=6.01u to=8.01u
+    if start_x_fast > 0.5*c_vref & start_ih_fast > 0
+      let rsc_fast = start_x_fast*c_ratio*@rp_fast[resistance]/start_ih_fast
+      set rsc_fast = "$&rsc_fast"
+      alterparam rsc_fast = $rsc_fast
+    end
+    if start_x_slow > 0.5*c_vref & start_ih_slow > 0
+      let rsc_slow = start_x_slow*c_ratio*@rp_slow[resistance]/start_ih_slow
+      set rsc_slow = "$&rsc_slow"
+      alterparam rsc_slow = $rsc_slow
+    end
+    reset
+    set prerun = 0
+  end
+end
+alterparam closed = 0
+reset
+.endc

@@ -38,6 +38,11 @@ foreach case early late
   let charge = integ(current)
   let means = (charge[period, count - 1] - charge[0, count - 1 - period])*c_fast
   let final = mean(means[count - period - 2000, count - period - 1])
+  let earlier = mean(means[count - period - 4000, count - period - 2001])
+  if abs(final/earlier - 1) > 0.002
+    echo the Hall current still moves at the end of the record in case $case
+    let failed = 1
+  end
   if final < 1e-6
     echo no Hall current at the end of the record in case $case
     let failed = 1

@@ -302,7 +302,7 @@ test bias_loop-moved {G moved by 0.11 mV at both clocks gives the figures} -body
 # A loop that still rings at the end of the record has no final level to
 # measure against. Damping 0.05 overshoots by 85% and its ringing keeps a
 # third of the step at 48 us.
-test miss-bias_loop-ringing {a loop still ringing at the end of the record gives no figures} -body {
+test bias_loop-ringing {a loop still ringing at the end of the record gives no figures} -body {
     dict size [run_loop ringing zeta_fast 0.05 zeta_slow 0.05]
 } -result 0
 
@@ -353,7 +353,7 @@ test startup-jump-unsettled {a 2% step in IHALL at 166.1 us gives no figures} -b
 
 # With tau 30 us the late case ends the record 3.6% below its final current
 # and moves by 0.12% per us there, too slowly for the check of the last 4 us.
-test miss-startup-short-record {a current 3.6% short of its final at the end of the record gives no figures} -body {
+test startup-short-record {a current 3.6% short of its final at the end of the record gives no figures} -body {
     dict size [run_startup short tau 30e-6]
 } -result 0
 

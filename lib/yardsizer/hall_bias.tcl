@@ -740,17 +740,23 @@ proc yardsizer::hall_bias_ripple {ohms farads clock} {
     return [expr {10.0 * log10(1.0 + (2.0 * $pi * $clock * $ohms * $farads) ** 2)}]
 }
 
+# the capacitance at GF: CF of the case's finger count and the gates of the
+# Hall and IBIAS branches, which are far larger
+proc yardsizer::hall_bias_filter_farads {inputs point} {
+    set units [expr {[dict get $inputs case counts mirror] + 1}]
+    return [expr {[dict get $inputs roles cf m] * [dict get $point cf_finger] + $units * [dict get $point gate_unit]}]
+}
+
 # RF: the shortest resistor that attenuates the clock ripple at G by the
-# target at every point, with CF of the case's finger count
+# target at every point
 proc yardsizer::hall_bias_rf {inputs points} {
     variable pi
     variable hall_bias_longest
     set kit [dict get $inputs case kit]
     set limit [hall_bias_limit $inputs ripple_db]
-    set count [dict get $inputs roles cf m]
     set length 0.5
     foreach point $points {
-        set farads [expr {$count * [dict get $point cf_finger]}]
+        set farads [hall_bias_filter_farads $inputs $point]
         set ohms [expr {sqrt(10.0 ** ($limit / 10.0) - 1.0) / (2.0 * $pi * [dict get $point clock] * $farads)}]
         set factor [hall_bias_res_factor $kit [dict get $point rc]]
         set length [expr {max($length, [xhigh_0p35_length $kit [expr {$ohms / $factor}]])}]
@@ -762,7 +768,7 @@ proc yardsizer::hall_bias_rf {inputs points} {
         set least ""
         foreach point $points {
             set ohms [xhigh_resistance $kit 0.35 $length [dict get $point rc]]
-            set value [hall_bias_ripple $ohms [expr {$count * [dict get $point cf_finger]}] [dict get $point clock]]
+            set value [hall_bias_ripple $ohms [hall_bias_filter_farads $inputs $point] [dict get $point clock]]
             if {$least eq "" || $value < $least} { set least $value }
         }
         if {$least >= $limit} { return $length }
@@ -855,7 +861,7 @@ proc yardsizer::hall_bias_size {name tables {verbose 1}} {
     foreach point $points {
         set loop [hall_bias_loop_figures $point $cg]
         set where [hall_bias_where $point]
-        set cf [expr {[dict get $inputs roles cf m] * [dict get $point cf_finger]}]
+        set cf [hall_bias_filter_farads $inputs $point]
         set ripple [hall_bias_ripple [xhigh_resistance $kit 0.35 $rf [dict get $point rc]] $cf [dict get $point clock]]
         set entry [dict create iref_ua [expr {[dict get $point iref] * 1e6}] ih_ua [expr {[dict get $point ih] * 1e6}] \
             ibias_ua [expr {[dict get $point ibias] * 1e6}] k [dict get $point k] \

@@ -5,14 +5,14 @@ namespace eval yardsizer {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {kit case gmid size offset emit hall_bias} {
+foreach part {kit case gmid size offset emit hall_bias merge} {
     set path [file join $yardsizer::libdir $part.tcl]
     if {[file exists $path]} { source $path }
 }
 
 # dispatch one command
 proc yardsizer::main {argv} {
-    set usage "usage: yardsizer gmid|size CASE|emit CASE|help"
+    set usage "usage: yardsizer gmid|size CASE|emit CASE|merge IN OUT|help"
     if {![llength $argv]} {
         puts stderr $usage
         return 2
