@@ -1,7 +1,7 @@
 * ih_clock: mean Hall current over whole clock periods at two clocks
 
 .include $ROOT/benches/hall_bias_pair.inc
-.param record=12u window=2u
+.param record=10u window=2u
 .csparam c_record={record} c_window={window}
 
 .control

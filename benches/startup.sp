@@ -1,7 +1,7 @@
 * startup: Hall current from a discharged start, clock early and late
 
 .include $ROOT/build/reference/hall_bias.param
-.param ramp=10u late=70u record=170u
+.param ramp=10u late=80u record=300u
 .csparam c_late={late} c_record={record} c_fast={fast}
 
 * VDD and VREF ramp together; every node starts discharged
@@ -25,6 +25,7 @@ vib_late ib_late 0 pwl(0 0 {ramp} {ibias_load})
 .control
 set num_threads=1
 tran 1n $&c_record 0 20n uic
+wrdata $ROOT/build/startup_probe.dat v(ih_early) v(ih_late) v(xearly.g) v(xlate.g)
 
 * per-period means of IHALL on a 1 ns grid
 linearize v(ih_early) v(ih_late)

@@ -32,6 +32,7 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 | `yardsizer gmid` | gm/ID tables of `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` and `pfet_01v8_lvt` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
 | `yardsizer size CASE` | sizes the OTA and then `hall_bias` of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
 | `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, fills `spice/hall_bias.spice` from the `hall_bias` entry of `sizes.json`, and writes the layout and bench parameter files |
+| `yardsizer merge IN OUT` | joins the parallel fingers of an extracted netlist into one instance each (same model, width, length, gate, bulk and pair of drain and source nets), keeping the junction areas and every capacitor |
 
 `yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. When the case has a `hall_bias` block, the pair, tail and bias widths of `loop_amp` are swept too, because the loop model of `hall_bias` looks them up. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread. Every device is swept at 0.15, 0.25, 0.5, 1, 2 and 4 um, except `pfet_01v8_lvt`, whose model starts at 0.35 um (0.35 to 8 um), and `nfet_01v8_lvt`, which also has 8 um for the MOS capacitors.
 
@@ -67,11 +68,11 @@ The phase-margin target of the reference case is 50 degrees, below the 60 degree
 
 `hall_bias` is sized after the OTA, from the `hall_bias` block of the case. The topology is fixed by `spice/hall_bias.spice`. The result is written into the `hall_bias` entry of `sizes.json` (sizes of every role, resistor lengths, `k` of each clock at tt and the predictions). `yardsizer emit` fills the netlist from that entry and writes `k_fast` and `k_slow` into `build/CASE/hall_bias.param`, where the `ih_clock` bench takes them for its operating point. The steps are as follows:
 
-1. The mirror unit (`MR`, and `MB` and the 38 units of `MO`) is given whole fingers at the role's gm/ID and finger width for `Cr*VREF*fclk` at 8 MHz. Each length in the role's `l` list is tried, least gate area first, until the 3-sigma error of the Hall mirror's ratio meets `ratio_pct` at tt and 1.62 V at both clocks. The error is 3 x gm/ID x the kit's threshold sigma of one finger (`vth_sigma`) x sqrt(1/m + 1/(38 m)). The cascode unit gets its fingers in the same way.
+1. The mirror unit (`MR`, and `MB` and the 38 units of `MO`) is given whole fingers at the role's gm/ID and finger width for `Cr*VREF*fclk` at 8 MHz. Each length in the role's `l` list is tried, least gate area first, until the 3-sigma error of the Hall mirror's ratio meets `ratio_pct` at tt and 1.62 V at the case's clock, where the yield row of the specification runs. The command prints the error at the slower clock too, which is larger because half the current raises the gm/ID (2.97% against 2.29% at 8 MHz in the reference case). The error is 3 x gm/ID x the kit's threshold sigma of one finger (`vth_sigma`) x sqrt(1/m + 1/(38 m)). The cascode unit gets its fingers in the same way.
 2. The cascode gate diode `MPD` and its resistor `RPC` are chosen so that the least `VSD - vdsat` of `MR`, `MRC`, `MO`, `MOC`, `MB` and `MBC` is as large as possible at 1.62 V, every corner and both clocks. `X` sits at `VREF`, `IHALL` at `Ih` times the plate resistance and `IBIAS` at `ibias_load`. The least value must meet `headroom`, and the command names the device and corner when it does not.
 3. The switches are sized from an ngspice run of one finger of each switch, on and with 20 mV across it at the level it passes when the packet settles (`VREF` for the transmission gate, `VSS` for the bottom switch). The run is made once for each corner in `build/switches/` and is reused while its deck is unchanged. The least gate area is chosen at which half a period at 8 MHz holds `settle_taus` time constants of the series resistance (top gate and bottom switch) and `Cr` at the MiM high corner, at ss, -40 C and 1.62 V.
 4. `CX` gets the fewest fingers for which `Cr` at the MiM high corner over `CX` meets `cr_cx` at every corner. The capacitance of a MOS capacitor is the table's `cgg` at the finger's length with the gate at `VREF` for `CX` and at `G` for `CG` and `CF`. The tables start at a drain-source voltage of 0.1 V, which stands for the capacitor's 0 V.
-5. `CG` gets the fewest fingers that meet `gm_cg` and `pm_deg` at every point, and `RF` the shortest length that attenuates the clock ripple at `G` by `ripple_db` with `CF` of the role's `m`, at each clock.
+5. `CG` gets the fewest fingers that meet `gm_cg` and `pm_deg` at every point, and `RF` the shortest length that attenuates the clock ripple at `G` by `ripple_db` at each clock. The capacitance at `GF` is `CF` of the role's `m` and the gates of the 39 units of the output branches, which are about 35 pF against 2 pF of `CF`. A filter sized on `CF` alone came out 20 times longer, with a time constant of about 20 us, and the Hall current then trailed the loop by that much at start-up.
 
 The loop gain is `T(s) = gm_a/(s*C_G) * A/(1 + s/wp)`. `C_G` is `CG` with the gate of `MR`, `A` is the gm/ID of `MR` times `k*VREF`, and `wp` is `Cr*fclk/CX`. The phase margin is 90 degrees less `atan(wc/wp)` and less the delay of half a period at the crossover `wc`. `gm_a` of `loop_amp` is `2/(RD + 2/gm1)`, where `gm1` comes from the tables at the tail current that its own bias (`RB`, `RN` and `MBN`) sets. This reads about 5% above the extracted `loop_amp` figures (0.263 uS against 0.250 uS at tt, see `doc/loop_amp.md`), which errs on the safe side for both loop targets.
 
