@@ -72,7 +72,7 @@ check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
-test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice build/merged/hall_bias.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
 	tclsh tests/run.tcl
 
 signoff: all

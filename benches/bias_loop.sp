@@ -1,7 +1,7 @@
 * bias_loop: step response of the Hall bias loop at two clocks
 
 .include $ROOT/benches/hall_bias_pair.inc
-.param record=48u delay=1 share=0.02
+.param record=48u delay=1 share=0.1
 .csparam c_record={record} c_delay={delay}
 
 * a current step into X of a small share of the reference current
@@ -16,6 +16,7 @@ reset
 
 * G is sampled at the start of every period, from the clock's first edge on
 tran 1n $&c_record 0 20n
+wrdata $ROOT/build/bias_loop_probe.dat v(xfast.g) v(xslow.g)
 linearize v(xfast.g) v(xslow.g)
 let gfast = v(xfast.g)
 let gslow = v(xslow.g)

@@ -1,0 +1,39 @@
+# Hall bias
+
+`hall_bias` drives the Hall plate with a current that is set by a switched-capacitor resistor and the clock, so the plate current scales with the clock exactly as the pole of `sc_lowpass` does. It also sources the bias current of the OTA in `sc_lowpass` from the same mirror. The netlist is `spice/hall_bias.spice`, which `yardsizer emit` fills from the `hall_bias` entry that `yardsizer size` writes into `build/CASE/sizes.json`. The layout comes from `layout/hall_bias.tcl`.
+
+## Circuit
+
+A cascoded PMOS mirror of low-threshold devices (`pfet_01v8_lvt`) feeds node `X`, which holds the MOS capacitor `CX` to `VSS`. The reference unit `MR` and its cascode `MRC` carry `Iref` into `X`. The SC resistor `Cr` (41 units of the 4 um MiM unit, 1.412 pF) has both plates at `VREF` in phase 1. In phase 2 its top plate is on `X` and its bottom plate on `VSS`, so it takes the charge `Cr*X` from `X` in every period. The top plate swings only between `VREF` and `X`, and the bottom plate is driven by its switches from `VREF` and `VSS`, so neither plate's parasitic capacitance adds to `Cr`. The top-plate switches are transmission gates of `nfet_01v8_lvt` and `pfet_01v8_lvt` on the advanced phases `P1A` and `P2A` of the `clockgen` instance, so the packet is fixed before the bottom plate is released. The bottom plate goes to `VREF` through a low-threshold transmission gate on `P1` and to `VSS` through an `nfet_01v8` on `P2`.
+
+`loop_amp` compares `X` on its non-inverting input with `VREF` and integrates the difference onto the gate capacitor `CG` at `G`, the gate of `MR`. A rise of `X` raises `G` and lowers the current into `X`, so the feedback is negative. The mean of `X` over a period is held at `VREF`, and the reference current is `Iref = k*Cr*VREF*fclk`. `k` is a little below one, because the packet is taken at the instant the top switch opens, when the sawtooth at `X` is below its mean.
+
+The output branches see `G` through the filter `RF` and `CF`, so the filter adds no phase to the loop. The Hall branch (`MO`, `MOC`, 38 units) sources `Ih = 38*Iref` into `IHALL`, and a one-unit branch (`MB`, `MBC`) sources `IBIAS` into the OTA. Most of the filter's capacitance is the gate capacitance of the 39 output units (about 35 pF), and `CF` adds 2 pF. The cascode gate `VPC` is a diode-connected `pfet_01v8_lvt` (`MPD`) fed from `VSS` through `RPC`, so it follows the threshold of the mirror. Every mirror line of the layout has two dummy fingers at each end, with every terminal on `VDD` (`XMDM` in the netlist).
+
+Standard-threshold PMOS devices were not usable for the mirror. At ss, -40 C and 1.62 V a `pfet_01v8` needs 1.29 V of source-gate voltage at 10 uA for 20/2 um, which puts `G` at 0.33 V, where `loop_amp` has lost its gain (14 dB at `VDD - 1.35 V`). The low-threshold device needs 0.85 V there, which keeps `G` between `VDD - 0.9 V` and `VDD - 0.4 V` at every corner, inside the range over which `loop_amp` is measured. The low-threshold device has a larger mismatch constant (3.4 mV for 6 x 2 um against 1.9 mV), so the mirror unit is longer (6 um x 4 um, five fingers).
+
+`loop_amp` has a bias of its own from a resistor to `VDD`, so the loop has no stable state without current: with `X` discharged, the amplifier pulls `G` down and the reference device turns on. No start-up path is needed, and the fault `startup_removed` of the plan has nothing to remove. Without a clock no packet is taken, `X` rises above `VREF` and the loop turns the mirror off. It resumes when the clock starts.
+
+The plan asks for a clamp on `G` just beyond the mirror's off point. It is not built. A PMOS clamp with its gate on `VPC` conducted at ff and 125 C in normal operation, because the mirror's gate overdrive there is only 0.16 V, and it pulled `X` 0.13 V high. Without a clamp, `G` rises to `VDD - 0.02 V` while the clock is absent, about 0.4 V beyond the off point, and the late-clock start-up includes the time that `G` takes to come back (about 45 us at tt). The clamp stays on `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `VDD`, `VSS` | supply | 1.8 V (1.62 V at the low supply) and ground |
+| `CLK` | input | 50% clock, 8 MHz nominal, the same clock as `sc_lowpass` |
+| `VREF` | input | 0.9 V, the reference of the SC resistor |
+| `IHALL` | output | Hall plate current, about 384 uA at 8 MHz |
+| `IBIAS` | output | bias current sourced into the OTA of `sc_lowpass`, about 10.1 uA at 8 MHz |
+
+The port order of the subcircuit and the layout is `VDD VSS CLK VREF IHALL IBIAS`.
+
+## Loop
+
+The loop gain is
+
+    T(s) = gm_a/(s*CG) * gm_p*Rsc/(1 + s*Rsc*CX),   Rsc = 1/(Cr*fclk)
+
+where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Because `Iref*Rsc` is `k*VREF`, the gain `gm_p*Rsc` is the gm/ID of `MR` times `k*VREF`, 6 to 8 in this design. The pole at `X` is `fclk*Cr/CX` in rad/s: with `Cr/CX` about 0.097 it lies at 124 kHz at 8 MHz and 62 kHz at 4 MHz. `gm_a` is 0.25 uS at tt and 0.29 uS at the low R corner, and `CG` is 37 fingers of 8 um x 8 um (about 18 pF), so `gm_a/CG` stays below 1.72e4 /s.
+
+`yardsizer size` evaluates this equation at every corner, both supplies and both clocks, less the delay of half a clock period at the crossover. The slowest clock is the binding case. The prediction at tt and 1.8 V is a crossover of 15.5 kHz and 81.4 degrees of phase margin at 8 MHz, and 19.1 kHz and 69.5 degrees at 4 MHz. The least margin is 62.4 degrees at `tt_caplow`, 4 MHz and 1.62 V.
