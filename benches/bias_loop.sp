@@ -1,7 +1,7 @@
 * bias_loop: step response of the Hall bias loop at two clocks
 
 .include $ROOT/benches/hall_bias_pair.inc
-.param record=48u delay=1 share=0.1
+.param record=72u delay=1 share=0.1
 .csparam c_record={record} c_delay={delay}
 
 * a current step into X of a small share of the reference current

@@ -279,7 +279,7 @@ test bias_loop-fast-slower {tau 3 us at 8 MHz and 1 us at 4 MHz read on their fi
     list [near $figures settle_8m_us [expr {3.0 * log(50)}] 0.125] [near $figures settle_4m_us [expr {1.0 * log(50)}] 0.25]
 } -result {1 1}
 
-# G must move by 0.1 mV; the step moves X by 20 mV at 8 MHz and 10 mV at 4 MHz
+# G must move by 0.1 mV; the step moves X by 100 mV at 8 MHz and 50 mV at 4 MHz
 
 test bias_loop-unmoved {a step that does not move G gives no figures} -body {
     set figures [run_loop unmoved gain_fast 0 gain_slow 0]
@@ -287,15 +287,15 @@ test bias_loop-unmoved {a step that does not move G gives no figures} -body {
 } -result {0 1}
 
 test bias_loop-unmoved-slow {G moved by 0.09 mV at 4 MHz alone gives no figures} -body {
-    dict size [run_loop unmoved_slow gain_slow 0.009]
+    dict size [run_loop unmoved_slow gain_slow 0.0018]
 } -result 0
 
 test bias_loop-unmoved-fast {G moved by 0.09 mV at 8 MHz alone gives no figures} -body {
-    dict size [run_loop unmoved_fast gain_fast 0.0045]
+    dict size [run_loop unmoved_fast gain_fast 0.0009]
 } -result 0
 
 test bias_loop-moved {G moved by 0.11 mV at both clocks gives the figures} -body {
-    set figures [run_loop moved gain_fast 0.0055 gain_slow 0.011]
+    set figures [run_loop moved gain_fast 0.0011 gain_slow 0.0022]
     list [near $figures overshoot_8m_pct [overshoot 0.5] 0.3] [near $figures overshoot_4m_pct [overshoot 0.5] 0.3]
 } -result {1 1}
 
@@ -337,25 +337,38 @@ test startup-late-off {a late case that carries 0.8% before its clock gives the 
     near $figures ih_before_late_ua [expr {0.008 * [sized fast] * 1e6}] [expr {0.008 * [sized fast] * 1e4}]
 } -result 1
 
-# The per-period means end at 169.876 us and the last one outside 1% of the
-# final level must lie 4 us or more before that. A 2% step at time T leaves
-# the last mean outside at T - 62.5 ns, so the limit falls at 165.94 us.
+# The early record ends at 160 us and the late one 160 us after the late
+# clock, at 260 us. The mean over the last 2 us must lie within 0.5% of the
+# mean over 2 us that end 20 us before the last period, so a 2% step in the
+# last 22 us of a record is refused and one before that is measured.
 
-test startup-jump-settled {a 2% step in IHALL at 165.8 us gives the figures} -body {
-    set figures [run_startup jump_settled jump 165.8e-6]
-    list [near $figures t_settle_us 165.863 0.02] [near $figures t_settle_late_us [expr {165.863 - 70}] 0.02]
+test startup-jump-settled {a 2% step at 135 us, 25 us before the end, gives the settling time of both cases} -body {
+    set figures [run_startup jump_settled jump 135e-6]
+    list [near $figures t_settle_us 135.063 0.02] [near $figures t_settle_late_us [expr {135.063 - 100}] 0.02]
 } -result {1 1}
 
-test startup-jump-unsettled {a 2% step in IHALL at 166.1 us gives no figures} -body {
-    set figures [run_startup jump_unsettled jump 166.1e-6]
-    list [dict size $figures] [string match {*has not settled within the record*} $::output]
+test startup-jump-unsettled {a 2% step at 145 us, 15 us before the end of the early record, gives no figures} -body {
+    set figures [run_startup jump_unsettled jump 145e-6]
+    list [dict size $figures] [string match {*still moves at the end of the record in case early*} $::output]
 } -result {0 1}
 
-# With tau 30 us the late case ends the record 3.6% below its final current
-# and moves by 0.12% per us there, too slowly for the check of the last 4 us.
-test startup-short-record {a current 3.6% short of its final at the end of the record gives no figures} -body {
-    dict size [run_startup short tau 30e-6]
-} -result 0
+test startup-jump-late-settled {a 2% step at 235 us, in the late record only, gives its settling time} -body {
+    set figures [run_startup jump_late_settled jump 235e-6]
+    near $figures t_settle_late_us [expr {235.063 - 100}] 0.02
+} -result 1
+
+test startup-jump-late-unsettled {a 2% step at 245 us gives no figures from the late case} -body {
+    set figures [run_startup jump_late_unsettled jump 245e-6]
+    list [dict size $figures] [string match {*still moves at the end of the record in case late*} $::output]
+} -result {0 1}
+
+# With tau 45 us the late case ends its record 2.8% below its final current.
+# Its mean moves by 1% over the last 20 us, which the check of the tail
+# refuses at 0.5%.
+test startup-short-record {a current 2.8% short of its final at the end of the record gives no figures} -body {
+    set figures [run_startup short tau 45e-6]
+    list [dict size $figures] [string match {*still moves at the end of the record*} $::output]
+} -result {0 1}
 
 # Hall current at the end of the record, limit 1 uA
 

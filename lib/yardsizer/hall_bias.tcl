@@ -678,15 +678,18 @@ proc yardsizer::hall_bias_point {inputs tables sized entry supply clock} {
     set cg_finger [hall_bias_cap_finger $tables $tables_corner [dict get $inputs roles cg] $gate]
     set cf_finger [hall_bias_cap_finger $tables $tables_corner [dict get $inputs roles cf] $gate]
     set ratio [dict get $case counts mirror]
+    set output_gates [expr {($ratio + 1) * [dict get $unit cgg] + [dict get $inputs roles cf m] * $cf_finger}]
     return [dict create corner $name supply $supply clock $clock k $k wave $wave tau $tau ohms $ohms \
         iref $iref ih [expr {$ratio * $iref}] ibias $iref gate $gate cr $cr cx $cx gm_a $gm gain $gain \
         pole $pole gate_unit [dict get $unit cgg] cg_finger $cg_finger cf_finger $cf_finger \
-        rc $rc temp $temp]
+        output_gates $output_gates rc $rc temp $temp]
 }
 
-# loop figures of one point with CG of count fingers
+# loop figures of one point with CG of count fingers. The filter resistor
+# is short against the loop's time scale, so G carries the gates of the
+# output branches and CF as well as CG and the gate of MR.
 proc yardsizer::hall_bias_loop_figures {point count} {
-    set cg [expr {$count * [dict get $point cg_finger] + [dict get $point gate_unit]}]
+    set cg [expr {$count * [dict get $point cg_finger] + [dict get $point gate_unit] + [dict get $point output_gates]}]
     set integrator [expr {[dict get $point gm_a] / $cg}]
     lassign [hall_bias_loop $integrator [dict get $point gain] [dict get $point pole] [dict get $point clock]] crossover margin
     return [dict create gm_cg $integrator ugf_khz [expr {$crossover / 1e3}] pm_deg $margin]
@@ -699,7 +702,8 @@ proc yardsizer::hall_bias_cg {inputs points} {
     set pm_limit [hall_bias_limit $inputs pm_deg]
     set count 1
     foreach point $points {
-        set need [expr {int(ceil(([dict get $point gm_a] / $gm_limit - [dict get $point gate_unit]) / [dict get $point cg_finger]))}]
+        set need [expr {int(ceil(([dict get $point gm_a] / $gm_limit - [dict get $point gate_unit] \
+            - [dict get $point output_gates]) / [dict get $point cg_finger]))}]
         set count [expr {max($count, $need)}]
     }
     for {} {$count <= $hall_bias_most_fingers} {incr count} {

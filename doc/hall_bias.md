@@ -37,3 +37,17 @@ The loop gain is
 where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Because `Iref*Rsc` is `k*VREF`, the gain `gm_p*Rsc` is the gm/ID of `MR` times `k*VREF`, 6 to 8 in this design. The pole at `X` is `fclk*Cr/CX` in rad/s: with `Cr/CX` about 0.097 it lies at 124 kHz at 8 MHz and 62 kHz at 4 MHz. `gm_a` is 0.25 uS at tt and 0.29 uS at the low R corner, and `CG` is 37 fingers of 8 um x 8 um (about 18 pF), so `gm_a/CG` stays below 1.72e4 /s.
 
 `yardsizer size` evaluates this equation at every corner, both supplies and both clocks, less the delay of half a clock period at the crossover. The slowest clock is the binding case. The prediction at tt and 1.8 V is a crossover of 15.5 kHz and 81.4 degrees of phase margin at 8 MHz, and 19.1 kHz and 69.5 degrees at 4 MHz. The least margin is 62.4 degrees at `tt_caplow`, 4 MHz and 1.62 V.
+
+## Testbenches
+
+Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 kOhm resistor to `VSS` and holds `IBIAS` at 0.8 V, the gate voltage of the OTA's bias diode. `build/CASE/hall_bias.param` gives `Cr`, the mirror ratio, the two clocks, `k` of each clock from the sizing and the plate. The benches run with a relative tolerance of 5e-3, which is 2.5 times faster than the default and moves the mean Hall current by 0.02% at tt and 8 MHz.
+
+`ih_clock` and `bias_loop` run one `hall_bias` at 8 MHz and one at 4 MHz, each from its own supply, and share `benches/hall_bias_pair.inc`. Their operating point takes the SC resistor as a resistor between `X` and `VSS`, which a switch takes out 1 ns into a transient. A first run of 8 us starts from the nominal `1/(k*Cr*fclk)` and measures the mean resistance of each SC resistor as built, the mean of `X` over the mean reference current, over its last 2 us. The operating point is then solved again with that resistance, and `G`, `X` and the filter node `GF` are stored and set with `.ic` for the record. The first run is needed because the extracted `Cr` is 5.7% larger than the nominal one (see below), and the loop would take several of its time constants to make up the difference.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `ih_clock` | a record of 10 us after the stored operating point; means over whole clock periods of the last 2 us, and of the 2 us before them | `ih_8m_ua`, `ih_4m_ua`, `dev_pct` (`Ih/fclk` at 4 MHz against 8 MHz), `ih_err_8m_pct` and `ih_err_4m_pct` (against `M*k*Cr*VREF*fclk`), `ibias_8m_ua`, `ibias_4m_ua` and their errors, `ratio_err_8m_pct` and `ratio_err_4m_pct` (`IHALL` over 38 times `IBIAS`), `k_8m` and `k_4m` (`IHALL` over `M*Cr*VREF*fclk`), `idd_8m_ua` and `idd_4m_ua` (supply current less `IHALL` and `IBIAS`), `drift_8m_pct` and `drift_4m_pct` |
+| `bias_loop` | a current step of 10% of `Iref` into `X`, 4 us into a record of 72 us, with `G` sampled at the start of every clock period | `overshoot_8m_pct`, `overshoot_4m_pct`, `settle_8m_us`, `settle_4m_us` (from the step until the samples stay within 2% of the change) |
+| `startup` | no stored values: `VDD` and `VREF` ramp in 10 us with every node discharged; one instance is clocked from the start and the other from 80 us, when `VDD` is up and its mirror has turned off | `t_settle_us` (from the start of the ramp) and `t_settle_late_us` (from the late clock's start), until the mean of `IHALL` over each period stays within 1% of its final value; `ih_before_late_ua` |
+
+Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current or still moving by more than 0.2% between its last two 2 us windows, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers are known by hand, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.003%.
