@@ -32,6 +32,11 @@ rsc_slow xslow.x sc_slow {rsc_slow}
 sop_fast sc_fast 0 closed 0 opswitch
 sop_slow sc_slow 0 closed 0 opswitch
 .model opswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* Gate nodes have no path to ground at DC but through the loop, and the
+* operating point at some corners threw them so far that the body of RF
+* overflowed. 1 pS from every node to ground holds them, and is a
+* thousandth of the conductance at G.
+.options rshunt=1e12
 .ic v(xfast.g)={icgfast} v(xfast.x)={icxfast} v(xfast.gf)={icgffast}
 .ic v(xslow.g)={icgslow} v(xslow.x)={icxslow} v(xslow.gf)={icgfslow}
 .csparam c_fast={fast} c_slow={slow} c_ratio={ratio} c_k_fast={k_fast} c_k_slow={k_slow}

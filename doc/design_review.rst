@@ -53,14 +53,14 @@ The plan of the front end went through two design reviews before any block was b
      - The Hall bias loop as first drawn had positive feedback and latched within about 67 ns.
      - ``X`` on the non-inverting input of the loop amplifier, with a grounded capacitor.
      - moderate
-     - ``startup`` with the clock before and after ``VDD``, and ``ih_clock``.
-     - pending, ``hall_bias`` is not built
+     - ``startup`` with the clock before and after ``VDD`` (own rows ``startup`` and ``startup_late``), and ``ih_clock`` at the nine corners and both supplies. A rise of ``X`` raises ``G`` in ``loop_amp``, and ``bias_loop`` shows the loop settling without overshoot at 4 MHz and 8 MHz.
+     - exists
    * - R8
      - An ideal plate current lets binding rows pass before the real bias exists.
      - ``hall_bias`` is built before ``sc_lowpass``, and every bench that judges a binding row holds both blocks.
      - moderate
-     - Every binding row stays on the pending list until both blocks exist.
-     - holds, no binding row is judged yet
+     - Every binding row stays on the pending list until both blocks exist. The ``ih_clock`` benches hold the real ``hall_bias`` with the plate as a 2 kOhm resistor, and no bench of ``hall_bias`` has an ideal current in the signal path.
+     - holds, the only binding row judged is ``ih_clock``, on the real bias
    * - R9
      - The unit capacitance and its corners were understated.
      - The tool reads ``ca`` and ``dw`` from the kit's cap parameter files.
@@ -83,21 +83,21 @@ The plan of the front end went through two design reviews before any block was b
      - The ``ota`` cell cannot close the ``hall_bias`` loop. At 8 MHz ``Cr`` loads ``X`` with 88 kOhm, so 14 pF at ``X`` puts a pole at 0.13 MHz, and a 60 degree margin needs a crossover near 17 kHz, far below the OTA's 25 MHz.
      - A separate single-stage loop amplifier with the mirror-gate capacitor as the dominant pole and its crossover well below the pole at ``X``.
      - serious
-     - A bench of the bias loop's margin at 4 MHz and 8 MHz.
-     - pending, ``hall_bias`` is not built
+     - ``bias_loop`` at 4 MHz and 8 MHz at tt, ss, -40 C and ff, 125 C (own rows ``bias_loop_8m`` and ``bias_loop_4m``, overshoot at most 10%), with ``loop_amp`` as the single-stage amplifier.
+     - exists
    * - S3
      - The start-up bench begins with the bias nodes charged from a stored operating point, so it passes without a start-up path.
      - ``startup`` takes no stored values. ``VDD`` ramps with every inner node discharged, and the late clock starts only after the mirror current has reached zero.
      - serious
-     - ``startup`` from discharged nodes, with the start-up path removed as a fault.
-     - pending, ``hall_bias`` is not built
+     - ``startup`` from discharged nodes, both clock orders. ``hall_bias`` has no start-up path, because ``loop_amp`` is biased from ``VDD`` through its own resistor and pulls ``G`` down whenever ``X`` is below ``VREF``, so the fault ``startup_removed`` has nothing to remove.
+     - exists, no start-up path to plant a fault on
 
-The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 88.5 kOhm with ``Nr = 41`` and ``Cu = 34.445 fF``, and 14 pF gives a pole at 128 kHz. No simulation of S1 to S3 was run, because the blocks they concern do not exist yet.
+The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 88.5 kOhm with ``Nr = 41`` and ``Cu = 34.445 fF``, and 14 pF gives a pole at 128 kHz. S2 and S3 are now covered by the ``bias_loop`` and ``startup`` benches of ``hall_bias`` (see the Hall bias guide). No simulation of S1 was run, because ``sc_lowpass`` does not exist yet.
 
 Review of the landed OTA and of the ``hall_bias`` plan
 ------------------------------------------------------
 
-The findings O1 to O9 came from the design review of the landed OTA, which looked at the circuit, the layout with its guard ring check, and the OTA's own tests. H1 to H4 came from the review of the revised ``hall_bias`` plan. This release answers O1 to O9, and the status column says where a row is still missed. H1 to H4 concern ``hall_bias``, which is not built yet, and are taken into the design as rules.
+The findings O1 to O9 came from the design review of the landed OTA, which looked at the circuit, the layout with its guard ring check, and the OTA's own tests. H1 to H4 came from the review of the revised ``hall_bias`` plan. This release answers O1 to O9, and the status column says where a row is still missed. H1 to H4 concern ``hall_bias``, which is built in this release, and the status column gives the rows that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -167,20 +167,20 @@ The findings O1 to O9 came from the design review of the landed OTA, which looke
      - The start-up of ``hall_bias`` is slew-limited when the loop amplifier's output current is divided by a mirror.
      - A largest amplifier current of at least ``CG`` x 1 V / 50 us, and ``G`` clamped past the mirror's off point.
      - serious
-     - ``startup`` bench from discharged nodes, both clock orders. The own row ``loop_amp_imax`` holds the amplifier's lesser output current at 0.3 uA or more.
-     - partly, ``loop_amp`` meets ``loop_amp_imax``; ``startup`` waits for ``hall_bias``
+     - ``startup`` bench from discharged nodes, both clock orders, own rows ``startup`` and ``startup_late`` (at most 150 us). The own row ``loop_amp_imax`` holds the amplifier's lesser output current at 0.3 uA or more.
+     - partly, the start-up rows exist; ``G`` is not clamped (pending row ``yardsizer:hall_bias:clamp``)
    * - H2
      - Standard-threshold switches at 0.9 V barely conduct at ss, -40 C and 1.62 V, so the charge packet depends on the clock.
      - Low-threshold transmission gates sized for an on-resistance times ``Cr`` of at most one eighth of a phase.
      - serious
-     - ``ih_clock`` at the nine corners and at 1.62 V.
-     - pending, ``hall_bias`` is not built
+     - ``yardsizer size`` sizes the transmission gates from an ngspice run at ss, -40 C and 1.62 V (11.3 time constants in half a period against 8). ``ih_clock`` at the nine corners and at 1.8 V and 1.62 V, own rows ``ih_clock_low`` and ``mirror_ratio_*`` and the specification's ``ih_clock``.
+     - exists
    * - H3
      - The loop amplifier's finite gain was missing from the budget of ``Ih``.
      - ``loop_amp`` has at least 40 dB, and the term is carried in the prediction.
      - moderate
-     - Own row ``loop_amp_a0`` (at least 40 dB over the range of ``G``), and the own row on ``ih_clock.ih_err_pct``.
-     - partly, ``loop_amp`` meets ``loop_amp_a0``; the term in the prediction of ``Ih`` waits for ``hall_bias``
+     - Own row ``loop_amp_a0`` (at least 40 dB over the range of ``G``). The term is in the prediction of ``k``, and the own rows ``ih_err_*`` hold the Hall current within 1.5% of it.
+     - partly, ``ih_err_*`` read 5% high on Magic's netlist, whose MiM plate coupling adds 5.7% to ``Cr`` (pending with a ``tool:`` reason); without it the error is 0.05% or less at tt
    * - H4
      - The ``phases`` bench never ran at 1.62 V.
      - The nine corners at 1.8 V and 1.62 V.

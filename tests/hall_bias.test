@@ -192,15 +192,20 @@ test ratio-error-formula {the ratio error is 3 x gm/ID x the finger sigma x root
 
 # a case just past each limit
 
-test ratio-just-past {a ratio target just under the best length's error fails and names the length; just over it passes} -body {
+test ratio-just-past {a ratio target just under the chosen length's error takes the next length, just over keeps it, and just under the longest length's error fails naming it} -body {
     set value [worst_of ratio_pct]
     set margin 0.2
     set under [format %.4f [expr {$value + $margin - 0.002}]]
-    set over [format %.4f [expr {$value + $margin + 0.002}]]
-    set fail [failure { size_case [edited_case ratio_under "ratio_pct 2.5" "ratio_pct $under"] }]
-    set pass [dict get [size_case [edited_case ratio_over "ratio_pct 2.5" "ratio_pct $over"]] sizes mirror l]
-    list $fail $pass
-} -match glob -result {{target ratio_pct <= * % not met: best * % at tt 1.62 V 4e+06 Hz (mirror l 8)} 8}
+    # the search reads the error at a drain-source voltage of 0.35 V, 0.003
+    # points above the figure at the operating point
+    set over [format %.4f [expr {$value + $margin + 0.005}]]
+    set longer [size_case [edited_case ratio_under "ratio_pct 2.5" "ratio_pct $under"]]
+    set kept [dict get [size_case [edited_case ratio_over "ratio_pct 2.5" "ratio_pct $over"]] sizes mirror l]
+    set longest [dict get $longer worst ratio_pct value]
+    set least [format %.4f [expr {$longest + $margin - 0.002}]]
+    set fail [failure { size_case [edited_case ratio_least "ratio_pct 2.5" "ratio_pct $least"] }]
+    list [dict get $longer sizes mirror l] $kept $fail
+} -match glob -result {8 4 {target ratio_pct <= * % not met: best * % at tt 1.62 V 8e+06 Hz (mirror l 8)}}
 
 test ratio-least-area-first {with 3.5% the 4 um unit is taken, whichever order the lengths are listed in} -body {
     set one [size_case [edited_case lengths_up "ratio_pct 2.5" "ratio_pct 3.5"]]
@@ -240,19 +245,25 @@ test cx-unreachable {a Cr/CX target that needs more than 400 fingers fails and n
     failure { yardsizer::hall_bias_cx [yardsizer::hall_bias_inputs [edited_case cx_small "cr_cx 0.1" "cr_cx 0.005"]] $::tables }
 } -match glob -result {target cr_cx <= 0.005 not met: best * with 400 fingers of CX}
 
-test cg-least-count {CG meets every phase margin, and one finger fewer misses one} -body {
+# The gates of the output branches reach G through the short filter resistor
+# and meet the loop targets alone, so the reference case takes one finger.
+# A tighter gm_cg needs more, and one finger fewer then misses it.
+proc cg_margins {sizing count limit} {
+    set pass 1
+    foreach point [dict get $sizing points] {
+        set figures [yardsizer::hall_bias_loop_figures $point $count]
+        if {[dict get $figures pm_deg] < 62 || [dict get $figures gm_cg] > $limit} { set pass 0 }
+    }
+    return $pass
+}
+
+test cg-least-count {the reference takes one finger of CG and meets the loop targets; with gm_cg 1.2e4 more fingers meet it and one fewer misses} -body {
     set sizing [reference_sizing]
     set count [dict get $sizing sizes cg m]
-    set least ""
-    set fewer ""
-    foreach point [dict get $sizing points] {
-        set at [dict get [yardsizer::hall_bias_loop_figures $point $count] pm_deg]
-        set below [dict get [yardsizer::hall_bias_loop_figures $point [expr {$count - 1}]] pm_deg]
-        if {$least eq "" || $at < $least} { set least $at }
-        if {$fewer eq "" || $below < $fewer} { set fewer $below }
-    }
-    list [expr {$least >= 62}] [expr {$fewer < 62}]
-} -result {1 1}
+    set tight [size_case [edited_case gm_tight "gm_cg 2e4" "gm_cg 1.2e4"]]
+    set more [dict get $tight sizes cg m]
+    list $count [cg_margins $sizing $count 1.9e4] [expr {$more > 1}] [cg_margins $tight $more 1.1e4] [cg_margins $tight [expr {$more - 1}] 1.1e4]
+} -result {1 1 1 1 0}
 
 test pm-unreachable {a phase margin of 89 degrees fails and names the best margin and where} -body {
     set points [dict get [reference_sizing] points]
@@ -270,7 +281,7 @@ test ripple-just-past {RF meets the ripple target at every point, and 0.01 um sh
     set least ""
     set shorter ""
     foreach point [dict get $sizing points] {
-        set farads [expr {4 * [dict get $point cf_finger]}]
+        set farads [yardsizer::hall_bias_filter_farads [yardsizer::hall_bias_inputs [file join $::root cases reference.tcl]] $point]
         foreach {name l} [list least $length shorter [expr {$length - 0.01}]] {
             set ohms [yardsizer::xhigh_resistance sky130 0.35 $l [dict get $point rc]]
             set value [yardsizer::hall_bias_ripple $ohms $farads [dict get $point clock]]

@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), and the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`). The two blocks around them are not built yet, and `signoff/pending` lists everything that is still open.
+yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`), and the clock-referenced Hall bias itself (`hall_bias`, see `doc/hall_bias.md`), sized by the tool, laid out and measured on its extracted netlist. `sc_lowpass` is not built yet, and `signoff/pending` lists everything that is still open.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice, M
     make            # gm/ID tables, OTA sizing, netlists and layouts of the reference case
     make test       # the tool's tests, ending in a line 'N passed, N failed'
 
-`make test` builds what the tests read first, including the netlist that `signoff extract` takes from the OTA layout, because the predictions of the sizing are held against it.
+`make test` builds what the tests read first, including the netlists that `signoff extract` takes from the OTA layout and from the `hall_bias` layout (joined by `yardsizer merge`), because the predictions of the sizing and the Hall current are held against them.
 
 `.ci/run` installs what is missing, runs both, and then runs the sign-off on what it has just built.
 

@@ -34,9 +34,11 @@ The loop gain is
 
     T(s) = gm_a/(s*CG) * gm_p*Rsc/(1 + s*Rsc*CX),   Rsc = 1/(Cr*fclk)
 
-where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Because `Iref*Rsc` is `k*VREF`, the gain `gm_p*Rsc` is the gm/ID of `MR` times `k*VREF`, 6 to 8 in this design. The pole at `X` is `fclk*Cr/CX` in rad/s: with `Cr/CX` about 0.097 it lies at 124 kHz at 8 MHz and 62 kHz at 4 MHz. `gm_a` is 0.25 uS at tt and 0.29 uS at the low R corner, and `CG` is 37 fingers of 8 um x 8 um (about 18 pF), so `gm_a/CG` stays below 1.72e4 /s.
+where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Because `Iref*Rsc` is `k*VREF`, the gain `gm_p*Rsc` is the gm/ID of `MR` times `k*VREF`, 6 to 8 in this design. The pole at `X` is `fclk*Cr/CX` in rad/s, with `Cr/CX` of 0.084 at tt (0.099 at ss, 125 C with `Cr` at the MiM high corner), which is 107 kHz at 8 MHz and 53 kHz at 4 MHz.
 
-`yardsizer size` evaluates this equation at every corner, both supplies and both clocks, less the delay of half a clock period at the crossover. The slowest clock is the binding case. The prediction at tt and 1.8 V is a crossover of 15.5 kHz and 81.4 degrees of phase margin at 8 MHz, and 19.1 kHz and 69.5 degrees at 4 MHz. The least margin is 62.4 degrees at `tt_caplow`, 4 MHz and 1.62 V.
+`CG` is the capacitance at `G`. The filter resistor `RF` (72 kOhm) is short against the loop's time scale, so `G` carries the gates of the 39 output units and `CF` (about 37 pF) as well as the gate of `MR` and the MOS capacitor `CG` itself, which is a single finger of 8 um x 8 um. With `gm_a` of 0.25 uS at tt and 0.29 uS at the low R corner, `gm_a/CG` stays at or below 1.44e4 /s. `RF` is the shortest that attenuates the clock ripple from `G` to `GF` by 30 dB at both clocks.
+
+`yardsizer size` evaluates this equation at every corner, both supplies and both clocks, less the delay of half a clock period at the crossover. The slower clock is the binding case. The prediction at tt and 1.8 V is a crossover of 11.0 kHz and 83.9 degrees of phase margin at 8 MHz, and 15.9 kHz and 72.7 degrees at 4 MHz. The least margin is 65.7 degrees at `tt_caplow`, 4 MHz and 1.8 V.
 
 ## Testbenches
 
@@ -51,3 +53,25 @@ Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 
 | `startup` | no stored values: `VDD` and `VREF` ramp in 10 us with every node discharged; one instance is clocked from the start and the other from 80 us, when `VDD` is up and its mirror has turned off | `t_settle_us` (from the start of the ramp) and `t_settle_late_us` (from the late clock's start), until the mean of `IHALL` over each period stays within 1% of its final value; `ih_before_late_ua` |
 
 Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current or still moving by more than 0.2% between its last two 2 us windows, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers are known by hand, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.003%.
+
+## Extraction
+
+Magic's netlist has one transistor for every finger, 624 in all with the subcells, which made a record of `ih_clock` take about ten minutes at tt. `make` therefore writes `build/merged/hall_bias.spice` with `yardsizer merge`, which joins the fingers that share model, width, length, gate, bulk and both diffusion nets into one instance with `m` set to their count (93 instances) and keeps every junction area and every capacitor. The sign-off simulates that netlist (`extracted` of the cell in `signoff/frontend.toml`), and checks that it matches the schematic and keeps Magic's capacitance. The same bench ran 5.6 times faster on the joined netlist and gave a mean Hall current 0.003% away from Magic's own netlist (3 us at tt).
+
+Magic's netlist couples the two plates of `Cr` by 81 fF. This is the metal4-to-metal3 area and fringe capacitance under the top plates of the MiM units (84 aF/um2 and 71 aF/um in its rule deck), which the capm plate shields in silicon, because it lies between the two metals and is tied to metal4. The extracted `Cr` is therefore 5.7% larger than the kit's device, and the Hall current reads about 5% above the sized value at every corner. The rows `ih_err_*` stay on `signoff/pending` with a `tool:` reason. The test `extracted-ih-without-coupling` runs `ih_clock` at tt and 1.8 V on the joined netlist without that capacitance, and reads 0.01% at 8 MHz and 0.03% at 4 MHz. The rows on the deviation between the clocks, on `IBIAS` and on the mirror ratio are not affected, because the coupling scales both clocks and both branches alike.
+
+## Fault
+
+`tests/faults/mirror_half.patch` halves the units of the Hall branch in `yardsizer emit`, so the netlist and the layout parameters, and with them the layout, carry 19 units while the benches still expect 38. The `[[fault]]` entry `mirror_half` rebuilds with `make` and runs the own row `mirror_ratio_8m`, which reads about -50%. The rows `ih_err_*` would catch it too, but they already fail on Magic's netlist, and a fault must turn a passing row into a failing one.
+
+## Layout
+
+The cell is a bottom block with lines of transistors stacked above it, all inside one contacted p+ guard ring on `VSS`. The bottom block holds the `clockgen` and `loop_amp` instances, the MiM array of `Cr` with its switches above it, and the resistors `RF` and `RPC`. Each instance port is brought out on metal2 to a metal3 column beside the instance, which drops to a metal2 channel along the bottom of the cell, and metal3 trunks at the left edge join the channel to the lines above. The array is 7 x 6 places of 4 um units at a 5.6 um pitch inside one ring of dummy units, with the one spare place in the middle of the bottom row and both plates of every dummy on `VSS`. The top plates leave on metal4 and the bottom plates on metal2 through the top ring, each reaching its switches on a short metal3 riser.
+
+Above the block lie the MOS capacitors `CX`, `CG` and `CF`, then the mirror in five lines (`mirror_lines` of the case) with two dummy fingers at each end of every line, and then the cascode line with `MPD` at its end. `MR` and `MB` sit in the middle of the middle line, so they are centred in both directions. They have five fingers each and cannot share one diffusion with dummies on `VDD`, so the last finger of `MR` and the first of `MB` end at that break without dummies. The `VDD`, `NO` and `IHALL` buses and trunks are 3 um wide, because `IHALL` carries 0.4 mA and several milliamperes at start-up. Every port is labelled on metal2 in the top cell.
+
+To check the cell, run `make layout check-guard`, then `signoff run signoff/frontend.toml --only drc,lvs,pex`.
+
+## Resizing
+
+The sizes are chosen by `yardsizer size` from the `hall_bias` block of the case (see the tool's section of the README). To make the mirror match better, you lower its gm/ID or add a longer length to `l`, which grows the gate capacitance at `GF` and slows the loop. To speed up the loop, you raise the transconductance of `loop_amp` by shortening `rd` of the `loop_amp` block, within `gm_cg` of the `hall_bias` targets. After a change, run `make`, then `signoff run signoff/frontend.toml --only drc,lvs,pex` and `signoff sim signoff/frontend.toml ih_clock`.
