@@ -581,18 +581,8 @@ proc main {} {
     set here [file dirname [file normalize [info script]]]
     uplevel #0 [list source [file join $here lib.tcl]]
     uplevel #0 [list source [file join $here rows.tcl]]
-    foreach var {PARAMS OUT} {
-        if {![info exists env($var)]} {
-            error "set $var in the environment"
-        }
-    }
-    set out [file normalize $env(OUT)]
-    file mkdir $out
-    set params [file normalize $env(PARAMS)]
-    if {![file exists $params]} {
-        error "no parameter file $params"
-    }
-    uplevel #0 [list source $params]
+    set params [open_generator hall_bias]
+    set out [pwd]
     foreach name {ports cr_array device_order resistor_order capacitor_order instance_order} {
         if {![info exists ::$name]} {
             error "$params sets no $name"
@@ -601,13 +591,6 @@ proc main {} {
     if {[llength $device_order] != [array size device]} {
         error "$params lists its devices out of order"
     }
-    cd $out
-
-    # remove old results first, so a failed run leaves no GDS behind
-    file delete hall_bias.gds hall_bias.mag {*}[glob -nocomplain hall_bias_*.mag]
-    units internal
-    snap internal
-    addpath $out
     set draw::bus_widths [dict create VDD $wide_width NO $wide_width IHALL $wide_width]
 
     # sort the devices

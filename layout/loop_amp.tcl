@@ -78,28 +78,11 @@ proc main {} {
     set here [file dirname [file normalize [info script]]]
     uplevel #0 [list source [file join $here lib.tcl]]
     uplevel #0 [list source [file join $here rows.tcl]]
-    foreach var {PARAMS OUT} {
-        if {![info exists env($var)]} {
-            error "set $var in the environment"
-        }
-    }
-    set out [file normalize $env(OUT)]
-    file mkdir $out
-    set params [file normalize $env(PARAMS)]
-    if {![file exists $params]} {
-        error "no parameter file $params"
-    }
-    uplevel #0 [list source $params]
+    set params [open_generator loop_amp]
+    set out [pwd]
     if {![info exists ports] || ![array exists device] || ![array exists resistor]} {
         error "$params sets no ports, devices or resistors"
     }
-    cd $out
-
-    # remove old results first, so a failed run leaves no GDS behind
-    file delete loop_amp.gds loop_amp.mag {*}[glob -nocomplain loop_amp_*.mag]
-    units internal
-    snap internal
-    addpath $out
 
     # keep the netlist order, so neighbours in a chain sit side by side
     if {![info exists device_order] || [llength $device_order] != [array size device]} {

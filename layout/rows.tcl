@@ -328,3 +328,28 @@ proc stack_lines {cell lines trunk_x width y bus_at ports out} {
 
     draw::finish $cell $out ::say
 }
+
+# Read the parameter file named by PARAMS and enter the folder named by OUT.
+# Old results of the cell are removed first, so a failed run leaves no GDS
+# behind. Returns the parameter file.
+proc open_generator {cell} {
+    global env
+    foreach var {PARAMS OUT} {
+        if {![info exists env($var)]} {
+            error "set $var in the environment"
+        }
+    }
+    set out [file normalize $env(OUT)]
+    file mkdir $out
+    set params [file normalize $env(PARAMS)]
+    if {![file exists $params]} {
+        error "no parameter file $params"
+    }
+    uplevel #0 [list source $params]
+    cd $out
+    file delete $cell.gds $cell.mag {*}[glob -nocomplain ${cell}_*.mag]
+    units internal
+    snap internal
+    addpath $out
+    return $params
+}

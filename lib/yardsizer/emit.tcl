@@ -121,16 +121,22 @@ proc yardsizer::cmd_emit {args} {
     }
 }
 
-# read and check the clockgen block of a case
-proc yardsizer::clockgen_block {name} {
+# the case, its path and one block of it that holds every named key
+proc yardsizer::case_block {name block keys} {
     set case [read_case $name]
     set path [dict get $case path]
-    if {![dict exists $case clockgen]} { error "$path: no clockgen block" }
-    set block [dict get $case clockgen]
-    if {[catch {dict size $block}]} { error "$path: clockgen is not a list of keys and values" }
-    foreach key {load delay_stages advance_stages sizes} {
-        if {![dict exists $block $key]} { error "$path: clockgen has no '$key'" }
+    if {![dict exists $case $block]} { error "$path: no $block block" }
+    set value [dict get $case $block]
+    if {[catch {dict size $value}]} { error "$path: $block is not a list of keys and values" }
+    foreach key $keys {
+        if {![dict exists $value $key]} { error "$path: $block has no '$key'" }
     }
+    return [list $case $path $value]
+}
+
+# read and check the clockgen block of a case
+proc yardsizer::clockgen_block {name} {
+    lassign [case_block $name clockgen {load delay_stages advance_stages sizes}] case path block
     foreach key {delay_stages advance_stages} {
         set value [dict get $block $key]
         if {![string is integer -strict $value] || $value < 1} {
@@ -241,16 +247,39 @@ proc yardsizer::emit_clockgen {name} {
     puts "wrote [file join build $name clockgen.param]"
 }
 
+# check that every named resistor has a length of at least 0.5 um
+proc yardsizer::check_resistors {path cell resistors names} {
+    foreach resistor $names {
+        if {![dict exists $resistors $resistor]} { error "$path: $cell resistors have no '$resistor'" }
+        set length [dict get $resistors $resistor]
+        if {![string is double -strict $length] || $length < 0.5} {
+            error "$path: $cell resistor $resistor length must be at least 0.5 um, not '$length'"
+        }
+    }
+}
+
+# check that every named role has a width, a length and a finger count
+proc yardsizer::check_sizes {path cell sizes roles} {
+    foreach role $roles {
+        if {![dict exists $sizes $role]} { error "$path: $cell sizes have no role '$role'" }
+        set device [dict get $sizes $role]
+        if {[catch {dict size $device}]} { error "$path: $cell $role is not a list of keys and values" }
+        foreach key {w l m} {
+            if {![dict exists $device $key]} { error "$path: $cell $role has no '$key'" }
+        }
+        lassign [list [dict get $device w] [dict get $device l] [dict get $device m]] w l m
+        if {![string is double -strict $w] || ![string is double -strict $l] || $w < 0.42 || $l < 0.15} {
+            error "$path: $cell $role size out of range: w $w l $l"
+        }
+        if {![string is integer -strict $m] || $m < 1} {
+            error "$path: $cell $role m must be a positive integer, not '$m'"
+        }
+    }
+}
+
 # read and check the loop_amp block of a case
 proc yardsizer::loop_amp_block {name} {
-    set case [read_case $name]
-    set path [dict get $case path]
-    if {![dict exists $case loop_amp]} { error "$path: no loop_amp block" }
-    set block [dict get $case loop_amp]
-    if {[catch {dict size $block}]} { error "$path: loop_amp is not a list of keys and values" }
-    foreach key {cg step resistors sizes} {
-        if {![dict exists $block $key]} { error "$path: loop_amp has no '$key'" }
-    }
+    lassign [case_block $name loop_amp {cg step resistors sizes}] case path block
     foreach key {cg step} {
         set value [dict get $block $key]
         if {![string is double -strict $value] || $value <= 0} {
@@ -258,30 +287,33 @@ proc yardsizer::loop_amp_block {name} {
         }
     }
     if {[catch {dict size [dict get $block resistors]}]} { error "$path: loop_amp resistors is not a list of keys and values" }
-    foreach resistor {rb rn rp rd} {
-        if {![dict exists $block resistors $resistor]} { error "$path: loop_amp resistors have no '$resistor'" }
-        set length [dict get $block resistors $resistor]
-        if {![string is double -strict $length] || $length < 0.5} {
-            error "$path: loop_amp resistor $resistor length must be at least 0.5 um, not '$length'"
-        }
-    }
+    check_resistors $path loop_amp [dict get $block resistors] {rb rn rp rd}
     if {[catch {dict size [dict get $block sizes]}]} { error "$path: loop_amp sizes is not a list of keys and values" }
-    foreach role {pair tail clamp fold pcasc ncasc nmirror nbias pbias} {
-        if {![dict exists $block sizes $role]} { error "$path: loop_amp sizes have no role '$role'" }
-        set device [dict get $block sizes $role]
-        if {[catch {dict size $device}]} { error "$path: loop_amp $role is not a list of keys and values" }
+    check_sizes $path loop_amp [dict get $block sizes] {pair tail clamp fold pcasc ncasc nmirror nbias pbias}
+    return $block
+}
+
+# fill spice/CELL.spice with the w, l and m of every role, the lengths of
+# the resistors and the pairs of a further string map
+proc yardsizer::fill_roles {cell sizes resistors extra} {
+    variable root
+    set template [file join $root spice $cell.spice]
+    if {![file exists $template]} { error "no template $template" }
+    set channel [open $template]
+    set text [read $channel]
+    close $channel
+    set map $extra
+    dict for {role device} $sizes {
         foreach key {w l m} {
-            if {![dict exists $device $key]} { error "$path: loop_amp $role has no '$key'" }
-        }
-        lassign [list [dict get $device w] [dict get $device l] [dict get $device m]] w l m
-        if {![string is double -strict $w] || ![string is double -strict $l] || $w < 0.42 || $l < 0.15} {
-            error "$path: loop_amp $role size out of range: w $w l $l"
-        }
-        if {![string is integer -strict $m] || $m < 1} {
-            error "$path: loop_amp $role m must be a positive integer, not '$m'"
+            lappend map @[string toupper $role]_[string toupper $key]@ [dict get $device $key]
         }
     }
-    return $block
+    dict for {resistor length} $resistors {
+        lappend map @[string toupper $resistor]_L@ $length
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Za-z0-9_ ]+@} $text left]} { error "$template: no size for $left" }
+    return $text
 }
 
 # write the loop amplifier netlist, its layout parameters and its bench parameters
@@ -291,22 +323,7 @@ proc yardsizer::emit_loop_amp {name} {
     set out [file join $root build $name]
 
     # fill the sizes of every role and the resistor lengths
-    set template [file join $root spice loop_amp.spice]
-    if {![file exists $template]} { error "no template $template" }
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
-    set map {}
-    dict for {role device} [dict get $block sizes] {
-        foreach key {w l m} {
-            lappend map @[string toupper $role]_[string toupper $key]@ [dict get $device $key]
-        }
-    }
-    dict for {resistor length} [dict get $block resistors] {
-        lappend map @[string toupper $resistor]_L@ $length
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Za-z0-9_ ]+@} $text left]} { error "$template: no size for $left" }
+    set text [fill_roles loop_amp [dict get $block sizes] [dict get $block resistors] {}]
     set header "* generated by yardsizer emit $name from spice/loop_amp.spice\n"
     write_text [file join $out loop_amp.spice] $header$text
     puts "wrote [file join build $name loop_amp.spice]"
@@ -348,22 +365,18 @@ proc yardsizer::emit_loop_amp {name} {
     puts "wrote [file join build $name loop_amp.param]"
 }
 
+proc yardsizer::positive_integer {path what value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "$path: $what must be a positive integer, not '$value'"
+    }
+}
+
 # read and check the hall_bias block of a case
 proc yardsizer::hall_bias_block {name} {
-    set case [read_case $name]
-    set path [dict get $case path]
-    if {![dict exists $case hall_bias]} { error "$path: no hall_bias block" }
-    set block [dict get $case hall_bias]
-    if {[catch {dict size $block}]} { error "$path: hall_bias is not a list of keys and values" }
-    foreach key {clocks ibias_load cr_array mirror_lines} {
-        if {![dict exists $block $key]} { error "$path: hall_bias has no '$key'" }
-    }
+    lassign [case_block $name hall_bias {clocks ibias_load cr_array mirror_lines}] case path block
     foreach count {resistor mirror} {
         if {![dict exists $case counts $count]} { error "$path: counts has no '$count'" }
-        set value [dict get $case counts $count]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$path: count '$count' must be a positive integer, not '$value'"
-        }
+        positive_integer $path "count '$count'" [dict get $case counts $count]
     }
     set clocks [dict get $block clocks]
     if {[llength $clocks] != 2} { error "$path: hall_bias clocks must be two frequencies, not '$clocks'" }
@@ -378,15 +391,9 @@ proc yardsizer::hall_bias_block {name} {
     }
     foreach key {cols rows} {
         if {![dict exists $block cr_array $key]} { error "$path: hall_bias cr_array has no '$key'" }
-        set value [dict get $block cr_array $key]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$path: hall_bias cr_array $key must be a positive integer, not '$value'"
-        }
+        positive_integer $path "hall_bias cr_array $key" [dict get $block cr_array $key]
     }
-    set lines [dict get $block mirror_lines]
-    if {![string is integer -strict $lines] || $lines < 1} {
-        error "$path: hall_bias mirror_lines must be a positive integer, not '$lines'"
-    }
+    positive_integer $path "hall_bias mirror_lines" [dict get $block mirror_lines]
     set places [expr {[dict get $block cr_array cols] * [dict get $block cr_array rows]}]
     if {$places < [dict get $case counts resistor]} {
         error "$path: hall_bias cr_array has $places places for [dict get $case counts resistor] units of the SC resistor"
@@ -404,28 +411,8 @@ proc yardsizer::hall_bias_sizes {name} {
     foreach key {sizes resistors k} {
         if {![dict exists $chosen $key]} { error "$path: hall_bias has no '$key'" }
     }
-    foreach resistor {rf rpc} {
-        if {![dict exists $chosen resistors $resistor]} { error "$path: hall_bias resistors have no '$resistor'" }
-        set length [dict get $chosen resistors $resistor]
-        if {![string is double -strict $length] || $length < 0.5} {
-            error "$path: hall_bias resistor $resistor length must be at least 0.5 um, not '$length'"
-        }
-    }
-    foreach role {mirror casc cbias swn swp swg cx cg cf} {
-        if {![dict exists $chosen sizes $role]} { error "$path: hall_bias sizes have no role '$role'" }
-        set device [dict get $chosen sizes $role]
-        if {[catch {dict size $device}]} { error "$path: hall_bias $role is not a list of keys and values" }
-        foreach key {w l m} {
-            if {![dict exists $device $key]} { error "$path: hall_bias $role has no '$key'" }
-        }
-        lassign [list [dict get $device w] [dict get $device l] [dict get $device m]] w l m
-        if {![string is double -strict $w] || ![string is double -strict $l] || $w < 0.42 || $l < 0.15} {
-            error "$path: hall_bias $role size out of range: w $w l $l"
-        }
-        if {![string is integer -strict $m] || $m < 1} {
-            error "$path: hall_bias $role m must be a positive integer, not '$m'"
-        }
-    }
+    check_resistors $path hall_bias [dict get $chosen resistors] {rf rpc}
+    check_sizes $path hall_bias [dict get $chosen sizes] {mirror casc cbias swn swp swg cx cg cf}
     foreach label {fast slow} {
         set value [expr {[dict exists $chosen k $label] ? [dict get $chosen k $label] : ""}]
         if {![string is double -strict $value] || $value <= 0} {
@@ -452,25 +439,11 @@ proc yardsizer::emit_hall_bias {name} {
     set dummies [expr {($cols + 2) * ($rows + 2) - $units}]
 
     # fill the sizes of every role, the mirror's output multiples and the array
-    set template [file join $root spice hall_bias.spice]
-    if {![file exists $template]} { error "no template $template" }
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
-    set map [list @UNIT_W@ $side @UNIT_L@ $side @CR_M@ $units @CRD_M@ $dummies \
+    set text [fill_roles hall_bias $sizes [dict get $chosen resistors] [list \
+        @UNIT_W@ $side @UNIT_L@ $side @CR_M@ $units @CRD_M@ $dummies \
         @OUT_M@ [expr {$ratio * [dict get $sizes mirror m]}] \
         @MIRROR_DUMMY_M@ [expr {4 * [dict get $block mirror_lines]}] \
-        @CASC_OUT_M@ [expr {$ratio * [dict get $sizes casc m]}]]
-    dict for {role device} $sizes {
-        foreach key {w l m} {
-            lappend map @[string toupper $role]_[string toupper $key]@ [dict get $device $key]
-        }
-    }
-    dict for {resistor length} [dict get $chosen resistors] {
-        lappend map @[string toupper $resistor]_L@ $length
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Za-z0-9_ ]+@} $text left]} { error "$template: no size for $left" }
+        @CASC_OUT_M@ [expr {$ratio * [dict get $sizes casc m]}]]]
     set header "* generated by yardsizer emit $name from spice/hall_bias.spice\n"
     write_text [file join $out hall_bias.spice] $header$text
     puts "wrote [file join build $name hall_bias.spice]"
