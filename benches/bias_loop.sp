@@ -72,7 +72,8 @@ else
   let overshoot_4m_pct = overshoot[1]
   let settle_8m_us = settle[0]
   let settle_4m_us = settle[1]
-  print overshoot_8m_pct overshoot_4m_pct settle_8m_us settle_4m_us
+  let settle_us = vecmax(settle)
+  print overshoot_8m_pct overshoot_4m_pct settle_8m_us settle_4m_us settle_us
 end
 .endc
 .end

@@ -274,9 +274,15 @@ test bias_loop-slow-overshoot {damping 0.7 at 8 MHz and 0.5 at 4 MHz read 4.6% a
     list [near $figures overshoot_8m_pct [overshoot 0.7] 0.3] [near $figures overshoot_4m_pct [overshoot 0.5] 0.3]
 } -result {1 1}
 
-test bias_loop-fast-slower {tau 3 us at 8 MHz and 1 us at 4 MHz read on their figures} -body {
+test bias_loop-fast-slower {tau 3 us at 8 MHz and 1 us at 4 MHz read on their figures, and settle_us is the 8 MHz one} -body {
     set figures [run_loop fast_slower order 1 tau_fast 3e-6 tau_slow 1e-6]
-    list [near $figures settle_8m_us [expr {3.0 * log(50)}] 0.125] [near $figures settle_4m_us [expr {1.0 * log(50)}] 0.25]
+    list [near $figures settle_8m_us [expr {3.0 * log(50)}] 0.125] [near $figures settle_4m_us [expr {1.0 * log(50)}] 0.25] \
+        [near $figures settle_us [expr {3.0 * log(50)}] 0.125]
+} -result {1 1 1}
+
+test bias_loop-slow-slower {tau 1 us at 8 MHz and 3 us at 4 MHz make settle_us the 4 MHz one} -body {
+    set figures [run_loop slow_slower order 1 tau_fast 1e-6 tau_slow 3e-6]
+    list [near $figures settle_4m_us [expr {3.0 * log(50)}] 0.25] [near $figures settle_us [expr {3.0 * log(50)}] 0.25]
 } -result {1 1}
 
 # G must move by 0.1 mV; the step moves X by 100 mV at 8 MHz and 50 mV at 4 MHz

@@ -12,7 +12,7 @@ A linear 0.26 uS would give only 0.23 uA for the 0.9 V between a discharged `X` 
 
 The bias is the cell's own. `RB` from `VDD` feeds the NMOS diode `MBN` through `RN`, and the drop on `RN` sets the NMOS cascode gate `VNC`. `MBS` copies the current into the PMOS diode `MBP` through `RP`, whose drop sets the PMOS cascode gate `VPC`. With `X` discharged, the amplifier therefore sinks current from `G` and turns the reference device on, so the loop has no stable zero-current state. No start-up path is needed for it.
 
-The clamp that holds `G` just beyond the mirror's off point is not part of this cell. It will be placed in `hall_bias` on `G`, beside the reference device of the mirror, so that it follows that device's threshold.
+The clamp that the plan asks for, which would hold `G` just beyond the mirror's off point, is not part of this cell. It is not built in `hall_bias` either (see the Hall bias guide), so while the clock is absent `G` rises to the top of this cell's output range, about `VDD - 0.02 V`.
 
 ## Ports
 
@@ -56,7 +56,7 @@ The figures below come from `signoff sim signoff/frontend.toml loop_amp` on the 
 
 The schematic reads the same figures within 0.01 dB and 0.1%, because every figure is taken at DC or at 10 mHz.
 
-The rows leave out the two MiM corners, because `CG` lies in `hall_bias` and those corners move it together with the resistors of this cell. At `tt_caplow` (resistors and MiM capacitors low) and 1.8 V, `RD` is lower and the transconductance reads 0.293 uS, which is 19600 /s on 15 pF but 23000 /s on a `CG` 15% low. `hall_bias` must therefore size `CG` at 17.3 pF or more, or `rd` must be lengthened, before its loop rows run at that corner. The gain reads 44.3 dB there and the largest current 0.52 uA, and at `tt_caphigh` the figures are 0.218 uS, 45.5 dB and 0.39 uA (0.34 uA at 1.62 V).
+The rows leave out the two MiM corners, because `CG` lies in `hall_bias` and those corners move it together with the resistors of this cell. At `tt_caplow` (resistors and MiM capacitors low) and 1.8 V, `RD` is lower and the transconductance reads 0.293 uS, which is 19600 /s on 15 pF but 23000 /s on a `CG` 15% low. In `hall_bias` the gate of the mirror carries about 37 pF of output gates through the short filter resistor as well as its own `CG`, and `yardsizer size` holds the transconductance over that capacitance below 1.9e4 /s at every corner, the two MiM corners included (1.44e4 /s at most in the reference case). The gain reads 44.3 dB there and the largest current 0.52 uA, and at `tt_caphigh` the figures are 0.218 uS, 45.5 dB and 0.39 uA (0.34 uA at 1.62 V).
 
 ## Design numbers
 
