@@ -14,7 +14,7 @@ Standard-threshold PMOS devices were not usable for the mirror. At ss, -40 C and
 
 `loop_amp` has a bias of its own from a resistor to `VDD`, so the loop has no stable state without current: with `X` discharged, the amplifier pulls `G` down and the reference device turns on. No start-up path is needed, and the fault `startup_removed` of the plan has nothing to remove. Without a clock no packet is taken, `X` rises above `VREF` and the loop turns the mirror off. It resumes when the clock starts.
 
-The plan asks for a clamp on `G` just beyond the mirror's off point. It is not built. A PMOS clamp with its gate on `VPC` conducted at ff and 125 C in normal operation, because the mirror's gate overdrive there is only 0.16 V, and it pulled `X` 0.13 V high. Without a clamp, `G` rises to `VDD - 0.02 V` while the clock is absent, about 0.4 V beyond the off point, and the late-clock start-up includes the time that `G` takes to come back (about 45 us at tt). The clamp stays on `signoff/pending`.
+The plan asks for a clamp on `G` just beyond the mirror's off point. It is not built. A PMOS clamp with its gate on `VPC` conducted at ff and 125 C in normal operation, because the mirror's gate overdrive there is only 0.16 V, and it pulled `X` 0.13 V high. Without a clamp, `G` rises to `VDD - 0.04 V` while the clock is absent, about 0.35 V beyond the off point, and the late-clock start-up includes the time that `G` takes to come back, about 20 us at tt (a probe of the `startup` bench at tt on the joined extracted netlist, not kept). The clamp stays on `signoff/pending`.
 
 ## Ports
 
@@ -42,7 +42,7 @@ where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Beca
 
 ## Testbenches
 
-Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 kOhm resistor to `VSS` and holds `IBIAS` at 0.8 V, the gate voltage of the OTA's bias diode. `build/CASE/hall_bias.param` gives `Cr`, the mirror ratio, the two clocks, `k` of each clock from the sizing and the plate. The benches run with a relative tolerance of 5e-3, which is 2.5 times faster than the default and moves the mean Hall current by 0.02% at tt and 8 MHz.
+Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 kOhm resistor to `VSS` and holds `IBIAS` at 0.8 V, the gate voltage of the OTA's bias diode. `build/CASE/hall_bias.param` gives `Cr`, the mirror ratio, the two clocks, `k` of each clock from the sizing and the plate. The benches run with a relative tolerance of 5e-3, which ran 2.5 times faster than the default and moved the mean Hall current by 0.02% at tt and 8 MHz in a run of 3 us (not kept as a test), and by 0.03% to 0.07% in `extracted-ih-without-coupling`.
 
 `ih_clock` and `bias_loop` run one `hall_bias` at 8 MHz and one at 4 MHz, each from its own supply, and share `benches/hall_bias_pair.inc`. Their operating point takes the SC resistor as a resistor between `X` and `VSS`, which a switch takes out 1 ns into a transient. A first run of 8 us starts from the nominal `1/(k*Cr*fclk)` and measures the mean resistance of each SC resistor as built, the mean of `X` over the mean reference current, over its last 2 us. The operating point is then solved again with that resistance, and `G`, `X` and the filter node `GF` are stored and set with `.ic` for the record. The first run is needed because the extracted `Cr` is 5.7% larger than the nominal one (see below), and the loop would take several of its time constants to make up the difference.
 
@@ -52,13 +52,13 @@ Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 
 | `bias_loop` | a current step of 10% of `Iref` into `X`, 4 us into a record of 72 us, with `G` sampled at the start of every clock period | `overshoot_8m_pct`, `overshoot_4m_pct`, `settle_8m_us`, `settle_4m_us` (from the step until the samples stay within 2% of the change) and `settle_us`, the later of the two |
 | `startup` | no stored values: `VDD` and `VREF` ramp in 10 us with every node discharged; one instance is clocked from the start and the other from 80 us, when `VDD` is up and its mirror has turned off | `t_settle_us` (from the start of the ramp) and `t_settle_late_us` (from the late clock's start), until the mean of `IHALL` over each period stays within 1% of its final value; `ih_before_late_ua` |
 
-Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current or still moving by more than 0.2% between its last two 2 us windows, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers are known by hand, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.003%.
+Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current or still moving by more than 0.2% between its last two 2 us windows, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers are known by hand, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.02%.
 
 ## Extraction
 
-Magic's netlist has one transistor for every finger, 624 in all with the subcells, which made a record of `ih_clock` take about ten minutes at tt. `make` therefore writes `build/merged/hall_bias.spice` with `yardsizer merge`, which joins the fingers that share model, width, length, gate, bulk and both diffusion nets into one instance with `m` set to their count (93 instances) and keeps every junction area and every capacitor. The sign-off simulates that netlist (`extracted` of the cell in `signoff/frontend.toml`), and checks that it matches the schematic and keeps Magic's capacitance. The same bench ran 5.6 times faster on the joined netlist and gave a mean Hall current 0.003% away from Magic's own netlist (3 us at tt).
+Magic's netlist has one transistor for every finger, 588 in all with the subcells, and a record of `ih_clock` on it had not ended after eleven minutes at tt. `make` therefore writes `build/merged/hall_bias.spice` with `yardsizer merge`, which joins the fingers that share model, width, length, gate, bulk and both diffusion nets into one instance with `m` set to their count (93 instances) and keeps every junction area and every capacitor. The sign-off simulates that netlist (`extracted` of the cell in `signoff/frontend.toml`), and checks that it matches the schematic and keeps Magic's capacitance. A run of 3 us at tt and 1.8 V on both netlists (made once while the design was drawn, not kept as a test) took 5.6 times less time on the joined one and gave a mean Hall current 0.003% away. `tests/merge.test` holds the join against ngspice on a small cell.
 
-Magic's netlist couples the two plates of `Cr` by 81 fF. This is the metal4-to-metal3 area and fringe capacitance under the top plates of the MiM units (84 aF/um2 and 71 aF/um in its rule deck), which the capm plate shields in silicon, because it lies between the two metals and is tied to metal4. The extracted `Cr` is therefore 5.7% larger than the kit's device, and the Hall current reads about 5% above the sized value at every corner. The rows `ih_err_*` stay on `signoff/pending` with a `tool:` reason. The test `extracted-ih-without-coupling` runs `ih_clock` at tt and 1.8 V on the joined netlist without that capacitance, and reads 0.01% at 8 MHz and 0.03% at 4 MHz. The rows on the deviation between the clocks, on `IBIAS` and on the mirror ratio are not affected, because the coupling scales both clocks and both branches alike.
+Magic's netlist couples the two plates of `Cr` by 81 fF. This is the metal4-to-metal3 area and fringe capacitance under the top plates of the MiM units (84 aF/um2 and 71 aF/um in its rule deck), which the capm plate shields in silicon, because it lies between the two metals and is tied to metal4. The extracted `Cr` is therefore 5.7% larger than the kit's device, and the Hall current reads about 5% above the sized value at every corner. The rows `ih_err_*` stay on `signoff/pending` with a `tool:` reason. The test `extracted-ih-without-coupling` runs `ih_clock` at tt and 1.8 V on the joined netlist without that capacitance, and reads -0.016% at 8 MHz and -0.039% at 4 MHz (the clean-clone run of the Results section). The rows on the deviation between the clocks, on `IBIAS` and on the mirror ratio are not affected, because the coupling scales both clocks and both branches alike.
 
 ## Fault
 
@@ -75,3 +75,36 @@ To check the cell, run `make layout check-guard`, then `signoff run signoff/fron
 ## Resizing
 
 The sizes are chosen by `yardsizer size` from the `hall_bias` block of the case (see the tool's section of the README). To make the mirror match better, you lower its gm/ID or add a longer length to `l`, which grows the gate capacitance at `GF` and slows the loop. To speed up the loop, you raise the transconductance of `loop_amp` by shortening `rd` of the `loop_amp` block, within `gm_cg` of the `hall_bias` targets. After a change, run `make`, then `signoff run signoff/frontend.toml --only drc,lvs,pex` and `signoff sim signoff/frontend.toml ih_clock`.
+
+## Results
+
+The figures below come from `signoff run signoff/frontend.toml` in a clean clone at commit 51fb09d (`.ci/run`, `CI=true`, empty HOME), on the joined extracted netlist, at the nine corners and, where the row asks for it, at 1.62 V. `Ih` barely moves with the corner, because it is set by `Cr`, `VREF` and the clock.
+
+| Figure | Row and limit | Least | Greatest | tt, 27 C, 1.8 V |
+|---|---|---|---|---|
+| `ih_8m_ua` | | 402.8 uA (ss, 1.62 V) | 405.2 uA (ff, 125 C) | 404.7 uA |
+| `ih_4m_ua` | | 202.6 uA (ss, 125 C, 1.62 V) | 203.5 uA (ff, 125 C) | 203.3 uA |
+| `dev_pct` | `ih_clock` of the specification (1.8 V) and `ih_clock_low` (1.62 V), within +-2% | 0.27% (tt, 125 C, 1.62 V) | 0.71% (ss, 1.62 V) | 0.46% |
+| `ih_err_8m_pct` | `ih_err_8m`, `ih_err_8m_low`, within +-1.5% | 4.98% (ss, 1.62 V) | 5.63% (ff, 125 C) | 5.48%, missed, see Extraction |
+| `ih_err_4m_pct` | `ih_err_4m`, `ih_err_4m_low`, within +-1.5% | 5.15% (ss, 125 C, 1.62 V) | 5.63% (ff, 125 C) | 5.51%, missed, see Extraction |
+| `ibias_err_8m_pct`, `ibias_err_4m_pct` | `ibias_err_*`, within +-10% | 4.98% | 5.63% | 5.48% |
+| `ratio_err_8m_pct` | `mirror_ratio_8m`, `mirror_ratio_8m_low`, within +-1.5% | -0.008% | -0.003% | -0.004% |
+| `ratio_err_4m_pct` | `mirror_ratio_4m`, `mirror_ratio_4m_low`, within +-1.5% | 0.061% | 0.190% | 0.086% |
+| `k_8m` (with the plate coupling) | | 1.042 | 1.049 | 1.047 |
+| `k_4m` (with the plate coupling) | | 1.049 | 1.053 | 1.052 |
+| `idd_8m_ua` (supply current less `IHALL` and `IBIAS`) | | 40.7 uA (ss, -40 C, 1.62 V) | 53.8 uA (ff, 125 C) | 47.3 uA |
+| `idd_4m_ua` | | 22.1 uA | 31.9 uA | 25.9 uA |
+| `dc_ratio_err_pct` (`mirror_dc`) | `mirror_dc`, within +-1.5%, both supplies | 0.008% | 0.037% | 0.012% |
+| `overshoot_8m_pct` | `bias_loop_8m`, at most 10% (tt, ss, -40 C and ff, 125 C) | 0.03% | 0.12% | 0.07% |
+| `overshoot_4m_pct` | `bias_loop_4m`, at most 10% | 0.02% | 0.07% | 0.02% |
+| `settle_8m_us`, `settle_4m_us` | | 28.8 us (4 MHz, ss, -40 C) | 59.5 us (8 MHz, ff, 125 C) | 56.4 us, 41.3 us |
+| `t_settle_us` | `startup`, at most 150 us | 72.7 us (ss, -40 C) | 87.9 us (ff, 125 C) | 84.4 us |
+| `t_settle_late_us` | `startup_late`, at most 150 us | 74.0 us (ss, -40 C) | 87.4 us (ff, 125 C) | 85.8 us |
+
+`k` was predicted at 0.9929 at 8 MHz and 0.9972 at 4 MHz (tt, 1.8 V). Without the plate coupling of the extraction, the test `extracted-ih-without-coupling` (same clean clone) reads `ih_err_8m_pct` of -0.016% and `ih_err_4m_pct` of -0.039% at tt and 1.8 V, which puts the measured `k` at 0.9928 and 0.9968. The loop amplifier holds `X` 0.2 mV (ss, -40 C, 1.62 V) to 2.6 mV (ff, 125 C, 1.8 V) above `VREF` in the `mirror_dc` bench, which is the offset and finite-gain term of design review H3 and up to 0.29% of `Ih`.
+
+The predicted phase margin at tt, 1.8 V and 4 MHz is 72.7 degrees, which a two-pole loop turns into an overshoot of 0.6%. The bench reads 0.02% there. Both are far from the 8.8% of 60 degrees, and the measured loop is the better damped of the two, because the model leaves out the filter network that the output gates add at `G`.
+
+The start-up limit of 150 us is half the start-up record that the plan budgets, and a third of the 524 us that the slew-limited amplifier of design review H1 took. Both cases settle in less than 90 us. The late clock starts 100 us after the ramp, when the mirror carries 0.002 uA at tt and 1.3 uA (0.3% of `Ih`) at ff, 125 C, where the off mirror leaks.
+
+The cell measures 50400 um2 in the same run, of which the mirror lines and the MOS capacitors take most. `CX` is 36 fingers of 8 um x 8 um and `CG` one finger, since the gates of the output branches provide the loop's capacitance.

@@ -12,7 +12,7 @@ A linear 0.26 uS would give only 0.23 uA for the 0.9 V between a discharged `X` 
 
 The bias is the cell's own. `RB` from `VDD` feeds the NMOS diode `MBN` through `RN`, and the drop on `RN` sets the NMOS cascode gate `VNC`. `MBS` copies the current into the PMOS diode `MBP` through `RP`, whose drop sets the PMOS cascode gate `VPC`. With `X` discharged, the amplifier therefore sinks current from `G` and turns the reference device on, so the loop has no stable zero-current state. No start-up path is needed for it.
 
-The clamp that the plan asks for, which would hold `G` just beyond the mirror's off point, is not part of this cell. It is not built in `hall_bias` either (see the Hall bias guide), so while the clock is absent `G` rises to the top of this cell's output range, about `VDD - 0.02 V`.
+The clamp that the plan asks for, which would hold `G` just beyond the mirror's off point, is not part of this cell. It is not built in `hall_bias` either (see the Hall bias guide), so while the clock is absent `G` rises to the top of this cell's output range, about `VDD - 0.04 V` in `hall_bias` at tt.
 
 ## Ports
 
