@@ -52,7 +52,7 @@ Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 
 | `bias_loop` | a current step of 10% of `Iref` into `X`, 4 us into a record of 72 us, with `G` sampled at the start of every clock period | `overshoot_8m_pct`, `overshoot_4m_pct`, `settle_8m_us`, `settle_4m_us` (from the step until the samples stay within 2% of the change) and `settle_us`, the later of the two |
 | `startup` | no stored values: `VDD` and `VREF` ramp in 10 us with every node discharged; one instance is clocked from the start and the other from 80 us, when `VDD` is up and its mirror has turned off | `t_settle_us` (from the start of the ramp) and `t_settle_late_us` (from the late clock's start), until the mean of `IHALL` over each period stays within 1% of its final value; `ih_before_late_ua` |
 
-Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current or still moving by more than 0.2% between its last two 2 us windows, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers are known by hand, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.02%.
+Each bench prints no figure when its result cannot be trusted. `ih_clock` refuses a record whose mean Hall current still moves by more than 0.25% between its two windows. `bias_loop` refuses a step that does not move `G`, and a record whose last ten samples lie more than 1% of the change from the ten before them. `startup` refuses a record that ends with no Hall current, or whose mean over the last 2 us lies more than 0.5% from the mean over 2 us that end 20 us earlier, a settling time within the last 4 us, and a late case whose mirror still carries 1% of the final current when the clock starts. `tests/hall_bias_bench.test` runs the three decks on behavioural stand-ins of the cell whose answers follow in closed form, including a pulse train whose mean equals `M*k*Cr*VREF*fclk`, which `ih_clock` reads within 0.02%.
 
 ## Extraction
 
