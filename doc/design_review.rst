@@ -35,7 +35,7 @@ The plan of the front end went through two design reviews before any block was b
      - The CI budget does not close when records wait for the filter to settle.
      - Records start from a stored operating point, the 10 Hz level is found by shooting, short sine bursts above 50 kHz.
      - serious
-     - ``.ci/run`` prints the time of each step. A timed extracted ``flatness`` run is pending.
+     - ``.ci/run`` prints the time of each step. On two cores (``taskset -c 0,1``) a clean clone at commit 51fb09d took 2698 s: ``make test`` 931 s, ``make`` 18 s, ``signoff run`` 1749 s, of which the rows took 1684 s. The ``hall_bias`` benches start from a stored operating point, run at a relative tolerance of 5e-3 and simulate a netlist whose parallel fingers are joined. A timed extracted ``flatness`` run is pending.
      - partly, the time of each CI step is printed
    * - R5
      - A magnitude-only flatness figure cannot see a reversed coil.
