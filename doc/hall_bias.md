@@ -8,7 +8,7 @@ A cascoded PMOS mirror of low-threshold devices (`pfet_01v8_lvt`) feeds node `X`
 
 `loop_amp` compares `X` on its non-inverting input with `VREF` and integrates the difference onto the gate capacitor `CG` at `G`, the gate of `MR`. A rise of `X` raises `G` and lowers the current into `X`, so the feedback is negative. The mean of `X` over a period is held at `VREF`, and the reference current is `Iref = k*Cr*VREF*fclk`. `k` is a little below one, because the packet is taken at the instant the top switch opens, when the sawtooth at `X` is below its mean.
 
-The output branches see `G` through the filter `RF` and `CF`, so the filter adds no phase to the loop. The Hall branch (`MO`, `MOC`, 38 units) sources `Ih = 38*Iref` into `IHALL`, and a one-unit branch (`MB`, `MBC`) sources `IBIAS` into the OTA. Most of the filter's capacitance is the gate capacitance of the 39 output units (about 35 pF), and `CF` adds 2 pF. The cascode gate `VPC` is a diode-connected `pfet_01v8_lvt` (`MPD`) fed from `VSS` through `RPC`, so it follows the threshold of the mirror. Every mirror line of the layout has two dummy fingers at each end, with every terminal on `VDD` (`XMDM` in the netlist).
+The output branches see `G` through the filter `RF` and `CF`, which takes the clock ripple off their gates. `RF` is short, so the filter's pole (about 60 kHz) lies well above the loop's crossover, and the output gates add their capacitance to `G` rather than a phase lag. The Hall branch (`MO`, `MOC`, 38 units) sources `Ih = 38*Iref` into `IHALL`, and a one-unit branch (`MB`, `MBC`) sources `IBIAS` into the OTA. Most of the filter's capacitance is the gate capacitance of the 39 output units (about 35 pF), and `CF` adds 2 pF. The cascode gate `VPC` is a diode-connected `pfet_01v8_lvt` (`MPD`) fed from `VSS` through `RPC`, so it follows the threshold of the mirror. Every mirror line of the layout has two dummy fingers at each end, with every terminal on `VDD` (`XMDM` in the netlist).
 
 Standard-threshold PMOS devices were not usable for the mirror. At ss, -40 C and 1.62 V a `pfet_01v8` needs 1.29 V of source-gate voltage at 10 uA for 20/2 um, which puts `G` at 0.33 V, where `loop_amp` has lost its gain (14 dB at `VDD - 1.35 V`). The low-threshold device needs 0.85 V there, which keeps `G` between `VDD - 0.9 V` and `VDD - 0.4 V` at every corner, inside the range over which `loop_amp` is measured. The low-threshold device has a larger mismatch constant (3.4 mV for 6 x 2 um against 1.9 mV), so the mirror unit is longer (6 um x 4 um, five fingers). Its predicted 3-sigma ratio error is 2.29% at 8 MHz, within the 2.5% of the flatness budget, but 2.97% at 4 MHz, where half the current raises the gm/ID. The 8 um length would meet it at both clocks with four times the gate area and the capacitance at `G`, and the miss stays on `signoff/pending`.
 
