@@ -85,6 +85,7 @@ The predictions cover the nine corners and the two MiM corners, both supplies an
 | `clocks` | the clock frequencies of the `ih_clock` bench in Hz, the fast one first |
 | `ibias_load` | voltage on `IBIAS` in the benches |
 | `cr_array` | columns and rows of the MiM array of `Cr` |
+| `mirror_lines` | lines that the layout folds the mirror's bottom devices into, each with two dummy fingers at either end |
 | `phases` | least and greatest gap and advance of `clockgen` in ns, from its sign-off figures |
 | `amplifier` | least DC gain of `loop_amp` (V/V), its systematic offset in V and the level of `G` below `VDD` at which its inputs balance, in V |
 | `targets`, `margins` | the targets below, and the margins that raise a lower target or lower an upper one |
