@@ -21,9 +21,9 @@ size: $(OUT)/sizes.json
 $(OUT)/sizes.json: build/gmid/done cases/$(CASE).tcl $(TOOL)
 	./yardsizer size $(CASE)
 
-netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
+netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice $(OUT)/sc_lowpass.spice
 
-$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param $(OUT)/loop_amp.spice $(OUT)/loop_amp.params.tcl $(OUT)/loop_amp.param $(OUT)/hall_bias.spice $(OUT)/hall_bias.params.tcl $(OUT)/hall_bias.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice spice/loop_amp.spice spice/hall_bias.spice layout/lib.tcl layout/plan.tcl
+$(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param $(OUT)/loop_amp.spice $(OUT)/loop_amp.params.tcl $(OUT)/loop_amp.param $(OUT)/hall_bias.spice $(OUT)/hall_bias.params.tcl $(OUT)/hall_bias.param $(OUT)/sc_lowpass.spice $(OUT)/sc_lowpass.params.tcl $(OUT)/sc_lowpass.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice spice/loop_amp.spice spice/hall_bias.spice spice/sc_lowpass.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
 layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds

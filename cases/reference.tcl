@@ -118,3 +118,20 @@ hall_bias {
         swg {device nfet_01v8 l 0.15 finger 2}
     }
 }
+
+# SC low-pass: the MiM array's columns and rows of unit positions (the units
+# beyond the capacitors' counts and one ring around them are dummies), the
+# length in um of the resistor that ties COILN to VREF, the swings in V of the
+# coil and of OUT about VREF, the settling target (time constants in a phase,
+# which is half a period less the greatest gap of clockgen in ns) and one
+# finger of each side of the transmission gates, which yardsizer size counts
+sc_lowpass {
+    array {cols 27 rows 27}
+    tie {l 0.5}
+    swings {coil 0.35 out 0.3}
+    targets {phase_taus 8 gap 7.7}
+    switches {
+        swn {device nfet_01v8_lvt l 0.15 finger 4}
+        swp {device pfet_01v8_lvt l 0.35 finger 4}
+    }
+}

@@ -699,6 +699,10 @@ proc yardsizer::cmd_size {args} {
         puts "sizing hall_bias of case $name"
         lappend blocks hall_bias [hall_bias_json [hall_bias_size [dict get $case path] $tables]]
     }
+    if {[dict exists $case sc_lowpass]} {
+        puts "sizing sc_lowpass of case $name"
+        lappend blocks sc_lowpass [sc_lowpass_json [sc_lowpass_size [dict get $case path]]]
+    }
 
     # write the sizes
     set load [integrator $case]

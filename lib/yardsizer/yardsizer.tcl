@@ -5,7 +5,7 @@ namespace eval yardsizer {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {kit case gmid size offset emit hall_bias merge} {
+foreach part {kit case gmid size offset emit hall_bias sc_lowpass merge} {
     set path [file join $yardsizer::libdir $part.tcl]
     if {[file exists $path]} { source $path }
 }
