@@ -15,8 +15,10 @@ foreach path $files {
     set name [file tail $path]
     puts "== $name"
     flush stdout
+    set started [clock milliseconds]
     catch {exec -ignorestderr [info nameofexecutable] $path -verbose pe 2>@1} output
     puts $output
+    puts [format "== %s took %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     set seen 0
     foreach {- test} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED} $output] {
         incr seen
