@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# step: pole, polarity and sensitivity from the sampled output
+
+namespace eval step_fit {}
+
+# read the samples and the bench settings that benches/step.sp printed
+proc step_fit::read_log {text} {
+    set samples {}
+    set settings {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match step_sample* $line]} {
+            if {[llength $line] != 4} { error "garbled sample line '$line'" }
+            lassign $line - run index value
+            if {![string is integer -strict $index] || $index < 0 || ![string is double -strict $value]} {
+                error "garbled sample line '$line'"
+            }
+            if {[dict exists $samples $run $index]} { error "sample $index of run $run appears twice" }
+            dict set samples $run $index [expr {double($value) * 1e-6}]
+        } elseif {[string match step_settings* $line]} {
+            set fields [lrange $line 1 end]
+            if {[llength $fields] % 2} { error "garbled settings line '$line'" }
+            foreach {key value} $fields {
+                if {![string is double -strict $value]} { error "garbled settings line '$line'" }
+                dict set settings $key [expr {double($value)}]
+            }
+        }
+    }
+    foreach key {before ramp after fclk field fc_sized sens_sized} {
+        if {![dict exists $settings $key]} { error "no '$key' in the settings line" }
+    }
+    set count [expr {int([dict get $settings before] + [dict get $settings ramp] + [dict get $settings after])}]
+    set runs {}
+    foreach run {still_low still_high combined} {
+        if {![dict exists $samples $run]} { error "no samples of run $run" }
+        set values {}
+        for {set index 0} {$index < $count} {incr index} {
+            if {![dict exists $samples $run $index]} { error "run $run has no sample $index" }
+            lappend values [dict get $samples $run $index]
+        }
+        dict set runs $run $values
+    }
+    return [list $settings $runs]
+}
+
+# slope of y over x with one intercept for each segment; each segment is a
+# list of x y pairs
+proc step_fit::common_slope {segments} {
+    set top 0.0
+    set bottom 0.0
+    foreach segment $segments {
+        set count [llength $segment]
+        if {$count < 3} { error "a segment holds $count points, fewer than 3" }
+        set count [expr {double($count)}]
+        set mx 0.0
+        set my 0.0
+        foreach point $segment {
+            lassign $point x y
+            set mx [expr {$mx + $x / $count}]
+            set my [expr {$my + $y / $count}]
+        }
+        foreach point $segment {
+            lassign $point x y
+            set top [expr {$top + ($x - $mx) * ($y - $my)}]
+            set bottom [expr {$bottom + ($x - $mx) ** 2}]
+        }
+    }
+    if {$bottom <= 0} { error "no spread in x" }
+    return [expr {$top / $bottom}]
+}
+
+# settled level of a first-order sampled response: y[n] = level + (y[first]
+# - level)*a^(n - first), by least squares over the samples from first to last
+proc step_fit::settled {values a first last} {
+    set start [lindex $values $first]
+    set top 0.0
+    set bottom 0.0
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        set weight [expr {1.0 - $a ** ($index - $first)}]
+        set top [expr {$top + ([lindex $values $index] - $start * $a ** ($index - $first)) * $weight}]
+        set bottom [expr {$bottom + $weight ** 2}]
+    }
+    if {$bottom <= 0} { error "the samples do not fix a settled level" }
+    return [expr {$top / $bottom}]
+}
+
+# The runs without a field start below and above VREF. Their difference
+# decays with the pole alone, so ln of it is fitted with a line; a
+# difference that is not positive ends the fit, and a fit with too few
+# samples prints figures that fail. The combined run less the low run
+# without a field is the step response: its settled value follows from the
+# samples after the ramp with the fitted pole, and the polarity is its value
+# two periods after the ramp over that.
+proc step_fit::figures {settings runs} {
+    set before [expr {int([dict get $settings before])}]
+    set ramp [expr {int([dict get $settings ramp])}]
+    set fclk [dict get $settings fclk]
+    set field [dict get $settings field]
+    set low [dict get $runs still_low]
+    set high [dict get $runs still_high]
+    set combined [dict get $runs combined]
+    set count [llength $low]
+
+    # pole
+    set segment {}
+    set note ""
+    for {set index 0} {$index < $count} {incr index} {
+        set difference [expr {[lindex $high $index] - [lindex $low $index]}]
+        if {$difference <= 0} {
+            set note "; the runs without a field cross at sample $index"
+            break
+        }
+        lappend segment [list $index [expr {log($difference)}]]
+    }
+    set result [dict create]
+    if {$field == 0 || [catch {common_slope [list $segment]} slope]} {
+        if {$field == 0} { set slope "no field step" }
+        dict set result fit_failed "$slope$note"
+        dict set result fc_hz 0.0
+        dict set result fc_err_pct -100.0
+        dict set result polarity 0.0
+        dict set result sensitivity_v_per_t 0.0
+        return $result
+    }
+    set a [expr {exp($slope)}]
+    set fc [expr {-$slope * $fclk / (2.0 * acos(-1))}]
+    dict set result fc_hz $fc
+    dict set result fc_err_pct [expr {100.0 * ($fc / [dict get $settings fc_sized] - 1.0)}]
+    dict set result pole_a $a
+
+    # step response: the ramp starts 0.75 periods after sample 'before'
+    set response [lmap with $combined without $low {expr {$with - $without}}]
+    set post [expr {$before + $ramp + 1}]
+    set change [settled $response $a $post [expr {$count - 1}]]
+    dict set result sensitivity_v_per_t [expr {$change / $field}]
+    dict set result sensitivity_err_pct [expr {100.0 * ($change / $field / [dict get $settings sens_sized] - 1.0)}]
+    set index [expr {$post + 2}]
+    dict set result polarity [expr {$change == 0 ? 0.0 : [lindex $response $index] / $change}]
+    dict set result response_before_uv [expr {1e6 * [lindex $response $before]}]
+    return $result
+}
+
+proc step_fit::main {argv} {
+    if {[llength $argv] > 1} { error "usage: step_fit.tcl [LOG]" }
+    if {[llength $argv]} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    } else {
+        error "no log: give its path or set SIGNOFF_DIR"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    lassign [read_log $text] settings runs
+    set result [figures $settings $runs]
+    if {[dict exists $result fit_failed]} {
+        puts "step fit failed: [dict get $result fit_failed]"
+        dict unset result fit_failed
+    }
+    dict for {name value} $result {
+        puts [format "%s = %.8g" $name $value]
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {step_fit::main $argv} message]} {
+        puts stderr "step_fit: $message"
+        exit 1
+    }
+}
