@@ -13,7 +13,7 @@
 * 'field_on' is 1, which the coil sees when 'coil_on' is 1; plate sense terminals of half the plate
 * resistance each; coil series resistance and capacitance to the substrate,
 * half at each end
-.param field=0.02 field_on=0 coil_on=1 field_start=1u ramp=8
+.param field=0.01 field_on=0 coil_on=1 field_start=1u ramp=4
 .param rsense={rplate/2} rcoil=10 ccoil=0.2p
 .param closed=1 rsc={1/(k_fast*cr*fclk)} icg=0 icx=0 icgf=0 out0={vref} vg0={vref}
 .csparam c_fclk={fclk} c_vref={vref} c_ratio={ratio} c_rplate={rplate}
@@ -54,7 +54,7 @@ sop sc 0 closed 0 opswitch
 .control
 set num_threads=1
 
-* Store G, X and the filter node of hall_bias. A first run of 3 us from the
+* Store G, X and the filter node of hall_bias. A first run of 2 us from the
 * nominal resistance finds the mean resistance of the SC resistor as built,
 * mean X over the mean reference current, and the second operating point
 * takes it, because the loop would take many time constants to make up a
@@ -73,9 +73,9 @@ repeat 2
   alterparam icgf = $gf0
   reset
   if $prerun = 1
-    tran 1n 3.01u 0 20n
-    meas tran start_x avg v(xbias.x) from=1.01u to=3.01u
-    meas tran start_ih avg v(ih) from=1.01u to=3.01u
+    tran 1n 2.01u 0 20n
+    meas tran start_x avg v(xbias.x) from=1.01u to=2.01u
+    meas tran start_ih avg v(ih) from=1.01u to=2.01u
     if start_x > 0.5*c_vref & start_ih > 0
       let rsc = start_x*c_ratio*c_rplate/start_ih
       set rsc = "$&rsc"
