@@ -154,8 +154,8 @@ test gmid-case-widths-of-the-reference-case {nfet fingers 1, 2 and 4 um, pfet fi
     yardsizer::gmid_case_widths [yardsizer::read_case reference]
 } -result {nfet_01v8 {1 2 4} pfet_01v8 {1 5} pfet_01v8_lvt {1 5 6} nfet_01v8_lvt 8}
 
-test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds sc_lowpass roles at 3, 0.42 and 2 um} -body {
-    set block "sc_lowpass {\n    current 20e-6\n    roles {\n        mirror   {device nfet l 1 finger 3 gm_id 12}\n        switch   {device pfet l 0.15 finger 0.42}\n        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}\n    }\n}\n\n# OTA\n"
+test gmid-case-widths-of-every-block-with-roles {two_blocks.tcl adds the roles of a further block at 3, 0.42 and 2 um} -body {
+    set block "reference_buffer {\n    current 20e-6\n    roles {\n        mirror   {device nfet l 1 finger 3 gm_id 12}\n        switch   {device pfet l 0.15 finger 0.42}\n        sink     {device nfet_01v8 l 2 finger 2 gm_id 10}\n    }\n}\n\n# OTA\n"
     yardsizer::gmid_case_widths [yardsizer::read_case [edited_case two_blocks "# OTA\n" $block]]
 } -result {nfet_01v8 {1 2 3 4} pfet_01v8 {0.42 1 5} pfet_01v8_lvt {1 5 6} nfet_01v8_lvt 8}
 
