@@ -73,7 +73,7 @@ check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
 test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice build/merged/hall_bias.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
-	tclsh tests/run.tcl
+	JOBS=$(JOBS) tclsh tests/run.tcl
 
 signoff: all
 	signoff run signoff/frontend.toml

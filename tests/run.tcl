@@ -6,19 +6,23 @@ set passed 0
 set failed 0
 set missed {}
 
-# tests named miss-* are known misses: run and shown, not counted
+# Test files run in parallel lanes, JOBS of them (1 by default); each
+# file's output is printed whole when it ends. Tests named miss-* are known
+# misses: run and shown, not counted.
+set jobs 1
+if {[info exists ::env(JOBS)]} { set jobs $::env(JOBS) }
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts "run.tcl: JOBS must be a positive integer, not '$jobs'"
+    exit 2
+}
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv]} {
     set files [lmap name $argv {file join $here $name.test}]
 }
-foreach path $files {
-    set name [file tail $path]
-    puts "== $name"
-    flush stdout
-    set started [clock milliseconds]
-    catch {exec -ignorestderr [info nameofexecutable] $path -verbose pe 2>@1} output
-    puts $output
-    puts [format "== %s took %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+# judge one file's output
+proc count_results {name output} {
+    global passed failed missed
     set seen 0
     foreach {- test} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED} $output] {
         incr seen
@@ -47,6 +51,52 @@ foreach path $files {
         puts "$name: $total tests but $seen results read, counted as one failure"
         incr failed
     }
+}
+
+# start one file in the background, its output collected through a pipe
+proc start_file {path} {
+    global running
+    set name [file tail $path]
+    set channel [open |[list [info nameofexecutable] $path -verbose pe 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [dict create name $name started [clock milliseconds]]
+    set ::output($channel) ""
+    fileevent $channel readable [list read_file $channel]
+}
+
+proc read_file {channel} {
+    global running finished
+    append ::output($channel) [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set entry [dict get $running $channel]
+    dict unset running $channel
+    set name [dict get $entry name]
+    set output $::output($channel)
+    unset ::output($channel)
+    puts "== $name"
+    puts $output
+    puts [format "== %s took %.0f s" $name [expr {([clock milliseconds] - [dict get $entry started]) / 1000.0}]]
+    flush stdout
+    count_results $name $output
+    set finished 1
+}
+
+# a fault in a handler must end the run, not leave it waiting
+proc bgerror {message} {
+    puts "run.tcl: $message"
+    exit 2
+}
+
+set running {}
+set queue $files
+while {[llength $queue] || [dict size $running]} {
+    while {[llength $queue] && [dict size $running] < $jobs} {
+        start_file [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait finished
 }
 
 if {[llength $missed]} {

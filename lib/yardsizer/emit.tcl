@@ -61,9 +61,11 @@ proc yardsizer::pair_dummies {devices} {
 
 proc yardsizer::write_text {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
+    set temporary $path.[pid]
+    set channel [open $temporary w]
     puts -nonewline $channel $text
     close $channel
+    file rename -force $temporary $path
 }
 
 # write the OTA netlist, the layout parameters and the bench parameters

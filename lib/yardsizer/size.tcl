@@ -732,8 +732,12 @@ proc yardsizer::cmd_size {args} {
         devices [json::write object {*}$devicejson] \
         predicted [json::write object {*}$predictjson] \
         worst [json::write object {*}$worstjson] {*}$blocks]
-    set channel [open [file join $out sizes.json] w]
+    # Write through a temporary file, so a test that reads sizes.json while
+    # another sizes the reference case never sees half a file.
+    set temporary [file join $out sizes.json.[pid]]
+    set channel [open $temporary w]
     puts $channel $text
     close $channel
+    file rename -force $temporary [file join $out sizes.json]
     puts "wrote [file join build $name sizes.json]"
 }
