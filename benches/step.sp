@@ -5,7 +5,7 @@
 * Periods before the ramp, during it and after it; OUT is sampled once per
 * period in the middle of phase 1, where the integrator holds it, and
 * printed in uV from VREF.
-.param before=4 after=8 swing=0.1
+.param before=4 after=6 swing=0.1
 .csparam c_before={before} c_ramp={ramp} c_after={after} c_swing={swing} c_field={field}
 .csparam c_fc_sized={fc_sized} c_sens_sized={sens_sized}
 
