@@ -10,7 +10,8 @@
 .options rshunt=1e12
 
 * field in T: a ramp to 'field' over 'ramp' periods from 'field_start' when
-* 'field_on' is 1, which the coil sees when 'coil_on' is 1; plate sense terminals of half the plate
+* 'field_on' is 1, which the coil sees when 'coil_on' is 1; plate sense
+* terminals of half the plate
 * resistance each; coil series resistance and capacitance to the substrate,
 * half at each end
 .param field=0.01 field_on=0 coil_on=1 field_start=1u ramp=4
@@ -35,8 +36,12 @@ bhn hn_open 0 v = v(mid) - 0.5*si*v(ih)/rplate*v(field)
 rhp hp_open hallp {rsense}
 rhn hn_open halln {rsense}
 
-* coil: a floating source A*dB/dt with its series resistance
-bcoil cp_open coiln v = coil_on*coil_area*ddt(v(field))
+* coil: a floating source A*dB/dt with its series resistance. The EMF is
+* written as the pulse that the field ramp gives, with 1 ns edges centred on
+* the ramp's ends, because ddt() of the field spiked at its corners.
+.param emf={coil_on*field_on*coil_area*field*fclk/ramp}
+vcoil cp_open coiln pwl(0 0 {field_start - 0.5n} 0 {field_start + 0.5n} {emf}
++ {field_start + ramp/fclk - 0.5n} {emf} {field_start + ramp/fclk + 0.5n} 0)
 rcs cp_open coilp {rcoil}
 ccp coilp 0 {ccoil/2}
 ccn coiln 0 {ccoil/2}

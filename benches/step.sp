@@ -2,43 +2,63 @@
 
 .include $ROOT/benches/front_end.inc
 
-* Periods before the ramp, during it and after it; OUT is sampled once per
-* period in the middle of phase 1, where the integrator holds it, and
-* printed in uV from VREF.
-.param before=4 after=6 swing=0.1
-.csparam c_before={before} c_ramp={ramp} c_after={after} c_swing={swing} c_field={field}
+* Periods before the ramp, during it and after it. OUT is sampled once per
+* period 0.5 ns before CLK falls, at the end of phase 1, where the OTA has
+* held it for 50 ns; in the middle of phase 1 a slow tail of a few uV was
+* still there at ff, -40 C. Samples are printed in uV from VREF. The
+* combined step is 10 mT, so that the coil's EMF stays at 0.2 V over the
+* ramp; the Hall-only step is ten times larger, because the settled change
+* follows from its rate with the pole and a small rate carries the noise of
+* the samples 640 times over.
+.param before=4 after=6 swing=0.1 combined_field=0.01 hall_field=0.1
+.csparam c_before={before} c_ramp={ramp} c_after={after} c_swing={swing}
+.csparam c_combined_field={combined_field} c_hall_field={hall_field}
 .csparam c_fc_sized={fc_sized} c_sens_sized={sens_sized}
 
 .control
 
-* Three runs from the stored operating point: two without a field, from
+* Four runs from the stored operating point: two without a field, from
 * 'swing' below and above VREF, whose difference decays with the pole
-* alone, and a combined step from below, whose difference from the first is
-* the step response. The field ramps over whole periods from the middle of
-* phase 2, so the coil capacitor samples its EMF in exactly 'ramp' phases.
+* alone, then a Hall-only step and a combined step from below, whose
+* differences from the first are their step responses. The field ramps over
+* whole periods from the middle of phase 2, so the coil capacitor samples
+* its EMF in exactly 'ramp' phases.
 let count = c_before + c_ramp + c_after
-let first = 10e-9 + 0.3/c_fclk
+let first = 10e-9 + 0.5/c_fclk - 0.5e-9
 let start = 10e-9 + (c_before + 0.75)/c_fclk
 let tstop = first + (count - 1)/c_fclk + 1e-9
 set tstop = "$&tstop"
 set start = "$&start"
 set count = "$&count"
 set first = "$&first"
+set hall_field = "$&c_hall_field"
+set combined_field = "$&c_combined_field"
 alterparam field_start = $start
-set runs = ( still_low still_high combined )
-foreach case 1 2 3
+set runs = ( still_low still_high hall combined )
+foreach case 1 2 3 4
   let level = c_vref - c_swing
   let on = 0
+  let coil = 1
   if $case = 2
     let level = c_vref + c_swing
   end
-  if $case = 3
+  if $case > 2
     let on = 1
+  end
+  if $case = 3
+    let coil = 0
   end
   set level = "$&level"
   set on = "$&on"
+  set coil = "$&coil"
   alterparam out0 = $level
   alterparam field_on = $on
+  alterparam coil_on = $coil
+  if $case = 3
+    alterparam field = $hall_field
+  else
+    alterparam field = $combined_field
+  end
   reset
   tran 1n $tstop 0 20n
   meas tran plate_v avg v(ih) from=$start to=$tstop
@@ -53,6 +73,6 @@ foreach case 1 2 3
     let index = index + 1
   end
 end
-echo step_settings before $&c_before ramp $&c_ramp after $&c_after fclk $&c_fclk field $&c_field fc_sized $&c_fc_sized sens_sized $&c_sens_sized
+echo step_settings before $&c_before ramp $&c_ramp after $&c_after fclk $&c_fclk hall_field $&c_hall_field combined_field $&c_combined_field fc_sized $&c_fc_sized sens_sized $&c_sens_sized
 .endc
 .end

@@ -26,12 +26,12 @@ proc step_fit::read_log {text} {
             }
         }
     }
-    foreach key {before ramp after fclk field fc_sized sens_sized} {
+    foreach key {before ramp after fclk hall_field combined_field fc_sized sens_sized} {
         if {![dict exists $settings $key]} { error "no '$key' in the settings line" }
     }
     set count [expr {int([dict get $settings before] + [dict get $settings ramp] + [dict get $settings after])}]
     set runs {}
-    foreach run {still_low still_high combined} {
+    foreach run {still_low still_high hall combined} {
         if {![dict exists $samples $run]} { error "no samples of run $run" }
         set values {}
         for {set index 0} {$index < $count} {incr index} {
@@ -87,18 +87,20 @@ proc step_fit::settled {values a first last} {
 # The runs without a field start below and above VREF. Their difference
 # decays with the pole alone, so ln of it is fitted with a line; a
 # difference that is not positive ends the fit, and a fit with too few
-# samples prints figures that fail. The combined run less the low run
-# without a field is the step response: its settled value follows from the
-# samples after the ramp with the fitted pole, and the polarity is its value
-# two periods after the ramp over that.
+# samples prints figures that fail. The Hall-only and the combined run less
+# the low run without a field are their step responses. The settled change
+# of the Hall-only step follows from the samples after the ramp with the
+# fitted pole, and the coil adds nothing at DC, so it gives the sensitivity
+# of the combined step too. The polarity is the combined response two
+# periods after the ramp over its settled change.
 proc step_fit::figures {settings runs} {
     set before [expr {int([dict get $settings before])}]
     set ramp [expr {int([dict get $settings ramp])}]
     set fclk [dict get $settings fclk]
-    set field [dict get $settings field]
+    set hall_field [dict get $settings hall_field]
+    set combined_field [dict get $settings combined_field]
     set low [dict get $runs still_low]
     set high [dict get $runs still_high]
-    set combined [dict get $runs combined]
     set count [llength $low]
 
     # pole
@@ -113,8 +115,8 @@ proc step_fit::figures {settings runs} {
         lappend segment [list $index [expr {log($difference)}]]
     }
     set result [dict create]
-    if {$field == 0 || [catch {common_slope [list $segment]} slope]} {
-        if {$field == 0} { set slope "no field step" }
+    if {$hall_field == 0 || $combined_field == 0 || [catch {common_slope [list $segment]} slope]} {
+        if {$hall_field == 0 || $combined_field == 0} { set slope "a field step of 0" }
         dict set result fit_failed "$slope$note"
         dict set result fc_hz 0.0
         dict set result fc_err_pct -100.0
@@ -128,15 +130,17 @@ proc step_fit::figures {settings runs} {
     dict set result fc_err_pct [expr {100.0 * ($fc / [dict get $settings fc_sized] - 1.0)}]
     dict set result pole_a $a
 
-    # step response: the ramp starts 0.75 periods after sample 'before'
-    set response [lmap with $combined without $low {expr {$with - $without}}]
+    # step responses: the ramp starts 0.75 periods after sample 'before'
     set post [expr {$before + $ramp + 1}]
-    set change [settled $response $a $post [expr {$count - 1}]]
-    dict set result sensitivity_v_per_t [expr {$change / $field}]
-    dict set result sensitivity_err_pct [expr {100.0 * ($change / $field / [dict get $settings sens_sized] - 1.0)}]
+    set hall [lmap with [dict get $runs hall] without $low {expr {$with - $without}}]
+    set combined [lmap with [dict get $runs combined] without $low {expr {$with - $without}}]
+    set sensitivity [expr {[settled $hall $a $post [expr {$count - 1}]] / $hall_field}]
+    dict set result sensitivity_v_per_t $sensitivity
+    dict set result sensitivity_err_pct [expr {100.0 * ($sensitivity / [dict get $settings sens_sized] - 1.0)}]
+    set change [expr {$sensitivity * $combined_field}]
     set index [expr {$post + 2}]
-    dict set result polarity [expr {$change == 0 ? 0.0 : [lindex $response $index] / $change}]
-    dict set result response_before_uv [expr {1e6 * [lindex $response $before]}]
+    dict set result polarity [expr {$change == 0 ? 0.0 : [lindex $combined $index] / $change}]
+    dict set result combined_settled_v_per_t [expr {[settled $combined $a $post [expr {$count - 1}]] / $combined_field}]
     return $result
 }
 
