@@ -26,7 +26,7 @@ netlist: $(OUT)/ota.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hal
 $(OUT)/ota.spice $(OUT)/ota.params.tcl $(OUT)/integrator.param $(OUT)/clockgen.spice $(OUT)/clockgen.params.tcl $(OUT)/clockgen.param $(OUT)/loop_amp.spice $(OUT)/loop_amp.params.tcl $(OUT)/loop_amp.param $(OUT)/hall_bias.spice $(OUT)/hall_bias.params.tcl $(OUT)/hall_bias.param $(OUT)/sc_lowpass.spice $(OUT)/sc_lowpass.params.tcl $(OUT)/sc_lowpass.param: $(OUT)/sizes.json spice/ota.spice spice/clockgen.spice spice/loop_amp.spice spice/hall_bias.spice spice/sc_lowpass.spice layout/lib.tcl layout/plan.tcl
 	./yardsizer emit $(CASE)
 
-layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds
+layout: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds $(OUT)/sc_lowpass.gds
 
 $(OUT)/ota.gds: $(OUT)/ota.params.tcl layout/*.tcl
 	PARAMS=$(OUT)/ota.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null
@@ -44,6 +44,10 @@ $(OUT)/hall_bias.gds: $(OUT)/hall_bias.params.tcl $(OUT)/clockgen.gds $(OUT)/loo
 	PARAMS=$(OUT)/hall_bias.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/hall_bias.tcl </dev/null
 	test -s $@
 
+$(OUT)/sc_lowpass.gds: $(OUT)/sc_lowpass.params.tcl $(OUT)/ota.gds $(OUT)/clockgen.gds layout/lib.tcl layout/rows.tcl layout/sc_lowpass.tcl
+	PARAMS=$(OUT)/sc_lowpass.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_lowpass.tcl </dev/null
+	test -s $@
+
 fingers: $(OUT)/pair_fingers.spice
 
 $(OUT)/pair_fingers.spice: $(OUT)/ota.params.tcl $(OUT)/sizes.json layout/lib.tcl layout/plan.tcl layout/pair_fingers.tcl
@@ -56,23 +60,28 @@ build/extracted/ota.spice: $(OUT)/ota.gds $(OUT)/ota.spice signoff/frontend.toml
 
 # hall_bias is simulated with its parallel fingers joined, which is about
 # five times faster than Magic's netlist of one instance per finger
-merged: build/merged/hall_bias.spice
+merged: build/merged/hall_bias.spice build/merged/sc_lowpass.spice
 
 build/merged/hall_bias.spice: $(OUT)/hall_bias.gds $(OUT)/hall_bias.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice signoff/frontend.toml lib/yardsizer/merge.tcl
 	signoff extract signoff/frontend.toml hall_bias -D hall_bias_netlist=
 	./yardsizer merge build/extracted/hall_bias.spice $@
 
-check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds
+build/merged/sc_lowpass.spice: $(OUT)/sc_lowpass.gds $(OUT)/sc_lowpass.spice $(OUT)/clockgen.spice $(OUT)/ota.spice signoff/frontend.toml lib/yardsizer/merge.tcl
+	signoff extract signoff/frontend.toml sc_lowpass -D sc_lowpass_netlist=
+	./yardsizer merge build/extracted/sc_lowpass.spice $@
+
+check-guard: $(OUT)/ota.gds $(OUT)/clockgen.gds $(OUT)/loop_amp.gds $(OUT)/hall_bias.gds $(OUT)/sc_lowpass.gds
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices 'pair_*' --net VSS --alone
 	layout/check_guard $(OUT)/ota.mag --cell ota --devices '*' --net VSS
 	layout/check_guard $(OUT)/clockgen.mag --cell clockgen --devices '*' --net VSS
 	layout/check_guard $(OUT)/loop_amp.mag --cell loop_amp --devices '*' --net VSS
 	layout/check_guard $(OUT)/hall_bias.mag --cell hall_bias --devices '*' --net VSS
+	layout/check_guard $(OUT)/sc_lowpass.mag --cell sc_lowpass --devices '*' --net VSS
 
 check-dummies: $(OUT)/ota.gds
 	layout/check_dummies $(OUT)/ota.mag --cell ota --devices 'pair_*' --count 2 --gate VSS
 
-test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice build/merged/hall_bias.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
+test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice build/merged/hall_bias.spice build/merged/sc_lowpass.spice $(OUT)/clockgen.spice $(OUT)/loop_amp.spice $(OUT)/hall_bias.spice
 	tclsh tests/run.tcl
 
 signoff: all

@@ -8,20 +8,9 @@ proc say {text} {
 }
 
 set block_gap 2.0
-set lane_pitch 0.8
 set unit_gap 1.6
 set capm_clear 1.8
 set wide_width 3.0
-
-# Make a part of count fingers of one device, under its own id
-proc device_part {name id count} {
-    lassign [read_device $name] type w l m d g s flavour
-    set columns {}
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend columns [expr {$i % 2 ? $d : $s}]
-    }
-    return [list $id $type $w $l $columns [lrepeat $count $g] [dict create $g {top left}] $flavour]
-}
 
 # Chain fingers {count drain bar} on one diffusion with the source between
 # drains, and start a new diffusion where a drain cannot be shared.  A
@@ -207,78 +196,6 @@ proc own_lines {groups kind} {
     return $lines
 }
 
-# Read the port labels of a saved cell, as name to {layer x0 y0 x1 y1} in um
-proc cell_ports {cell} {
-    set channel [open $cell.mag]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {"magscale 1 2" ni $lines} {
-        error "$cell.mag is not saved at magscale 1 2"
-    }
-    set ports {}
-    set label {}
-    foreach line $lines {
-        if {[regexp {^port \d+} $line] && $label ne ""} {
-            lassign $label layer x0 y0 x1 y1 name
-            dict set ports $name [list $layer [draw::um $x0] [draw::um $y0] [draw::um $x1] [draw::um $y1]]
-        }
-        set label {}
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
-            set label [list $layer $x0 $y0 $x1 $y1 $name]
-        }
-    }
-    return $ports
-}
-
-# Read the port order of a cell from its schematic
-proc subckt_ports {cell} {
-    set path $cell.spice
-    if {![file exists $path]} {
-        error "no schematic $path for the ports of $cell"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> names]} {
-        error "$path holds no subcircuit $cell"
-    }
-    return [string trim $names]
-}
-
-# List the pins of an instance as {net x_end y} from its origin, where
-# x_end is the right end of the port label on the left end of its bus
-proc instance_pins {id} {
-    global instance
-    set cell [dict get $instance($id) cell]
-    set nets [dict get $instance($id) nets]
-    set names [subckt_ports $cell]
-    if {[llength $names] != [llength $nets]} {
-        error "$id joins [llength $nets] nets to the [llength $names] ports of $cell"
-    }
-    set labels [cell_ports $cell]
-    set pins {}
-    foreach name $names net $nets {
-        if {![dict exists $labels $name]} {
-            error "$cell has no port label $name"
-        }
-        lassign [dict get $labels $name] layer x0 y0 x1 y1
-        if {$layer ne "metal2"} {
-            error "port $name of $cell is on $layer, not metal2"
-        }
-        lappend pins [list $net $x1 [expr {($y0 + $y1) / 2.0}]]
-    }
-    return $pins
-}
-
-# Give the bounding box of a saved cell in um
-proc cell_box {cell} {
-    load $cell -silent
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    return [lmap value [list $x0 $y0 $x1 $y1] {draw::um $value}]
-}
-
 # Check the MiM array against the capacitor entries and list each place
 # as unit or dummy, row by row from the bottom of the ring
 proc mim_places {} {
@@ -461,89 +378,6 @@ proc draw_mim_array {} {
     set width [expr {($ncol - 1) * $pitch + $side + 0.4}]
     return [dict create width $width height [expr {$exit_y + 0.25 + 0.2}] \
         top [list $xt $exit_y] bottom [list $xb $exit_y] VSS [list -0.6 $yv]]
-}
-
-# List the channel nets of a lane, VSS and VDD first
-proc lane_nets {pins} {
-    set nets {}
-    foreach net [concat VSS VDD [lmap pin $pins {lindex $pin 0}]] {
-        if {$net ni $nets && $net in [lmap pin $pins {lindex $pin 0}]} {
-            lappend nets $net
-        }
-    }
-    return $nets
-}
-
-# Place the drops of a lane from x, one met3 column for each net
-proc lane_drops {x nets} {
-    global lane_pitch
-    set drops {}
-    foreach net $nets {
-        dict set drops $net [expr {$x + 0.4}]
-        set x [expr {$x + $lane_pitch}]
-    }
-    return [list $drops [expr {$x - $lane_pitch + 0.6}]]
-}
-
-# Draw a lane: met2 stubs from the pins {net x_end y} and met1 taps
-# {net y} to the drops, and each drop down to its channel bus
-proc draw_lane {drops pins taps channel} {
-    set reach {}
-    foreach pin $pins {
-        lassign $pin net x_end y
-        set x [dict get $drops $net]
-        draw::rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {max($x + 0.2, $x_end)}] [expr {$y + 0.16}]
-        draw::via2 $x $y
-        dict lappend reach $net $y
-    }
-    foreach tap $taps {
-        lassign $tap net y
-        draw::m1_to_m3 [dict get $drops $net] $y
-        dict lappend reach $net $y
-    }
-    dict for {net x} $drops {
-        set yc [dict get $channel $net]
-        draw::via2 $x $yc
-        set ys [concat [dict get $reach $net] $yc]
-        draw::rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    }
-}
-
-# Stack the switch lines above the array, an n line on a VSS tap and a p
-# line on a VDD tap in its own well, with their buses reaching the drops
-# and the plate pads.  Returns the pins, the taps and the top.
-proc draw_switches {lines x_left x_right x y trunk_x} {
-    global line_gap ring_width
-    set pins {}
-    set taps {}
-    foreach line $lines {
-        lassign $line kind placed
-        if {$kind eq "p"} {
-            set well_bottom [expr {$y - 0.1}]
-            set y [expr {$y + 0.3}]
-        }
-        set bar_y [expr {$y + 0.2}]
-        draw::tap_bar [expr {$kind eq "p" ? "n" : "p"}] $x_left $bar_y $x_right [expr {$bar_y + $ring_width}]
-        lappend taps [list [expr {$kind eq "p" ? "VDD" : "VSS"}] [expr {$bar_y + $ring_width / 2.0}]]
-        set y [expr {$bar_y + $ring_width + 0.9}]
-        set bottom 0.0
-        set shifted {}
-        foreach info $placed {
-            set bottom [expr {min($bottom, [lindex [dict get $info bbox] 1])}]
-            dict set info x [expr {[dict get $info x] + $x}]
-            lappend shifted $info
-        }
-        lassign [draw::line $shifted [expr {$y - $bottom}] $trunk_x] top buses
-        dict for {net bus} $buses {
-            lappend pins [list $net [lindex $bus 0]]
-        }
-        set y [expr {$top + $line_gap}]
-        if {$kind eq "p"} {
-            draw::rect nwell [expr {$x_left - 0.4}] $well_bottom [expr {$x_right + 0.4}] [expr {$top + 0.4}]
-        }
-    }
-    return [list $pins $taps [expr {$y - $line_gap + 0.4}]]
 }
 
 # Sort the devices into the switches, the MOS capacitors and the rest

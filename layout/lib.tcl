@@ -51,10 +51,15 @@ proc draw::new_cell {name} {
     box values 0 0 0 0
 }
 
-# Place a saved cell with its origin at a point, under an instance id
-proc draw::place {cell id x y} {
+# Place a saved cell with its origin at a point, under an instance id,
+# mirrored left to right when flip is set
+proc draw::place {cell id x y {flip 0}} {
     box values [u $x] [u $y] [u $x] [u $y]
-    getcell $cell child 0 0 parent [u $x] [u $y]
+    if {$flip} {
+        getcell $cell h child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    }
     identify $id
 }
 
@@ -452,4 +457,33 @@ proc draw::pick_limit {start outline} {
         set limit [expr {$limit * 1.1}]
     }
     return [lindex $best 0]
+}
+
+# Give the offset {dx dy} in um of the centroid of places {column row}
+# from the place centre {column row}, for units pitch um apart
+proc draw::centroid_offsets {places pitch centre} {
+    if {![string is double -strict $pitch] || $pitch <= 0} {
+        error "centroid: pitch '$pitch' is not a positive number"
+    }
+    if {[llength $centre] != 2 || ![string is double -strict [lindex $centre 0]] \
+        || ![string is double -strict [lindex $centre 1]]} {
+        error "centroid: centre '$centre' is not a column and a row"
+    }
+    if {![llength $places]} {
+        error "centroid: no places"
+    }
+    set sum_x 0
+    set sum_y 0
+    foreach place $places {
+        if {[llength $place] != 2 || ![string is integer -strict [lindex $place 0]] \
+            || ![string is integer -strict [lindex $place 1]]} {
+            error "centroid: place '$place' is not a column and a row"
+        }
+        incr sum_x [lindex $place 0]
+        incr sum_y [lindex $place 1]
+    }
+    set count [llength $places]
+    lassign $centre centre_x centre_y
+    return [list [expr {(double($sum_x) / $count - $centre_x) * $pitch}] \
+        [expr {(double($sum_y) / $count - $centre_y) * $pitch}]]
 }

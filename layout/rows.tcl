@@ -4,6 +4,7 @@ set part_gap 1.1
 set line_gap 0.6
 set ring_width 0.29
 set leg_max 25.0
+set lane_pitch 0.8
 
 # Read one device of the parameter file, rounded to the grid
 proc read_device {name} {
@@ -93,36 +94,18 @@ proc build_lines {parts kind limit} {
     return $lines
 }
 
-# Generate one resistor as a snake with an even leg count, so that both
-# ends land at its bottom.  Returns the cell, its width and height, the x of
-# both ends and their y from its lower left corner, and that corner in the
-# cell's own coordinates.
-proc make_resistor {name} {
-    global resistor leg_max
-    set entry $resistor($name)
-    set length [dict get $entry l]
-    set legs [expr {2 * int(ceil($length / (2.0 * $leg_max)))}]
-
-    # take the bends and ends off the legs, because the kit's LVS counts
-    # 0.13 um a leg and 1.07 um for the ends on top of the drawn legs
-    set leg [expr {round((double($length) - 1.07 - 0.13 * $legs) / $legs * 100) / 100.0}]
-    if {$leg < 0.5} {
-        error "$name: $length um is too short for $legs legs"
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        l $leg nx $legs snake 1 guard 0]
-    set own ${::cell_name}_$name
-    cellname rename $cell $own
-    load $own
+# Save a generated resistor cell and find both end contacts in the saved
+# file, whose units the cell's box scales.  Returns the ends in internal
+# units.
+proc resistor_ends {name cell} {
+    load $cell
     select top cell
     lassign [box values] x0 y0 x1 y1
     if {$y1 <= $y0} {
         error "the resistor generator drew nothing for $name"
     }
-    save $own
-
-    # find both end contacts in the saved cell, whose units the box scales
-    set channel [open $own.mag]
+    save $cell
+    set channel [open $cell.mag]
     set text [read $channel]
     close $channel
     set ends {}
@@ -144,20 +127,66 @@ proc make_resistor {name} {
     if {[llength $ends] != 2} {
         error "$name: [llength $ends] end contacts, not 2"
     }
+    return $ends
+}
+
+# Generate one resistor as a snake with an even leg count, so that both
+# ends land at its bottom, or where it is too short for two legs as one
+# leg turned on its side, so that both ends lie at mid height.  Returns the
+# cell, its width and height, the x of both ends and their y from its lower
+# left corner, that corner in the cell's own coordinates, and whether the
+# ends already carry met1.
+proc make_resistor {name} {
+    global resistor leg_max
+    set entry $resistor($name)
+    set length [dict get $entry l]
+    set legs [expr {2 * int(ceil($length / (2.0 * $leg_max)))}]
+
+    # take the bends and ends off the legs, because the kit's LVS counts
+    # 0.13 um a leg and 1.07 um for the ends on top of the drawn legs
+    set leg [expr {round((double($length) - 1.07 - 0.13 * $legs) / $legs * 100) / 100.0}]
+    set own ${::cell_name}_$name
+    if {$leg >= 0.5} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+            l $leg nx $legs snake 1 guard 0]
+        cellname rename $cell $own
+        set ends [resistor_ends $name $own]
+        set covered 0
+    } else {
+
+        # draw one leg, turned so (x, y) becomes (y, -x).  The generator's
+        # body is 0.16 um shorter than l and fails poly.1a under 0.35 um, so
+        # l is at least 0.51 um; the kit's LVS does not compare bodies.
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+            l [expr {max($length, 0.51)}] nx 1 snake 0 guard 0]
+        cellname rename $cell ${own}_leg
+        set ends [resistor_ends $name ${own}_leg]
+        draw::new_cell $own
+        getcell ${own}_leg 90 child 0 0 parent 0 0
+        save $own
+        set ends [lmap end $ends {list [lindex $end 1] [expr {-[lindex $end 0]}]}]
+        set covered 1
+    }
+    load $own
+    select top cell
+    lassign [box values] x0 y0 x1 y1
     set ends [lsort -real -index 0 $ends]
     lassign $ends end_a end_b
-    if {[lindex $end_a 1] != [lindex $end_b 1] || [lindex $end_a 1] > ($y0 + $y1) / 2.0} {
+    if {[lindex $end_a 1] != [lindex $end_b 1] || ($leg >= 0.5 && [lindex $end_a 1] > ($y0 + $y1) / 2.0)} {
         error "$name: the ends are not both at the bottom"
     }
     return [list $own [draw::um [expr {$x1 - $x0}]] [draw::um [expr {$y1 - $y0}]] \
         [draw::um [expr {[lindex $end_a 0] - $x0}]] [draw::um [expr {[lindex $end_b 0] - $x0}]] \
-        [draw::um [expr {[lindex $end_a 1] - $y0}]] [draw::um $x0] [draw::um $y0]]
+        [draw::um [expr {[lindex $end_a 1] - $y0}]] [draw::um $x0] [draw::um $y0] $covered]
 }
 
-# Take a resistor end at x, ye down to the met2 bus at y
-proc resistor_end {x ye y} {
-    draw::rect li [expr {$x - 0.1}] [expr {$ye - 0.3}] [expr {$x + 0.1}] [expr {$ye + 0.3}]
-    draw::square mcon $x $ye 0.085
+# Take a resistor end at x, ye down to the met2 bus at y, contacting it
+# first unless its cell already carries met1 there
+proc resistor_end {x ye y {covered 0}} {
+    if {!$covered} {
+        draw::rect li [expr {$x - 0.1}] [expr {$ye - 0.3}] [expr {$x + 0.1}] [expr {$ye + 0.3}]
+        draw::square mcon $x $ye 0.085
+    }
     draw::rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$ye + 0.2}]
     draw::via1 $x $y
 }
@@ -327,6 +356,189 @@ proc stack_lines {cell lines trunk_x width y bus_at ports out} {
     }
 
     draw::finish $cell $out ::say
+}
+
+# Make a part of count fingers of one device, under its own id
+proc device_part {name id count} {
+    lassign [read_device $name] type w l m d g s flavour
+    set columns {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend columns [expr {$i % 2 ? $d : $s}]
+    }
+    return [list $id $type $w $l $columns [lrepeat $count $g] [dict create $g {top left}] $flavour]
+}
+
+# Read the port labels of a saved cell, as name to {layer x0 y0 x1 y1} in um
+proc cell_ports {cell} {
+    set channel [open $cell.mag]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {"magscale 1 2" ni $lines} {
+        error "$cell.mag is not saved at magscale 1 2"
+    }
+    set ports {}
+    set label {}
+    foreach line $lines {
+        if {[regexp {^port \d+} $line] && $label ne ""} {
+            lassign $label layer x0 y0 x1 y1 name
+            dict set ports $name [list $layer [draw::um $x0] [draw::um $y0] [draw::um $x1] [draw::um $y1]]
+        }
+        set label {}
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            set label [list $layer $x0 $y0 $x1 $y1 $name]
+        }
+    }
+    return $ports
+}
+
+# Read the port order of a cell from its schematic
+proc subckt_ports {cell} {
+    set path $cell.spice
+    if {![file exists $path]} {
+        error "no schematic $path for the ports of $cell"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> names]} {
+        error "$path holds no subcircuit $cell"
+    }
+    return [string trim $names]
+}
+
+# List the port labels of an instance as {net x0 y0 x1 y1} from its
+# origin, in the order of its schematic
+proc instance_labels {id} {
+    global instance
+    set cell [dict get $instance($id) cell]
+    set nets [dict get $instance($id) nets]
+    set names [subckt_ports $cell]
+    if {[llength $names] != [llength $nets]} {
+        error "$id joins [llength $nets] nets to the [llength $names] ports of $cell"
+    }
+    set labels [cell_ports $cell]
+    set pins {}
+    foreach name $names net $nets {
+        if {![dict exists $labels $name]} {
+            error "$cell has no port label $name"
+        }
+        lassign [dict get $labels $name] layer x0 y0 x1 y1
+        if {$layer ne "metal2"} {
+            error "port $name of $cell is on $layer, not metal2"
+        }
+        lappend pins [list $net $x0 $y0 $x1 $y1]
+    }
+    return $pins
+}
+
+# List the pins of an instance as {net x_end y} from its origin, where
+# x_end is the right end of the port label on the left end of its bus
+proc instance_pins {id} {
+    lmap label [instance_labels $id] {
+        lassign $label net x0 y0 x1 y1
+        list $net $x1 [expr {($y0 + $y1) / 2.0}]
+    }
+}
+
+# Give the bounding box of a saved cell in um
+proc cell_box {cell} {
+    load $cell -silent
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    return [lmap value [list $x0 $y0 $x1 $y1] {draw::um $value}]
+}
+
+# List the channel nets of a lane, VSS and VDD first
+proc lane_nets {pins} {
+    set nets {}
+    foreach net [concat VSS VDD [lmap pin $pins {lindex $pin 0}]] {
+        if {$net ni $nets && $net in [lmap pin $pins {lindex $pin 0}]} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# Place the drops of a lane from x, one met3 column for each net
+proc lane_drops {x nets} {
+    global lane_pitch
+    set drops {}
+    foreach net $nets {
+        dict set drops $net [expr {$x + 0.4}]
+        set x [expr {$x + $lane_pitch}]
+    }
+    return [list $drops [expr {$x - $lane_pitch + 0.6}]]
+}
+
+# Draw a lane: met2 stubs from the pins {net x_end y ?layer?}, met4 stubs
+# where the layer is m4, and met1 taps {net y} to the drops, and each drop
+# down to its channel bus where the channel has one
+proc draw_lane {drops pins taps channel} {
+    set reach {}
+    foreach pin $pins {
+        lassign $pin net x_end y layer
+        set x [dict get $drops $net]
+        if {$layer eq "m4"} {
+            draw::rect m4 [expr {min($x - 0.2, $x_end)}] [expr {$y - 0.2}] [expr {max($x + 0.2, $x_end)}] [expr {$y + 0.2}]
+            draw::via3 $x $y
+        } else {
+            draw::rect m2 [expr {min($x - 0.2, $x_end)}] [expr {$y - 0.16}] [expr {max($x + 0.2, $x_end)}] [expr {$y + 0.16}]
+            draw::via2 $x $y
+        }
+        dict lappend reach $net $y
+    }
+    foreach tap $taps {
+        lassign $tap net y
+        draw::m1_to_m3 [dict get $drops $net] $y
+        dict lappend reach $net $y
+    }
+    dict for {net x} $drops {
+        set ys [dict get $reach $net]
+        if {[dict exists $channel $net]} {
+            set yc [dict get $channel $net]
+            draw::via2 $x $yc
+            lappend ys $yc
+        }
+        draw::rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+}
+
+# Stack switch lines from y, an n line on a VSS tap and a p line on a VDD
+# tap in its own well, with their buses reaching the drops and plate pads
+# in trunk_x.  Returns the pins {net y}, the taps and the top.
+proc draw_switches {lines x_left x_right x y trunk_x} {
+    global line_gap ring_width
+    set pins {}
+    set taps {}
+    foreach line $lines {
+        lassign $line kind placed
+        if {$kind eq "p"} {
+            set well_bottom [expr {$y - 0.1}]
+            set y [expr {$y + 0.3}]
+        }
+        set bar_y [expr {$y + 0.2}]
+        draw::tap_bar [expr {$kind eq "p" ? "n" : "p"}] $x_left $bar_y $x_right [expr {$bar_y + $ring_width}]
+        lappend taps [list [expr {$kind eq "p" ? "VDD" : "VSS"}] [expr {$bar_y + $ring_width / 2.0}]]
+        set y [expr {$bar_y + $ring_width + 0.9}]
+        set bottom 0.0
+        set shifted {}
+        foreach info $placed {
+            set bottom [expr {min($bottom, [lindex [dict get $info bbox] 1])}]
+            dict set info x [expr {[dict get $info x] + $x}]
+            lappend shifted $info
+        }
+        lassign [draw::line $shifted [expr {$y - $bottom}] $trunk_x] top buses
+        dict for {net bus} $buses {
+            lappend pins [list $net [lindex $bus 0]]
+        }
+        set y [expr {$top + $line_gap}]
+        if {$kind eq "p"} {
+            draw::rect nwell [expr {$x_left - 0.4}] $well_bottom [expr {$x_right + 0.4}] [expr {$top + 0.4}]
+        }
+    }
+    return [list $pins $taps [expr {$y - $line_gap + 0.4}]]
 }
 
 # Read the parameter file named by PARAMS and enter the folder named by OUT.
