@@ -127,7 +127,7 @@ hall_bias {
 # finger of each side of the transmission gates, which yardsizer size counts
 sc_lowpass {
     array {cols 27 rows 27}
-    tie {l 0.5}
+    tie {l 0.51}
     swings {coil 0.35 out 0.3}
     targets {phase_taus 8 gap 7.7}
     switches {
