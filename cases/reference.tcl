@@ -124,7 +124,9 @@ hall_bias {
 # length in um of the resistor that ties COILN to VREF, the swings in V of the
 # coil and of OUT about VREF, the settling target (time constants in a phase,
 # which is half a period less the greatest gap of clockgen in ns) and one
-# finger of each side of the transmission gates, which yardsizer size counts
+# finger of each side of the transmission gates, which yardsizer size counts.
+# The tie is 0.51 um, because the kit's resistor generator draws a body
+# 0.16 um shorter than l, and Magic's rules refuse a body under 0.35 um.
 sc_lowpass {
     array {cols 27 rows 27}
     tie {l 0.51}

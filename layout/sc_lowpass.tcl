@@ -9,7 +9,7 @@ proc say {text} {
 
 set block_gap 2.0
 set capm_clear 1.8
-set contact_side 0.8
+set contact_side 0.32
 
 # The gap leaves room for a via2 on a plate tab 1.34 um from the next
 # capm (capm.11), which the single CS unit needs.
@@ -194,10 +194,10 @@ proc root {parents key} {
     return $key
 }
 
-# Plan the wiring of the array.  Top plates: one arm up from every unit
-# into the gap above its row, met4 rails along runs of one net, met4
-# risers in the column gaps between rails, and the exits of T and VG as
-# rails run out to the left.  Bottom plates: met3 bridges between
+# Plan the wiring of the array.  Top plates: one arm from every unit into
+# the gap on the side of its row away from the centre row, met4 rails along
+# runs of one net, met4 risers in the column gaps between rails, and the
+# exits of T and VG as rails run out to the left.  Bottom plates: met3 bridges between
 # neighbours of one net, and from every group of bottom plates a met2 exit
 # to the left from a tab of one unit.  Dummies tie their plates together.
 proc mim_plan {pattern} {
@@ -436,23 +436,49 @@ proc mim_plan {pattern} {
     return [dict create segments $segments risers $risers across $across up $up exits $exits]
 }
 
+# Give the span {y0 y1} of the rail of a row, which lies in the gap above
+# the row from the centre row up and in the gap below it further down, so
+# no rail of VG runs along a plate of CH, CC or CS
+proc rail_at {row centre pitch side} {
+    global unit_gap rail_span
+    lassign $rail_span low high
+    if {$row >= $centre} {
+        set base [expr {$row * $pitch + $side}]
+        return [list [expr {$base + $low}] [expr {$base + $high}]]
+    }
+    set base [expr {$row * $pitch}]
+    return [list [expr {$base - $high}] [expr {$base - $low}]]
+}
+
+# Give the span {y0 y1} of a met2 line in a gap row, on the side of the gap
+# away from its rail
+proc line_at {gap centre pitch side} {
+    global unit_gap line_span
+    lassign $line_span low high
+    set base [expr {$gap * $pitch + $side}]
+    if {$gap <= $centre - 2} {
+        return [list [expr {$base + $unit_gap - $high}] [expr {$base + $unit_gap - $low}]]
+    }
+    return [list [expr {$base + $low}] [expr {$base + $high}]]
+}
+
 # Draw the MiM array in its own cell from the plan.  Returns the cell
 # bounding box and the exits {net layer y} at the left edge.
 proc draw_mim_array {pattern plan} {
-    global unit_gap contact_side rail_span line_span riser_span edge_x
+    global unit_gap contact_side riser_span edge_x
     set cols [dict get $pattern cols]
     set rows [dict get $pattern rows]
     set side [dict get $pattern side]
     set pitch [expr {$side + $unit_gap}]
     set middle [expr {$side / 2.0}]
     set tab [expr {0.8 * $side}]
-    lassign $rail_span rail_low rail_high
-    lassign $line_span line_low line_high
+    set centre [lindex [dict get $pattern centre] 1]
     lassign $riser_span riser_low riser_high
     draw::new_cell sc_lowpass_mim
 
     # draw every unit: the plate with a tab at both edges, the capm, a
-    # small contact, and an arm up, or for a dummy a tie down to its plate
+    # small contact, and an arm to its rail, or for a dummy a tie to its
+    # plate on the other side
     set half [expr {$contact_side / 2.0}]
     for {set j 0} {$j <= $rows + 1} {incr j} {
         for {set i 0} {$i <= $cols + 1} {incr i} {
@@ -466,12 +492,20 @@ proc draw_mim_array {pattern plan} {
             draw::rect m4 [expr {$xm - $half - 0.005}] [expr {$ym - $half - 0.005}] \
                 [expr {$xm + $half + 0.005}] [expr {$ym + $half + 0.005}]
             draw::rect mimcc [expr {$xm - $half}] [expr {$ym - $half}] [expr {$xm + $half}] [expr {$ym + $half}]
+            set up [expr {$j >= $centre}]
             if {[lindex [place_nets $pattern $i $j] 2]} {
-                draw::rect m3 [expr {$xm - 0.25}] [expr {$y - 0.43}] [expr {$xm + 0.25}] $y
-                draw::rect m4 [expr {$xm - 0.2}] [expr {$y - 0.42}] [expr {$xm + 0.2}] $ym
-                draw::via3 $xm [expr {$y - 0.25}]
+                if {$up} {
+                    draw::rect m3 [expr {$xm - 0.25}] [expr {$y - 0.43}] [expr {$xm + 0.25}] $y
+                    draw::rect m4 [expr {$xm - 0.2}] [expr {$y - 0.42}] [expr {$xm + 0.2}] $ym
+                    draw::via3 $xm [expr {$y - 0.25}]
+                } else {
+                    draw::rect m3 [expr {$xm - 0.25}] [expr {$y + $side}] [expr {$xm + 0.25}] [expr {$y + $side + 0.43}]
+                    draw::rect m4 [expr {$xm - 0.2}] $ym [expr {$xm + 0.2}] [expr {$y + $side + 0.42}]
+                    draw::via3 $xm [expr {$y + $side + 0.25}]
+                }
             } else {
-                draw::rect m4 [expr {$xm - 0.15}] $ym [expr {$xm + 0.15}] [expr {$y + $side + $rail_high}]
+                lassign [rail_at $j $centre $pitch $side] rail_y0 rail_y1
+                draw::rect m4 [expr {$xm - 0.15}] [expr {min($ym, $rail_y0)}] [expr {$xm + 0.15}] [expr {max($ym, $rail_y1)}]
             }
         }
     }
@@ -480,26 +514,26 @@ proc draw_mim_array {pattern plan} {
     set exits {}
     foreach segment [dict get $plan segments] {
         dict with segment {
-            set y [expr {$row * $pitch + $side}]
+            lassign [rail_at $row $centre $pitch $side] y0 y1
             set x0 [expr {$i0 * $pitch + $middle - 0.2}]
             set x1 [expr {$i1 * $pitch + $middle + 0.2}]
             if {$left eq "out"} {
                 set x0 $edge_x
-                lappend exits [list $net m4 [expr {$y + ($rail_low + $rail_high) / 2.0}]]
+                lappend exits [list $net m4 [expr {($y0 + $y1) / 2.0}]]
             } elseif {$left eq "ext"} {
                 set x0 [expr {($i0 - 1) * $pitch + $side + $riser_low}]
             }
             if {$right eq "ext"} {
                 set x1 [expr {$i1 * $pitch + $side + $riser_high}]
             }
-            draw::rect m4 $x0 [expr {$y + $rail_low}] $x1 [expr {$y + $rail_high}]
+            draw::rect m4 $x0 $y0 $x1 $y1
         }
     }
     foreach riser [dict get $plan risers] {
         lassign $riser net k row_a row_b
         set x [expr {$k * $pitch + $side}]
-        draw::rect m4 [expr {$x + $riser_low}] [expr {$row_a * $pitch + $side + $rail_low}] \
-            [expr {$x + $riser_high}] [expr {$row_b * $pitch + $side + $rail_high}]
+        draw::rect m4 [expr {$x + $riser_low}] [lindex [rail_at $row_a $centre $pitch $side] 0] \
+            [expr {$x + $riser_high}] [lindex [rail_at $row_b $centre $pitch $side] 1]
     }
 
     # bridge the bottom plates
@@ -527,10 +561,11 @@ proc draw_mim_array {pattern plan} {
             set via_y [expr {$base + $unit_gap - 0.25}]
         }
         draw::via2 $x $via_y
-        draw::rect m2 [expr {$x - 0.15}] [expr {min($via_y - 0.185, $base + $line_low)}] \
-            [expr {$x + 0.15}] [expr {max($via_y + 0.185, $base + $line_high)}]
-        draw::rect m2 $edge_x [expr {$base + $line_low}] [expr {$x + 0.15}] [expr {$base + $line_high}]
-        lappend exits [list $net m2 [expr {$base + ($line_low + $line_high) / 2.0}]]
+        lassign [line_at $gap $centre $pitch $side] line_y0 line_y1
+        draw::rect m2 [expr {$x - 0.15}] [expr {min($via_y - 0.185, $line_y0)}] \
+            [expr {$x + 0.15}] [expr {max($via_y + 0.185, $line_y1)}]
+        draw::rect m2 $edge_x $line_y0 [expr {$x + 0.15}] $line_y1
+        lappend exits [list $net m2 [expr {($line_y0 + $line_y1) / 2.0}]]
     }
     save sc_lowpass_mim
     select top cell

@@ -1,0 +1,49 @@
+# SC low-pass
+
+The switched-capacitor low-pass sums the Hall input (through `CH`) and the coil input (through `CC`) onto the virtual ground `VG` of the OTA, whose integrating capacitor `CF` lies between `VG` and `OUT`. The damping capacitor `CS` is discharged to `VREF` in phase 1 and put on `OUT` in phase 2. `CH`, `CC` and `CS` share the top plate `T`, which goes to `VREF` in phase 1 and to `VG` in phase 2. The cell holds its own `clockgen` and `ota` instances, the transmission gates, the MiM array and the tie resistor `RT` from `COILN` to `VREF`.
+
+## Layout
+
+`layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, `RT`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The transmission gates sit in one n line and one p line above the OTA. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. One contacted p+ guard ring on `VSS` encloses the cell.
+
+The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 27 x 27 inner places and one ring of dummies. The gap of 1.8 um leaves room for a via2 on a plate tab 1.34 um from the next capm (capm.11), which the lone `CS` unit needs. The inner places are filled as follows, rows and columns counted from 1 at the lower left.
+
+| Places | Capacitor |
+|---|---|
+| centre place (14, 14) | `CS` |
+| row 14, the 8 places on each side of `CS` | `CC` |
+| row 13, columns 2 to 27, and row 15, columns 1 to 26 | `CH` |
+| row 1, columns 9 to 20, and row 27, columns 9 to 19 | spare dummies |
+| every other inner place | `CF` |
+
+The spare places pair up point-symmetrically except the one at (20, 1), whose partner (8, 27) holds a `CF` unit, because `CF` and the spares both have odd counts. Every dummy has both plates on `VSS`.
+
+Each unit contacts its top plate through a `mimcc` of 0.32 um square, the least that Magic's rules and the kit's KLayout deck allow (one via3), under a metal4 patch of the same size. A 0.3 um metal4 arm runs from the patch to a metal4 rail in the gap on the side of its row away from the centre row, so the rails of the `CF` rows next to the `CH` rows lie along `CF` plates only. Rails of one net are joined by metal4 risers in the gaps between columns, and `T` and `VG` leave the array on their rails to the left. The bottom plates of neighbouring units of one net are joined by metal3 bridges, and each group of them leaves to the left on metal2 from a via2 on the tab of one unit. A dummy ties its top plate to its own plate through a via3 on a tab. The generator checks that the rails of each top net are joined and errors out otherwise, and LVS checks the rest.
+
+The generator writes `build/CASE/sc_lowpass.centroid`, the offset of each capacitor's centroid from the array centre, computed from the places it drew. The reference case gives the following (`make layout`, reference case).
+
+| Capacitor | Units | dx (um) | dy (um) |
+|---|---|---|---|
+| `CH` | 52 | 0 | 0 |
+| `CC` | 16 | 0 | 0 |
+| `CS` | 1 | 0 | 0 |
+| `CF` | 637 | -0.0546 | 0.1184 |
+| dummies | 135 | 0.2578 | -0.5585 |
+
+Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71 aF/um in its deck), which silicon does not have. The small contact keeps this coupling to about 2.3% of a unit, against 5.7% under the full metal4 plates of `hall_bias`. What remains is expected to be mostly the fringe of the arms and of the rails, which run close to the plate edges. The table lists the coupling between the top and bottom nets in `build/extracted/sc_lowpass.spice` (`signoff extract signoff/frontend.toml sc_lowpass`, reference case), over the kit's typical value of 35.04 fF for a unit (2.0 fF/um2 and 0.19 fF/um).
+
+| Nets | Extracted (fF) | Capacitor | Share |
+|---|---|---|---|
+| `T`, `BH` | 41.82 | `CH`, 1822 fF | 2.30% |
+| `T`, `BC` | 11.64 | `CC`, 561 fF | 2.08% |
+| `T`, `BS` | 1.18 | `CS`, 35.0 fF | 3.36% |
+| `VG`, `OUT` | 517.51 | `CF`, 22320 fF | 2.32% |
+| `VG`, `BH` | 9.69 | `CH`, 1822 fF | 0.53% |
+| `VG`, `BC` | 0.41 | `CC`, 561 fF | 0.07% |
+| `VG`, `BS` | 0.34 | `CS`, 35.0 fF | 0.97% |
+
+The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest, from `BH`, is likely due to the ten `CF` units at the ends of the centre row, whose rails run along a row of `CH`. This source has not been separated in the extraction.
+
+`RT` is one leg of `res_xhigh_po_0p35` turned on its side. The reference case asks for 0.51 um. At the kit's least length of 0.5 um the generator draws a body of 0.34 um, which Magic's rules refuse (poly.1a), and LVS compares the length within 1%.
+
+To check the cell, run `make layout check-guard`, then `signoff run signoff/frontend.toml --only drc,lvs,pex`. The extraction of `sc_lowpass` alone (`signoff extract signoff/frontend.toml sc_lowpass`) takes about 4 s. The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail.
