@@ -196,10 +196,11 @@ proc root {parents key} {
 
 # Plan the wiring of the array.  Top plates: one arm from every unit into
 # the gap on the side of its row away from the centre row, met4 rails along
-# runs of one net, met4 risers in the column gaps between rails, and the
-# exits of T and VG as rails run out to the left.  Bottom plates: met3 bridges between
-# neighbours of one net, and from every group of bottom plates a met2 exit
-# to the left from a tab of one unit.  Dummies tie their plates together.
+# runs of one net, met4 risers in the column gaps between rails, and one
+# rail of each net run out to the left.  Bottom plates: met3 bridges
+# between neighbours of one net, and from every group of bottom plates a
+# met2 exit to the left from a tab of one unit.  Dummies tie their plates
+# together.
 proc mim_plan {pattern} {
     set cols [dict get $pattern cols]
     set rows [dict get $pattern rows]

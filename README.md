@@ -202,6 +202,8 @@ Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). T
 
 `layout/clockgen.tcl` draws `clockgen` from `build/CASE/clockgen.params.tcl`, one subcell for each transistor, inside one p+ ring on `VSS`, and `make check-guard` checks that ring too. `layout/loop_amp.tcl` draws `loop_amp` in the same way from `build/CASE/loop_amp.params.tcl`, with its four resistors from the kit's generator in a row under the transistors, and `make check-guard` checks its ring as well.
 
+`layout/sc_lowpass.tcl` draws `sc_lowpass` from `build/CASE/sc_lowpass.params.tcl`, with its MiM array in common centroid and the instances of `clockgen` and `ota`, and writes the centroid of each capacitor to `build/CASE/sc_lowpass.centroid`. The SC low-pass guide describes the arrangement, and `make check-guard` checks its ring.
+
 ## Repository
 
 | Path | Contents |
