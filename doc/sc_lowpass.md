@@ -42,7 +42,7 @@ Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71
 | `VG`, `BC` | 0.41 | `CC`, 561 fF | 0.07% |
 | `VG`, `BS` | 0.34 | `CS`, 35.0 fF | 0.97% |
 
-The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest, from `BH`, is likely due to the ten `CF` units at the ends of the centre row, whose rails run along a row of `CH`. This source has not been separated in the extraction.
+The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest is from `BH`. A trial with `CH` units in place of the ten `CF` units at the ends of the centre row lowered it only to 9.03 fF, so most of it comes from the `CF` rows that face the `CH` rows across a gap.
 
 `RT` is one leg of `res_xhigh_po_0p35` turned on its side. The reference case asks for 0.51 um. At the kit's least length of 0.5 um the generator draws a body of 0.34 um, which Magic's rules refuse (poly.1a), and LVS compares the length within 1%.
 
