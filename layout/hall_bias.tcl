@@ -518,13 +518,8 @@ proc main {} {
     draw::new_cell hall_bias
 
     # set out the channel
-    set channel {}
-    set y 0.16
-    foreach net $channel_nets {
-        dict set channel $net $y
-        set y [expr {$y + $draw::bus_pitch}]
-    }
-    set block_y [expr {$y - $draw::bus_pitch + 0.16 + $block_gap}]
+    lassign [channel_heights $channel_nets] channel channel_top
+    set block_y [expr {$channel_top + $block_gap}]
     set spans {}
     dict for {net xt} $trunk_x {
         if {[dict exists $channel $net]} {
@@ -536,24 +531,14 @@ proc main {} {
 
     # place each instance right of its lane
     foreach id $instance_order {
-        set cell [dict get $instance($id) cell]
-        say "placing $id ($cell)"
-        set instance_pins [dict get $pins $id]
-        lassign [lane_drops $x [lane_nets $instance_pins]] drops lane_right
-        lassign [dict get $boxes $id] bx0 by0 bx1 by1
-        set ox [expr {$lane_right + $block_gap - $bx0}]
-        set oy [expr {$block_y - $by0}]
-        draw::place $cell $id $ox $oy
-        set placed_pins [lmap pin $instance_pins {
-            lassign $pin net x_end y_pin
-            list $net [expr {$ox + $x_end}] [expr {$oy + $y_pin}]
-        }]
-        draw_lane $drops $placed_pins {} $channel
+        say "placing $id ([dict get $instance($id) cell])"
+        lassign [place_with_lane $id [dict get $pins $id] [dict get $boxes $id] $x $block_y $channel] \
+            drops right top
         dict for {net xd} $drops {
             dict lappend spans $net $xd
         }
-        set x [expr {$ox + $bx1 + $block_gap}]
-        set block_top [expr {max($block_top, $oy + $by1)}]
+        set x [expr {$right + $block_gap}]
+        set block_top [expr {max($block_top, $top)}]
     }
 
     # place the array and the switches above it, right of their lane
@@ -614,30 +599,14 @@ proc main {} {
     set block_top [expr {max($block_top, $switch_top, $block_y + [dict get $array height])}]
 
     # place the resistors, their ends straight above their channel buses
-    foreach {name info} $made {
-        lassign $info cell width height xa xb yend rx ry
-        draw::place $cell r$name [expr {$x - $rx}] [expr {$block_y - $ry}]
-        foreach end [list $xa $xb] key {a b} {
-            set net [dict get $resistor($name) $key]
-            set xe [expr {$x + $end}]
-            resistor_end $xe [expr {$block_y + $yend}] [dict get $channel $net]
-            dict lappend spans $net $xe
-        }
-        set block_top [expr {max($block_top, $block_y + $height)}]
-        set x [expr {$x + $width + $block_gap}]
+    lassign [place_resistors $made $x $block_y $channel] ends block_right top
+    foreach end $ends {
+        dict lappend spans {*}$end
     }
-    set block_right [expr {$x - $block_gap}]
+    set block_top [expr {max($block_top, $top)}]
 
     # draw the channel buses
-    set bus_at {}
-    foreach net $channel_nets {
-        set y [dict get $channel $net]
-        set xs [dict get $spans $net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        draw::rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        dict lappend bus_at $net [list $y $x0 $x1 0.32]
-    }
+    set bus_at [draw_channel $channel_nets $channel $spans]
 
     # stack the lines above the block
     set width [expr {max($block_right, [trunk_right $trunk_x] + 0.3)}]

@@ -541,6 +541,74 @@ proc draw_switches {lines x_left x_right x y trunk_x} {
     return [list $pins $taps [expr {$y - $line_gap + 0.4}]]
 }
 
+# Set out a channel of met2 buses from y = 0.16 up, one for each net.
+# Returns the bus heights and the top of the channel.
+proc channel_heights {nets} {
+    set channel {}
+    set y 0.16
+    foreach net $nets {
+        dict set channel $net $y
+        set y [expr {$y + $draw::bus_pitch}]
+    }
+    return [list $channel [expr {$y - $draw::bus_pitch + 0.16}]]
+}
+
+# Draw the channel buses over the x spans of their nets.  Returns net to a
+# list of buses {y x0 x1 width}.
+proc draw_channel {nets channel spans} {
+    set bus_at {}
+    foreach net $nets {
+        set y [dict get $channel $net]
+        set xs [dict get $spans $net]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        draw::rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+        dict lappend bus_at $net [list $y $x0 $x1 0.32]
+    }
+    return $bus_at
+}
+
+# Place an instance right of a lane of drops from x, its bottom at y, and
+# wire its pins {net x_end y} to the drops.  Returns the drops, the right
+# edge and the top of the instance.
+proc place_with_lane {id pins box x y channel} {
+    global instance block_gap
+    set cell [dict get $instance($id) cell]
+    lassign [lane_drops $x [lane_nets $pins]] drops lane_right
+    lassign $box bx0 by0 bx1 by1
+    set ox [expr {$lane_right + $block_gap - $bx0}]
+    set oy [expr {$y - $by0}]
+    draw::place $cell $id $ox $oy
+    set placed [lmap pin $pins {
+        lassign $pin net x_end y_pin
+        list $net [expr {$ox + $x_end}] [expr {$oy + $y_pin}]
+    }]
+    draw_lane $drops $placed {} $channel
+    return [list $drops [expr {$ox + $bx1}] [expr {$oy + $by1}]]
+}
+
+# Place the resistors made by make_resistor from x with their bottom at y,
+# each end straight above its channel bus.  Returns the ends {net x}, the
+# right edge and the top.
+proc place_resistors {made x y channel} {
+    global resistor block_gap
+    set ends {}
+    set top $y
+    foreach {name info} $made {
+        lassign $info cell width height xa xb yend rx ry covered
+        draw::place $cell r$name [expr {$x - $rx}] [expr {$y - $ry}]
+        foreach end [list $xa $xb] key {a b} {
+            set net [dict get $resistor($name) $key]
+            set xe [expr {$x + $end}]
+            resistor_end $xe [expr {$y + $yend}] [dict get $channel $net] $covered
+            lappend ends [list $net $xe]
+        }
+        set top [expr {max($top, $y + $height)}]
+        set x [expr {$x + $width + $block_gap}]
+    }
+    return [list $ends [expr {$x - $block_gap}] $top]
+}
+
 # Read the parameter file named by PARAMS and enter the folder named by OUT.
 # Old results of the cell are removed first, so a failed run leaves no GDS
 # behind. Returns the parameter file.

@@ -669,30 +669,16 @@ proc main {} {
     draw::new_cell sc_lowpass
 
     # set out the channel
-    set channel {}
-    set y 0.16
-    foreach net $channel_nets {
-        dict set channel $net $y
-        set y [expr {$y + $draw::bus_pitch}]
-    }
-    set block_y [expr {$y - $draw::bus_pitch + 0.16 + $block_gap}]
+    lassign [channel_heights $channel_nets] channel channel_top
+    set block_y [expr {$channel_top + $block_gap}]
     set spans {}
-    set x 0.3
-    set block_top $block_y
 
     # place the resistors, their ends straight above their channel buses
-    foreach {name info} $made {
-        lassign $info cell width height xa xb yend rx ry covered
-        draw::place $cell r$name [expr {$x - $rx}] [expr {$block_y - $ry}]
-        foreach end [list $xa $xb] key {a b} {
-            set net [dict get $resistor($name) $key]
-            set xe [expr {$x + $end}]
-            resistor_end $xe [expr {$block_y + $yend}] [dict get $channel $net] $covered
-            dict lappend spans $net $xe
-        }
-        set block_top [expr {max($block_top, $block_y + $height)}]
-        set x [expr {$x + $width + $block_gap}]
+    lassign [place_resistors $made 0.3 $block_y $channel] ends right
+    foreach end $ends {
+        dict lappend spans {*}$end
     }
+    set x [expr {$right + $block_gap}]
 
     # place the instances that use no plate net right of their lanes, and
     # keep the one that does for beside the array
@@ -711,27 +697,16 @@ proc main {} {
             set amplifier $id
             continue
         }
-        set cell [dict get $instance($id) cell]
-        say "placing $id ($cell)"
+        say "placing $id ([dict get $instance($id) cell])"
         set pins [lmap label [dict get $labels $id] {
             lassign $label net x0 y0 x1 y1
             list $net $x1 [expr {($y0 + $y1) / 2.0}]
         }]
-        lassign [lane_drops $x [lane_nets $pins]] drops lane_right
-        lassign [dict get $boxes $id] bx0 by0 bx1 by1
-        set ox [expr {$lane_right + $block_gap - $bx0}]
-        set oy [expr {$block_y - $by0}]
-        draw::place $cell $id $ox $oy
-        set placed [lmap pin $pins {
-            lassign $pin net x_end y_pin
-            list $net [expr {$ox + $x_end}] [expr {$oy + $y_pin}]
-        }]
-        draw_lane $drops $placed {} $channel
+        lassign [place_with_lane $id $pins [dict get $boxes $id] $x $block_y $channel] drops right
         dict for {net xd} $drops {
             dict lappend spans $net $xd
         }
-        set x [expr {$ox + $bx1 + $block_gap}]
-        set block_top [expr {max($block_top, $oy + $by1)}]
+        set x [expr {$right + $block_gap}]
     }
     if {$amplifier eq ""} {
         error "no instance uses the plate nets"
@@ -800,7 +775,6 @@ proc main {} {
         lappend array_pins [list $net [expr {$ax + $::edge_x}] [expr {$ay + $y_exit}] $layer]
         set exit_top [expr {max($exit_top, $ay + $y_exit)}]
     }
-    set block_top [expr {max($block_top, $ay + $my1)}]
 
     # stack the switches above the amplifier and clear of the array exits
     set switch_y [expr {max($amplifier_top, $exit_top + 1.0) + $block_gap}]
@@ -811,7 +785,6 @@ proc main {} {
     say "drawing [llength $switch_lines] switch lines"
     lassign [draw_switches $switch_lines $tap_left $tap_right $switch_x $switch_y $trunk_x] \
         switch_pins switch_taps switch_top
-    set block_top [expr {max($block_top, $switch_top)}]
 
     # wire the lanes on both sides of the amplifier
     set pins_left [lmap pin $left_pins {
@@ -839,15 +812,7 @@ proc main {} {
     }
 
     # draw the channel buses
-    set bus_at {}
-    foreach net $channel_nets {
-        set y [dict get $channel $net]
-        set xs [dict get $spans $net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        draw::rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
-        dict set bus_at $net [list $y $x0 $x1]
-    }
+    set bus_at [draw_channel $channel_nets $channel $spans]
 
     # ring everything with a p tap on VSS, tied to the VSS bus
     say "drawing the ring"
@@ -857,7 +822,7 @@ proc main {} {
     set rx0 [expr {$bx0 - 1.0 - $ring_width}]
     set ry0 [expr {$by0 - 1.0 - $ring_width}]
     draw::tap_ring p $rx0 $ry0 [expr {$bx1 + 1.0 + $ring_width}] [expr {$by1 + 1.0 + $ring_width}]
-    lassign [dict get $bus_at VSS] vy vx0
+    lassign [lindex [dict get $bus_at VSS] 0] vy vx0
     set vx [expr {$vx0 - 0.5}]
     draw::rect m2 [expr {$vx - 0.2}] [expr {$vy - 0.16}] $vx0 [expr {$vy + 0.16}]
     draw::rect m1 [expr {$vx - 0.13}] $ry0 [expr {$vx + 0.13}] [expr {$vy + 0.2}]
@@ -869,7 +834,7 @@ proc main {} {
     set index 1
     foreach net $ports {
         if {[dict exists $bus_at $net]} {
-            draw::label_bus $net [dict get $bus_at $net]
+            draw::label_bus $net [lindex [dict get $bus_at $net] 0]
         } elseif {[dict exists $right_drops $net]} {
             label_drop $net [dict get $right_drops $net] $amplifier_top
         } else {
