@@ -18,7 +18,7 @@ The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 
 
 The spare places pair up point-symmetrically except the one at (20, 1), whose partner (8, 27) holds a `CF` unit, because `CF` and the spares both have odd counts. Every dummy has both plates on `VSS`.
 
-Each unit contacts its top plate through a `mimcc` of 0.32 um square, the least that Magic's rules and the kit's KLayout deck allow (one via3), under a metal4 patch of the same size. A 0.3 um metal4 arm runs from the patch to a metal4 rail in the gap on the side of its row away from the centre row, so the rails of the `CF` rows next to the `CH` rows lie along `CF` plates only. Rails of one net are joined by metal4 risers in the gaps between columns, and `T` and `VG` leave the array on their rails to the left. The bottom plates of neighbouring units of one net are joined by metal3 bridges, and each group of them leaves to the left on metal2 from a via2 on the tab of one unit. A dummy ties its top plate to its own plate through a via3 on a tab. The generator checks that the rails of each top net are joined and errors out otherwise, and LVS checks the rest.
+Each unit contacts its top plate through a `mimcc` of 0.32 um square, the least width that Magic's rules allow (one via3), which the kit's KLayout deck also accepts, under a metal4 patch of the same size. A 0.3 um metal4 arm runs from the patch to a metal4 rail in the gap on the side of its row away from the centre row, so the rails of the `CF` rows next to the `CH` rows lie along `CF` plates only. Rails of one net are joined by metal4 risers in the gaps between columns, and `T` and `VG` leave the array on their rails to the left. The bottom plates of neighbouring units of one net are joined by metal3 bridges, and each group of them leaves to the left on metal2 from a via2 on the tab of one unit. A dummy ties its top plate to its own plate through a via3 on a tab. The generator checks that the rails of each top net are joined and errors out otherwise, and LVS checks the rest.
 
 The generator writes `build/CASE/sc_lowpass.centroid`, the offset of each capacitor's centroid from the array centre, computed from the places it drew. The reference case gives the following (`make layout`, reference case).
 
@@ -42,8 +42,17 @@ Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71
 | `VG`, `BC` | 0.41 | `CC`, 561 fF | 0.07% |
 | `VG`, `BS` | 0.34 | `CS`, 35.0 fF | 0.97% |
 
-The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest is from `BH`. A trial with `CH` units in place of the ten `CF` units at the ends of the centre row lowered it only to 9.03 fF, so most of it comes from the `CF` rows that face the `CH` rows across a gap.
+The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest is from `BH`. A trial with `CH` units in place of the ten `CF` units at the ends of the centre row lowered it only to 9.03 fF, so most of it is likely to come from the `CF` rows that face the `CH` rows across a gap.
 
 `RT` is one leg of `res_xhigh_po_0p35` turned on its side. The reference case asks for 0.51 um. At the kit's least length of 0.5 um the generator draws a body of 0.34 um, which Magic's rules refuse (poly.1a), and LVS compares the length within 1%.
 
-To check the cell, run `make layout check-guard`, then `signoff run signoff/frontend.toml --only drc,lvs,pex`. The extraction of `sc_lowpass` alone (`signoff extract signoff/frontend.toml sc_lowpass`) takes about 4 s. The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail.
+To check the cell, run `make layout check-guard merged`, then `signoff run signoff/frontend.toml --only drc,lvs,pex,goals`. The figures below come from that run on the reference case. The pex figure is read from `build/merged/sc_lowpass.spice`, so run `make merged` again after any change of the layout.
+
+| Figure | Value |
+|---|---|
+| `sc_lowpass.area_um2` | 63220 |
+| `sc_lowpass.wiring_fF` | 3504 |
+| `area_both_um2` (goal at most 120000) | 113620 |
+| `signoff extract signoff/frontend.toml sc_lowpass` | 4.0 s to 4.6 s |
+
+The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail.
