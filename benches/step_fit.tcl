@@ -3,6 +3,11 @@
 
 namespace eval step_fit {}
 
+# a number that is neither NaN nor infinite
+proc step_fit::finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs(double($value))}} size] && $size < Inf}
+}
+
 # read the samples and the bench settings that benches/step.sp printed
 proc step_fit::read_log {text} {
     set samples {}
@@ -12,7 +17,7 @@ proc step_fit::read_log {text} {
         if {[string match step_sample* $line]} {
             if {[llength $line] != 4} { error "garbled sample line '$line'" }
             lassign $line - run index value
-            if {![string is integer -strict $index] || $index < 0 || ![string is double -strict $value]} {
+            if {![string is integer -strict $index] || $index < 0 || ![finite $value]} {
                 error "garbled sample line '$line'"
             }
             if {[dict exists $samples $run $index]} { error "sample $index of run $run appears twice" }
@@ -21,7 +26,7 @@ proc step_fit::read_log {text} {
             set fields [lrange $line 1 end]
             if {[llength $fields] % 2} { error "garbled settings line '$line'" }
             foreach {key value} $fields {
-                if {![string is double -strict $value]} { error "garbled settings line '$line'" }
+                if {![finite $value]} { error "garbled settings line '$line'" }
                 dict set settings $key [expr {double($value)}]
             }
         }
@@ -131,7 +136,16 @@ proc step_fit::figures {settings runs} {
     # step response: the ramp starts 0.75 periods after sample 'before'
     set response [lmap with $combined without $low {expr {$with - $without}}]
     set post [expr {$before + $ramp + 1}]
-    set change [settled $response $a $post [expr {$count - 1}]]
+
+    # A pole of exactly 1, an integrator without damping, has no settled
+    # level, so the step figures print as failed rather than not at all.
+    if {[catch {settled $response $a $post [expr {$count - 1}]} change]} {
+        dict set result fit_failed $change
+        dict set result sensitivity_v_per_t 0.0
+        dict set result sensitivity_err_pct -100.0
+        dict set result polarity 0.0
+        return $result
+    }
     dict set result sensitivity_v_per_t [expr {$change / $field}]
     dict set result sensitivity_err_pct [expr {100.0 * ($change / $field / [dict get $settings sens_sized] - 1.0)}]
     set index [expr {$post + 2}]
