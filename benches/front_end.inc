@@ -10,10 +10,11 @@
 .options rshunt=1e12
 
 * field in T: a ramp to 'field' over 'ramp' periods from 'field_start' when
-* 'field_on' is 1, which the coil sees when 'coil_on' is 1; plate sense terminals of half the plate
-* resistance each; coil series resistance and capacitance to the substrate,
-* half at each end
-.param field=0.02 field_on=0 coil_on=1 field_start=1u ramp=8
+* 'field_on' is 1, which the coil sees when 'coil_on' is 1 and the Hall plate
+* when 'hall_ramp' is 1, the plate besides a constant 'hall_field'; plate
+* sense terminals of half the plate resistance each; coil series resistance
+* and capacitance to the substrate, half at each end
+.param field=0.02 field_on=0 coil_on=1 hall_ramp=1 hall_field=0 field_start=1u ramp=8
 .param rsense={rplate/2} rcoil=10 ccoil=0.2p
 .param closed=1 rsc={1/(k_fast*cr*fclk)} icg=0 icx=0 icgf=0 out0={vref} vg0={vref}
 .csparam c_fclk={fclk} c_vref={vref} c_ratio={ratio} c_rplate={rplate}
@@ -30,13 +31,19 @@ xsc vdd 0 ck ref ib hallp halln coilp coiln out sc_lowpass
 * Si*I*B split about the plate's middle
 rpa ih mid {rplate/2}
 rpb mid 0 {rplate/2}
-bhp hp_open 0 v = v(mid) + 0.5*si*v(ih)/rplate*v(field)
-bhn hn_open 0 v = v(mid) - 0.5*si*v(ih)/rplate*v(field)
+bhp hp_open 0 v = v(mid) + 0.5*si*v(ih)/rplate*(hall_ramp*v(field) + hall_field)
+bhn hn_open 0 v = v(mid) - 0.5*si*v(ih)/rplate*(hall_ramp*v(field) + hall_field)
 rhp hp_open hallp {rsense}
 rhn hn_open halln {rsense}
 
-* coil: a floating source A*dB/dt with its series resistance
-bcoil cp_open coiln v = coil_on*coil_area*ddt(v(field))
+* Coil: a floating source A*dB/dt with its series resistance. dB/dt is the
+* current of a 1 F capacitor on the field, because ddt() jumps wherever the
+* time step collapses at a switching edge: 0.19 V to 0.76 V for a ramp of
+* 0.31 V at reltol 5e-5.
+erate rate_in 0 field 0 1
+crate rate_in rate_out 1
+vrate rate_out 0 0
+bcoil cp_open coiln v = coil_on*coil_area*i(vrate)
 rcs cp_open coilp {rcoil}
 ccp coilp 0 {ccoil/2}
 ccn coiln 0 {ccoil/2}
