@@ -1,27 +1,39 @@
 #!/usr/bin/env tclsh
 # step: pole, polarity and sensitivity from the sampled output
 
-namespace eval step_fit {}
+namespace eval step_fit {
+    variable runs {still_low still_high hall combined}
+}
+
+# a number that is neither NaN nor infinite
+proc step_fit::finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs(double($value))}} size] && $size < Inf}
+}
 
 # read the samples and the bench settings that benches/step.sp printed
 proc step_fit::read_log {text} {
+    variable runs
     set samples {}
     set settings {}
+    set seen 0
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[string match step_sample* $line]} {
+        if {[catch {lindex $line 0} first]} { continue }
+        if {$first eq "step_sample"} {
             if {[llength $line] != 4} { error "garbled sample line '$line'" }
             lassign $line - run index value
-            if {![string is integer -strict $index] || $index < 0 || ![string is double -strict $value]} {
+            if {$run ni $runs} { error "sample of an unknown run in '$line'" }
+            if {![string is integer -strict $index] || $index < 0 || ![finite $value]} {
                 error "garbled sample line '$line'"
             }
             if {[dict exists $samples $run $index]} { error "sample $index of run $run appears twice" }
             dict set samples $run $index [expr {double($value) * 1e-6}]
-        } elseif {[string match step_settings* $line]} {
+        } elseif {$first eq "step_settings"} {
+            if {[incr seen] > 1} { error "a second settings line '$line'" }
             set fields [lrange $line 1 end]
             if {[llength $fields] % 2} { error "garbled settings line '$line'" }
             foreach {key value} $fields {
-                if {![string is double -strict $value]} { error "garbled settings line '$line'" }
+                if {![finite $value]} { error "garbled settings line '$line'" }
                 dict set settings $key [expr {double($value)}]
             }
         }
@@ -30,17 +42,20 @@ proc step_fit::read_log {text} {
         if {![dict exists $settings $key]} { error "no '$key' in the settings line" }
     }
     set count [expr {int([dict get $settings before] + [dict get $settings ramp] + [dict get $settings after])}]
-    set runs {}
-    foreach run {still_low still_high hall combined} {
+    set result {}
+    foreach run $runs {
         if {![dict exists $samples $run]} { error "no samples of run $run" }
         set values {}
         for {set index 0} {$index < $count} {incr index} {
             if {![dict exists $samples $run $index]} { error "run $run has no sample $index" }
             lappend values [dict get $samples $run $index]
         }
-        dict set runs $run $values
+        if {[dict size [dict get $samples $run]] != $count} {
+            error "run $run has [dict size [dict get $samples $run]] samples, not $count"
+        }
+        dict set result $run $values
     }
-    return [list $settings $runs]
+    return [list $settings $result]
 }
 
 # slope of y over x with one intercept for each segment; each segment is a
@@ -103,21 +118,22 @@ proc step_fit::figures {settings runs} {
     set high [dict get $runs still_high]
     set count [llength $low]
 
-    # pole
+    # pole; runs that meet or cross give no pole
     set segment {}
-    set note ""
+    set problem ""
     for {set index 0} {$index < $count} {incr index} {
         set difference [expr {[lindex $high $index] - [lindex $low $index]}]
         if {$difference <= 0} {
-            set note "; the runs without a field cross at sample $index"
+            set problem "the runs without a field cross at sample $index"
             break
         }
         lappend segment [list $index [expr {log($difference)}]]
     }
+    if {$problem eq "" && ($hall_field == 0 || $combined_field == 0)} { set problem "a field step of 0" }
+    if {$problem eq "" && [catch {common_slope [list $segment]} slope]} { set problem $slope }
     set result [dict create]
-    if {$hall_field == 0 || $combined_field == 0 || [catch {common_slope [list $segment]} slope]} {
-        if {$hall_field == 0 || $combined_field == 0} { set slope "a field step of 0" }
-        dict set result fit_failed "$slope$note"
+    if {$problem ne ""} {
+        dict set result fit_failed $problem
         dict set result fc_hz 0.0
         dict set result fc_err_pct -100.0
         dict set result polarity 0.0
@@ -134,13 +150,28 @@ proc step_fit::figures {settings runs} {
     set post [expr {$before + $ramp + 1}]
     set hall [lmap with [dict get $runs hall] without $low {expr {$with - $without}}]
     set combined [lmap with [dict get $runs combined] without $low {expr {$with - $without}}]
-    set sensitivity [expr {[settled $hall $a $post [expr {$count - 1}]] / $hall_field}]
+    # A pole of exactly 1, an integrator without damping, has no settled
+    # level, so the step figures print as failed rather than not at all.
+    set problem ""
+    if {[catch {settled $hall $a $post [expr {$count - 1}]} level]} {
+        set problem $level
+    } elseif {[catch {settled $combined $a $post [expr {$count - 1}]} combined_level]} {
+        set problem $combined_level
+    }
+    if {$problem ne ""} {
+        dict set result fit_failed $problem
+        dict set result sensitivity_v_per_t 0.0
+        dict set result sensitivity_err_pct -100.0
+        dict set result polarity 0.0
+        return $result
+    }
+    set sensitivity [expr {$level / $hall_field}]
     dict set result sensitivity_v_per_t $sensitivity
     dict set result sensitivity_err_pct [expr {100.0 * ($sensitivity / [dict get $settings sens_sized] - 1.0)}]
     set change [expr {$sensitivity * $combined_field}]
     set index [expr {$post + 2}]
     dict set result polarity [expr {$change == 0 ? 0.0 : [lindex $combined $index] / $change}]
-    dict set result combined_settled_v_per_t [expr {[settled $combined $a $post [expr {$count - 1}]] / $combined_field}]
+    dict set result combined_settled_v_per_t [expr {$combined_level / $combined_field}]
     return $result
 }
 
