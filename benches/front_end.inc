@@ -14,8 +14,10 @@
 vdd vdd 0 {vdd}
 vref ref 0 {vref}
 vck ck 0 pulse(0 {vdd} 10n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
+vsc_clock sc_clock 0 1
+bck_sc ck_sc 0 v = v(ck)*v(sc_clock)
 xbias vdd 0 ck ref ih ib hall_bias
-xsc vdd 0 ck ref ib hallp halln coilp coiln out sc_lowpass
+xsc vdd 0 ck_sc ref ib hallp halln coilp coiln out sc_lowpass
 
 * Every transient starts from its own operating point, in which switches
 * that open 1 ns into it hold the SC resistor of hall_bias as a resistor
@@ -32,17 +34,22 @@ svg xsc.vg ref hold 0 opswitch
 .control
 set num_threads=1
 
-* A first run of 1 us finds the mean resistance of the SC resistor as
-* built, mean X over the mean reference current, which the runs of the
-* bench then start from, because the loop would take many time constants to
-* make up a difference in Cr. A run whose X or IHALL is far off keeps the
-* nominal value.
-tran 1n 1.01u 0 20n
-meas tran start_x avg v(xbias.x) from=0.385u to=1.01u
-meas tran start_ih avg v(ih) from=0.385u to=1.01u
+* A first run of 5 us finds the mean resistance of the SC resistor as
+* built, mean X over the mean reference current over its last 2 us, which
+* the runs of the bench then start from, because the loop would take many
+* time constants to make up a difference in Cr. X needs about five times
+* the SC resistance times CX to settle from the operating point, so shorter
+* runs read the resistance low. sc_lowpass has no clock in this run, which
+* then costs a fifth of the time. A run whose X or IHALL is far off keeps
+* the nominal value.
+alter vsc_clock dc = 0
+tran 1n 5.01u 0 20n
+meas tran start_x avg v(xbias.x) from=3.01u to=5.01u
+meas tran start_ih avg v(ih) from=3.01u to=5.01u
 if start_x > 0.5*c_vref & start_ih > 0
   let resistance = start_x*c_ratio*c_rplate/start_ih
   set resistance = "$&resistance"
   alter rsc = $resistance
 end
+alter vsc_clock dc = 1
 .endc
