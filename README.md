@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`), and the clock-referenced Hall bias itself (`hall_bias`, see `doc/hall_bias.md`), sized by the tool, laid out and measured on its extracted netlist. `sc_lowpass` is not built yet, and `signoff/pending` lists everything that is still open.
+yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`), the clock-referenced Hall bias itself (`hall_bias`, see `doc/hall_bias.md`), and the summing SC low-pass (`sc_lowpass`, see `doc/sc_lowpass.md`), each sized by the tool, laid out and measured on its extracted netlist. The flatness bench and its Monte Carlo run are not built yet, and `signoff/pending` lists everything that is still open.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice, M
     make            # gm/ID tables, OTA sizing, netlists and layouts of the reference case
     make test       # the tool's tests, ending in a line 'N passed, N failed'
 
-`make test` builds what the tests read first, including the netlists that `signoff extract` takes from the OTA layout and from the `hall_bias` layout (joined by `yardsizer merge`), because the predictions of the sizing and the Hall current are held against them.
+`make test` builds what the tests read first, including the netlists that `signoff extract` takes from the OTA layout and from the `hall_bias` and `sc_lowpass` layouts (joined by `yardsizer merge`), because the predictions of the sizing and the Hall current are held against them. It runs the test files in `JOBS` parallel lanes (`make test JOBS=2`, one by default) and prints each file's output whole, with its time, when it ends.
 
 `.ci/run` installs what is missing, runs both, and then runs the sign-off on what it has just built.
 
@@ -30,8 +30,8 @@ The tool is a Tcl program. Each step is a command, and the Makefile chains them.
 | Command | What it does |
 |---|---|
 | `yardsizer gmid` | gm/ID tables of `nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt` and `pfet_01v8_lvt` at the finger widths of a case, from ngspice DC sweeps at the nine corners, in `build/gmid/` |
-| `yardsizer size CASE` | sizes the OTA and then `hall_bias` of `cases/CASE.tcl` from the tables and writes `build/CASE/sizes.json` |
-| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, fills `spice/hall_bias.spice` from the `hall_bias` entry of `sizes.json`, and writes the layout and bench parameter files |
+| `yardsizer size CASE` | sizes the OTA, then `hall_bias` and the switches of `sc_lowpass` of `cases/CASE.tcl`, and writes `build/CASE/sizes.json` |
+| `yardsizer emit CASE` | fills `spice/ota.spice` with the sizes and the dummy counts of the pair, fills `spice/clockgen.spice` and `spice/loop_amp.spice` from the `clockgen` and `loop_amp` blocks of the case, fills `spice/hall_bias.spice` from the `hall_bias` entry of `sizes.json` and `spice/sc_lowpass.spice` from the counts of the case and the `sc_lowpass` entry, and writes the layout and bench parameter files |
 | `yardsizer merge IN OUT` | joins the parallel fingers of an extracted netlist into one instance each (same model, width, length, gate, bulk and pair of drain and source nets), keeping the junction areas and every capacitor |
 
 `yardsizer gmid --case NAME` (`reference` by default) sweeps each device at every finger width that a role of the case gives it. Roles are read from `ota` and from any other block of the case that has a `roles` list. When the case has a `hall_bias` block, the pair, tail and bias widths of `loop_amp` are swept too, because the loop model of `hall_bias` looks them up. Each corner, device and width gets its own table, for example `build/gmid/tt/nfet_01v8_w2.tsv`, whose `# w:` line gives the width. The tables are per finger because a narrow finger carries less current per micron than a wide one at the same gm/ID (about 5 % less at 2 um and 11 % less at 1 um than at 5 um for an `nfet_01v8` of 0.5 um at a gm/ID of 12). The command runs at most `--jobs` ngspice processes at once (2 by default), each in its own folder with one thread. Every device is swept at 0.15, 0.25, 0.5, 1, 2 and 4 um, except `pfet_01v8_lvt`, whose model starts at 0.35 um (0.35 to 8 um), and `nfet_01v8_lvt`, which also has 8 um for the MOS capacitors.
@@ -128,6 +128,18 @@ The same run predicts the figures below at 1.8 V.
 
 The least phase margin is 62.4 degrees at tt_caplow, 4 MHz and 1.62 V, and the least headroom is 0.087 V in `MRC` at ff, 125 C and 4 MHz. The mirror needs 8 um because the ratio error at 4 MHz, where its gm/ID is higher, is 2.96% at 4 um.
 
+### Sizing the SC low-pass
+
+`sc_lowpass` takes its capacitor counts from `counts` of the case, so the sizing counts only the switch units, each one finger of `swn` and one of `swp` in a transmission gate. The command runs one unit at every level that a switch passes at ss, -40 C and both supplies (`build/switches/sc_lowpass/`) and takes the least total of units whose settling time constant is at most a phase over `phase_taus`. The time constant is the top-plate resistance times `Ch + Cc + Cs` plus each bottom-plate resistance times its capacitor, with the capacitors at the MiM high corner. The SC low-pass guide gives the reference case's result.
+
+| Key of `sc_lowpass` | Meaning |
+|---|---|
+| `array` | columns and rows of the MiM array; the spare places and one ring around the array are dummies |
+| `tie` | length `l` in um of the `res_xhigh_po_0p35` that ties `COILN` to `VREF` |
+| `swings` | swing in V of the coil (`coil`) and of `OUT` (`out`) about `VREF`, which set the levels of their switches |
+| `targets` | `phase_taus`, time constants in a phase, and `gap`, the greatest gap of `clockgen` in ns, which the phase (half a period) loses |
+| `switches` | device, length and finger width of `swn` and `swp` |
+
 ## Benches
 
 Benches are plain ngspice decks under `benches/`. `signoff` supplies the models, the corner and the cells, and judges every line that a deck prints as `name = value`. The OTA benches place it in the phase-2 configuration of the reference integrator (`Cf` in feedback, `Ch + Cc + Cs` from the virtual ground to `VREF`, 1 pF on the output), or in its DC configuration.
@@ -148,12 +160,19 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 | | `a0_db` | least DC gain from the inputs to `G` with `G` held by a servo at `VDD - 1.1 V`, `VDD - 0.75 V` and `VDD - 0.4 V` |
 | | `isource_ua`, `isink_ua`, `imax_ua` | current into and out of `G` for an input step of `step` (0.9 V) both ways, and the lesser of the two |
 | | `idd_ua` | VDD current of `loop_amp` |
+| `step` | `fc_hz`, `fc_err_pct` | pole of `sc_lowpass` from the decay of two runs without a field, and its error against `fclk*Cs/(2*pi*Cf)` |
+| | `sensitivity_v_per_t`, `sensitivity_err_pct` | settled change of `OUT` over a Hall-only field step, with its sign, and its error against `Gh*Si*Ih` |
+| | `polarity` | `OUT` two periods after a combined field step over its settled change |
+| `kickback` | `residue_uv` | largest part of the drop across a Hall or coil terminal's source impedance, where its sampling switch opens, that follows the signal |
+| | `offset_uv`, `kick_mv`, `edge_mv` | the part that does not follow the signal, the largest drop at any time, and the drop at the switch's own edge |
 
 `ota_gain` moves `OUT` with a DC current into the virtual ground, which flows through the 1 TOhm DC path of the integrator, and checks with an operating point that `OUT` sits within 10 mV of each level. `a0_swing_db` is left out when a level is not reached.
 
 `ota_settle` applies a 30 mV step with a 0.1 ns edge to the far plate of `Cin`, which moves `OUT` by about -3.3 mV, and records 500 ns after it. The final value of `OUT` is its mean over the last 100 ns. `settle_ns` is left out when `OUT` has moved by less than 80% or more than 120% of the step times `Cin/Cf`, because an output that does not move lies within any band around its own final value. An OTA that is still moving at the end of the record reads close to 500 ns.
 
 `ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
+
+The `hall_bias` benches and the two `sc_lowpass` benches are described in the Hall bias guide and the SC low-pass guide.
 
 `phases` loads every output of `clockgen` with `cload` from `build/CASE/clockgen.param` (100 fF in the reference case) and prints no figure when an edge is missing or the phases overlap.
 
