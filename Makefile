@@ -44,7 +44,7 @@ $(OUT)/hall_bias.gds: $(OUT)/hall_bias.params.tcl $(OUT)/clockgen.gds $(OUT)/loo
 	PARAMS=$(OUT)/hall_bias.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/hall_bias.tcl </dev/null
 	test -s $@
 
-$(OUT)/sc_lowpass.gds: $(OUT)/sc_lowpass.params.tcl $(OUT)/ota.gds $(OUT)/clockgen.gds layout/lib.tcl layout/rows.tcl layout/sc_lowpass.tcl
+$(OUT)/sc_lowpass.gds: $(OUT)/sc_lowpass.params.tcl $(OUT)/ota.gds $(OUT)/clockgen.gds layout/lib.tcl layout/rows.tcl layout/mim_pattern.tcl layout/sc_lowpass.tcl
 	PARAMS=$(OUT)/sc_lowpass.params.tcl OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sc_lowpass.tcl </dev/null
 	test -s $@
 

@@ -99,4 +99,149 @@ test centroid-built-counts {the built array holds the counts of the parameter fi
     }
 } -result {1 1 1 1 1}
 
+# array pattern
+
+source [file join $::root layout mim_pattern.tcl]
+
+# Set up the reference array of 27 x 27 places with n units of CS, one
+# spare dummy less for each unit past the first, and return its pattern
+proc cs_pattern {n {dummies ""}} {
+    if {$dummies eq ""} {
+        set dummies [expr {136 - $n}]
+    }
+    set ::array [list cols 27 rows 27 dummies $dummies side 4]
+    array unset ::capacitor
+    set ::capacitor(CH) {w 4 l 4 m 52 top T bottom BH}
+    set ::capacitor(CC) {w 4 l 4 m 16 top T bottom BC}
+    set ::capacitor(CS) [list w 4 l 4 m $n top T bottom BS]
+    set ::capacitor(CF) {w 4 l 4 m 637 top VG bottom OUT}
+    set ::capacitor(CD) [list w 4 l 4 m $dummies top VSS bottom VSS]
+    mim_pattern
+}
+
+# List the places of one capacitor as {column row}, sorted
+proc places_of {pattern name} {
+    set found {}
+    dict for {key value} [dict get $pattern places] {
+        if {$value eq $name} {
+            lappend found [split $key ,]
+        }
+    }
+    lsort -dictionary $found
+}
+
+# Count the units of every capacitor in a pattern
+proc pattern_counts {pattern} {
+    set counts {CH 0 CC 0 CS 0 CF 0 CD 0}
+    dict for {key value} [dict get $pattern places] {
+        dict incr counts $value
+    }
+    return $counts
+}
+
+# Tell whether a pattern holds every place of the array and ring exactly once
+proc every_place_once {pattern} {
+    set places [dict get $pattern places]
+    set cols [dict get $pattern cols]
+    set rows [dict get $pattern rows]
+    for {set j 0} {$j <= $rows + 1} {incr j} {
+        for {set i 0} {$i <= $cols + 1} {incr i} {
+            if {![dict exists $places $i,$j]} {
+                return 0
+            }
+        }
+    }
+    expr {[dict size $places] == ($cols + 2) * ($rows + 2)}
+}
+
+# Give the CS centroid offset from the centre in um, rounded
+proc cs_centroid {pattern} {
+    lmap value [draw::centroid_offsets [places_of $pattern CS] $::pitch [dict get $pattern centre]] {
+        format %.4f $value
+    }
+}
+
+test pattern-cs1-places {one CS unit takes the centre place, CC the eight places on each side} -body {
+    set pattern [cs_pattern 1]
+    list [places_of $pattern CS] [lmap place [places_of $pattern CC] {lindex $place 0}] [cs_centroid $pattern]
+} -result {{{14 14}} {6 7 8 9 10 11 12 13 15 16 17 18 19 20 21 22} {0.0000 0.0000}}
+
+test pattern-cs2-counts {two CS units keep the counts of the parameters} -body {
+    set pattern [cs_pattern 2]
+    list [pattern_counts $pattern] [every_place_once $pattern]
+} -result {{CH 52 CC 16 CS 2 CF 637 CD 134} 1}
+
+test pattern-cs2-places {two CS units take the centre place and its right neighbour, half a pitch right} -body {
+    set pattern [cs_pattern 2]
+    list [places_of $pattern CS] [cs_centroid $pattern]
+} -result {{{14 14} {15 14}} {2.9000 0.0000}}
+
+test pattern-cs2-cc {CC continues outward from two CS units on the centre row} -body {
+    lmap place [places_of [cs_pattern 2] CC] {
+        lassign $place i j
+        expr {$j == 14 ? $i : "row $j"}
+    }
+} -result {6 7 8 9 10 11 12 13 16 17 18 19 20 21 22 23}
+
+test pattern-cs2-spares {two CS units leave 22 spare dummies, 11 in the bottom row and 11 in the top row} -body {
+    set pattern [cs_pattern 2]
+    set rows {}
+    foreach place [places_of $pattern CD] {
+        lassign $place i j
+        if {$i >= 1 && $i <= 27 && $j >= 1 && $j <= 27} {
+            dict incr rows $j
+        }
+    }
+    set rows
+} -result {1 11 27 11}
+
+test pattern-cs3-counts {three CS units keep the counts of the parameters} -body {
+    set pattern [cs_pattern 3]
+    list [pattern_counts $pattern] [every_place_once $pattern]
+} -result {{CH 52 CC 16 CS 3 CF 637 CD 133} 1}
+
+test pattern-cs3-places {three CS units sit around the centre place, their centroid on the centre} -body {
+    set pattern [cs_pattern 3]
+    list [places_of $pattern CS] [cs_centroid $pattern]
+} -result {{{13 14} {14 14} {15 14}} {0.0000 0.0000}}
+
+test pattern-cs3-cc {CC continues outward from three CS units on the centre row} -body {
+    lmap place [places_of [cs_pattern 3] CC] {
+        lassign $place i j
+        expr {$j == 14 ? $i : "row $j"}
+    }
+} -result {5 6 7 8 9 10 11 12 16 17 18 19 20 21 22 23}
+
+test pattern-cs4 {four CS units take the centre place, one left and two right} -body {
+    set pattern [cs_pattern 4]
+    list [pattern_counts $pattern] [every_place_once $pattern] [places_of $pattern CS] [cs_centroid $pattern]
+} -result {{CH 52 CC 16 CS 4 CF 637 CD 132} 1 {{13 14} {14 14} {15 14} {16 14}} {2.9000 0.0000}}
+
+test pattern-cs-row-full {eleven CS units and sixteen CC units fill the centre row} -body {
+    set pattern [cs_pattern 11]
+    list [lindex [places_of $pattern CC] 0] [lindex [places_of $pattern CC] end] [every_place_once $pattern]
+} -result {{1 14} {27 14} 1}
+
+test pattern-cs-row-over {twelve CS units and sixteen CC units do not fit the centre row} -body {
+    cs_pattern 12
+} -returnCodes error -result {CS and CC need 28 places on the centre row, which has 27}
+
+test pattern-cs-none {no CS unit fails} -body {
+    cs_pattern 0
+} -returnCodes error -result {CS has 0 units, and the centre place needs one}
+
+test pattern-cs-garbled {a CS count that is no number fails} -body {
+    cs_pattern two 134
+} -returnCodes error -result {CS has 'two' units}
+
+test pattern-cs-dummies-kept {two CS units with the dummies of one fail} -body {
+    cs_pattern 2 135
+} -returnCodes error -result {CD has 135 units and the array 135 dummies, not 112 on the ring and 22 spare}
+
+test pattern-cs-missing {a parameter file without CS fails} -body {
+    cs_pattern 1
+    unset ::capacitor(CS)
+    mim_pattern
+} -returnCodes error -result {the parameter file has no capacitor CS}
+
 cleanupTests
