@@ -742,6 +742,15 @@ proc main {} {
         }
     }
 
+    # label the clock phases on their buses, so the benches can probe them
+    foreach id $instance_order {
+        foreach net [dict get $instance($id) nets] {
+            if {$net ni $ports && [dict exists $bus_at $net]} {
+                draw::label_bus $net [lindex [dict get $bus_at $net] 0]
+            }
+        }
+    }
+
     draw::finish sc_lowpass $out ::say
 }
 
