@@ -53,9 +53,9 @@ The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP
 
 ## Layout
 
-`layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, `RT`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The transmission gates sit in one n line and one p line above the OTA. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. One contacted p+ guard ring on `VSS` encloses the cell.
+`layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, `RT`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The transmission gates sit in one n line and one p line above the OTA. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. Besides the ports, `VG` and `T` are labelled on their metal3 columns, and the eight clock phases (`P1` to `P2AB`) on their channel buses, so that a testbench can probe them inside the cell (`v(xsc.p1a)`). One contacted p+ guard ring on `VSS` encloses the cell.
 
-The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 27 x 27 inner places and one ring of dummies. The gap of 1.8 um leaves room for a via2 on a plate tab 1.34 um from the next capm (capm.11), which the lone `CS` unit needs. The inner places are filled as follows, rows and columns counted from 1 at the lower left.
+The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 27 x 27 inner places and one ring of dummies. The gap of 1.8 um leaves room for a via2 on a plate tab 1.34 um from the next capm (capm.11), which every bottom-plate exit needs. The inner places are filled as follows, rows and columns counted from 1 at the lower left.
 
 | Places | Capacitor |
 |---|---|
@@ -66,6 +66,8 @@ The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 
 | every other inner place | `CF` |
 
 The spare places pair up point-symmetrically except the one at (20, 1), whose partner (8, 27) holds a `CF` unit, because `CF` and the spares both have odd counts. Every dummy has both plates on `VSS`.
+
+A parameter file can give `CS` more than one unit. The generator then fills row 14 with `CS` from the centre place outward, and an even count takes one place more on the right, so two units sit at (14, 14) and (15, 14). `CC` follows outward on both sides, and each extra `CS` unit takes the place of one spare dummy. An even count moves the centroids of `CS` and `CC` half a pitch (2.9 um) to the right. The generator stops when `CS` has no unit or when `CS` and `CC` together need more places than row 14 has.
 
 Each unit contacts its top plate through a `mimcc` of 0.32 um square, the least width that Magic's rules allow (one via3), which the kit's KLayout deck also accepts, under a metal4 patch of the same size. A 0.3 um metal4 arm runs from the patch to a metal4 rail in the gap on the side of its row away from the centre row, so the rails of the `CF` rows next to the `CH` rows lie along `CF` plates only. Rails of one net are joined by metal4 risers in the gaps between columns, and `T` and `VG` leave the array on their rails to the left. The bottom plates of neighbouring units of one net are joined by metal3 bridges, and each group of them leaves to the left on metal2 from a via2 on the tab of one unit. A dummy ties its top plate to its own plate through a via3 on a tab. The generator checks that the rails of each top net are joined and errors out otherwise, and LVS checks the rest.
 
@@ -104,4 +106,4 @@ To check the cell, run `make layout check-guard merged`, then `signoff run signo
 | `area_both_um2` (goal at most 120000) | 113620 |
 | `signoff extract signoff/frontend.toml sc_lowpass` | 4.0 s to 4.6 s |
 
-The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail.
+The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail. The fault `cs_doubled` gives `CS` two units in the netlist and in the layout alike, so LVS passes and the specification row `fc` must catch it.
