@@ -41,30 +41,42 @@ svg xsc.vg ref hold 0 opswitch
 .control
 set num_threads=1
 
-* Two runs, with the field and the EMF at plus and minus full scale. Half
-* the difference of a terminal's disturbance between them follows the
-* signal and is the residue that the integrator turns into a gain error;
-* half the sum is the same in both and is printed apart as an offset.
-* Constants and the values of the first run live in the const plot, which
-* every run sees.
+* Three runs: the Hall plate and the coil both at plus full scale, then the
+* Hall plate alone at minus full scale, then the coil alone at minus full
+* scale. Half the difference between the first and the second run is the
+* part of a terminal's disturbance that follows the Hall signal, half the
+* difference between the first and the third the part that follows the
+* coil, and each is compared with its own signal, because the coil's charge
+* reaches the Hall terminals through the shared top plate and the virtual
+* ground. What is left is the same in every run and is printed apart as an
+* offset. Constants and the values of the first two runs live in the const
+* plot, which every run sees.
 setplot const
 let period = 1/c_fclk
 let tstop = 10e-9 + (c_periods + 0.25)*period
 let first = 10e-9 + c_skip*period
 let half = 0.5*@vdd[dc]
-let high_clock = 0.95*@vdd[dc]
-let low_clock = 0.05*@vdd[dc]
 let count = c_periods - c_skip
-let plus_hallp = vector(count)
-let plus_halln = vector(count)
-let plus_coilp = vector(count)
-let plus_coiln = vector(count)
+let both_hallp = vector(count)
+let both_halln = vector(count)
+let both_coilp = vector(count)
+let both_coiln = vector(count)
+let hall_hallp = vector(count)
+let hall_halln = vector(count)
+let hall_coilp = vector(count)
+let hall_coiln = vector(count)
 let residue = 0
 let offset = 0
+let hall_part = 0
+let coil_part = 0
 let residue_hallp = 0
 let residue_halln = 0
 let residue_coilp = 0
 let residue_coiln = 0
+let coil_hallp = 0
+let coil_halln = 0
+let coil_coilp = 0
+let coil_coiln = 0
 let kick = 0
 let edge = 0
 let emf_error = 0
@@ -73,11 +85,21 @@ let samples = 0
 set tstop = "$&tstop"
 alter vhall_ramp dc = 0
 
-foreach sign 1 -1
-  let size = $sign*c_emf*c_periods*period/c_coil_area
-  let hall = $sign*c_full_scale
+foreach run 1 2 3
+  let hall_sign = 1
+  let coil_sign = 1
+  if $run = 2
+    let hall_sign = -1
+  end
+  if $run = 3
+    let coil_sign = -1
+  end
+  let size = coil_sign*c_emf*c_periods*period/c_coil_area
+  let hall = hall_sign*c_full_scale
+  let target = coil_sign*c_emf
   set size = "$&size"
   set hall = "$&hall"
+  set target = "$&target"
   alter vfield_size dc = $size
   alter vhall_field dc = $hall
   tran 0.1n $tstop 0 0.5n
@@ -96,32 +118,30 @@ foreach sign 1 -1
   let emf_low = 1e9
   meas tran emf_high max emf from=$&first to=$tstop
   meas tran emf_low min emf from=$&first to=$tstop
-  let emf_error = max(emf_error, max(abs(emf_high - $sign*c_emf), abs(emf_low - $sign*c_emf)))
+  let emf_error = max(emf_error, max(abs(emf_high - $target), abs(emf_low - $target)))
 
   * HALLP and COILP are sampled where the top-plate switch opens on the
-  * fall of P1A, HALLN and COILN on the fall of P2A. That edge couples into
-  * the top plate, and through the capacitors into the terminals, by some
-  * mV while the switch turns off, which is its own charge injection and no
-  * residue of the input switches. The residue is therefore read where the
-  * CLK edge that leads the fall begins, and the value at the fall itself is
-  * kept apart. A measurement that fails leaves its sentinel.
+  * fall of P1A, HALLN and COILN on the fall of P2A. The CLK edge that leads
+  * each fall, and the clock generator's edges after it, couple into the
+  * terminals by some mV through the wiring and the switches, which is
+  * charge injection and no residue of the input switches. The residue is
+  * therefore read 0.5 ns before that CLK edge begins, and the value at the
+  * fall itself is kept apart. A measurement that fails leaves its sentinel.
   let k = c_skip
   while k < c_periods
     let from1 = 10e-9 + (k + 0.25)*period
     let from2 = 10e-9 + (k + 0.75)*period
+    let lead1 = 10e-9 + (k + 0.5)*period - 0.5e-9
+    let lead2 = 10e-9 + (k + 1)*period - 0.5e-9
     let fall1 = -1
     let fall2 = -1
-    let lead1 = -1
-    let lead2 = -1
     meas tran fall1 when v(xsc.p1a)=$&half fall=1 td=$&from1
     meas tran fall2 when v(xsc.p2a)=$&half fall=1 td=$&from2
-    meas tran lead1 when v(ck)=$&high_clock fall=1 td=$&from1
-    meas tran lead2 when v(ck)=$&low_clock rise=1 td=$&from2
-    if lead1 < from1 | fall1 < lead1 | fall1 > lead1 + 0.1*period
+    if fall1 < lead1 | fall1 > lead1 + 0.1*period
       echo kickback: no fall of P1A after CLK in period $&k
       let failed = 1
     end
-    if lead2 < from2 | fall2 < lead2 | fall2 > lead2 + 0.1*period
+    if fall2 < lead2 | fall2 > lead2 + 0.1*period
       echo kickback: no fall of P2A after CLK in period $&k
       let failed = 1
     end
@@ -146,25 +166,51 @@ foreach sign 1 -1
       let failed = 1
     end
     let index = k - c_skip
-    if $sign > 0
-      let const.plus_hallp[index] = at_hallp
-      let const.plus_halln[index] = at_halln
-      let const.plus_coilp[index] = at_coilp
-      let const.plus_coiln[index] = at_coiln
-    else
-      let part_hallp = 0.5*(const.plus_hallp[index] - at_hallp)
-      let part_halln = 0.5*(const.plus_halln[index] - at_halln)
-      let part_coilp = 0.5*(const.plus_coilp[index] - at_coilp)
-      let part_coiln = 0.5*(const.plus_coiln[index] - at_coiln)
-      let const.residue_hallp = max(const.residue_hallp, abs(part_hallp))
-      let const.residue_halln = max(const.residue_halln, abs(part_halln))
-      let const.residue_coilp = max(const.residue_coilp, abs(part_coilp))
-      let const.residue_coiln = max(const.residue_coiln, abs(part_coiln))
-      let mean_hallp = abs(0.5*(const.plus_hallp[index] + at_hallp))
-      let mean_halln = abs(0.5*(const.plus_halln[index] + at_halln))
-      let mean_coilp = abs(0.5*(const.plus_coilp[index] + at_coilp))
-      let mean_coiln = abs(0.5*(const.plus_coiln[index] + at_coiln))
-      let const.offset = max(const.offset, max(max(mean_hallp, mean_halln), max(mean_coilp, mean_coiln)))
+    if $run = 1
+      let const.both_hallp[index] = at_hallp
+      let const.both_halln[index] = at_halln
+      let const.both_coilp[index] = at_coilp
+      let const.both_coiln[index] = at_coiln
+    end
+    if $run = 2
+      let const.hall_hallp[index] = at_hallp
+      let const.hall_halln[index] = at_halln
+      let const.hall_coilp[index] = at_coilp
+      let const.hall_coiln[index] = at_coiln
+    end
+    if $run = 3
+      let by_hall = 0.5*(const.both_hallp[index] - const.hall_hallp[index])
+      let by_coil = 0.5*(const.both_hallp[index] - at_hallp)
+      let rest = 0.5*(const.hall_hallp[index] + at_hallp)
+      let const.residue_hallp = max(const.residue_hallp, abs(by_hall))
+      let const.coil_hallp = max(const.coil_hallp, abs(by_coil))
+      let const.hall_part = max(const.hall_part, abs(by_hall))
+      let const.coil_part = max(const.coil_part, abs(by_coil))
+      let const.offset = max(const.offset, abs(rest))
+      let by_hall = 0.5*(const.both_halln[index] - const.hall_halln[index])
+      let by_coil = 0.5*(const.both_halln[index] - at_halln)
+      let rest = 0.5*(const.hall_halln[index] + at_halln)
+      let const.residue_halln = max(const.residue_halln, abs(by_hall))
+      let const.coil_halln = max(const.coil_halln, abs(by_coil))
+      let const.hall_part = max(const.hall_part, abs(by_hall))
+      let const.coil_part = max(const.coil_part, abs(by_coil))
+      let const.offset = max(const.offset, abs(rest))
+      let by_hall = 0.5*(const.both_coilp[index] - const.hall_coilp[index])
+      let by_coil = 0.5*(const.both_coilp[index] - at_coilp)
+      let rest = 0.5*(const.hall_coilp[index] + at_coilp)
+      let const.residue_coilp = max(const.residue_coilp, abs(by_hall))
+      let const.coil_coilp = max(const.coil_coilp, abs(by_coil))
+      let const.hall_part = max(const.hall_part, abs(by_hall))
+      let const.coil_part = max(const.coil_part, abs(by_coil))
+      let const.offset = max(const.offset, abs(rest))
+      let by_hall = 0.5*(const.both_coiln[index] - const.hall_coiln[index])
+      let by_coil = 0.5*(const.both_coiln[index] - at_coiln)
+      let rest = 0.5*(const.hall_coiln[index] + at_coiln)
+      let const.residue_coiln = max(const.residue_coiln, abs(by_hall))
+      let const.coil_coiln = max(const.coil_coiln, abs(by_coil))
+      let const.hall_part = max(const.hall_part, abs(by_hall))
+      let const.coil_part = max(const.coil_part, abs(by_coil))
+      let const.offset = max(const.offset, abs(rest))
       let const.samples = const.samples + 1
     end
     let const.edge = max(const.edge, max(max(abs(on_hallp), abs(on_coilp)), max(abs(on_halln), abs(on_coiln))))
@@ -198,17 +244,23 @@ end
 if failed > 0 | samples < count | samples = 0
   echo kickback: no figures
 else
-  let residue_uv = 1e6*max(max(residue_hallp, residue_halln), max(residue_coilp, residue_coiln))
+  let residue_uv = 1e6*hall_part
+  let residue_coil_uv = 1e6*coil_part
   let residue_hallp_uv = 1e6*residue_hallp
   let residue_halln_uv = 1e6*residue_halln
   let residue_coilp_uv = 1e6*residue_coilp
   let residue_coiln_uv = 1e6*residue_coiln
+  let coil_hallp_uv = 1e6*coil_hallp
+  let coil_halln_uv = 1e6*coil_halln
+  let coil_coilp_uv = 1e6*coil_coilp
+  let coil_coiln_uv = 1e6*coil_coiln
   let offset_uv = 1e6*offset
   let kick_mv = 1e3*kick
   let edge_mv = 1e3*edge
   let emf_err_mv = 1e3*emf_error
-  print residue_uv offset_uv kick_mv edge_mv emf_err_mv
+  print residue_uv residue_coil_uv offset_uv kick_mv edge_mv emf_err_mv
   print residue_hallp_uv residue_halln_uv residue_coilp_uv residue_coiln_uv
+  print coil_hallp_uv coil_halln_uv coil_coilp_uv coil_coiln_uv
 end
 .endc
 .end

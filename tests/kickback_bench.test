@@ -9,9 +9,9 @@ set ::cc [expr {16 * 34.445e-15}]
 set ::emf 0.31
 
 # Each switch of the stand-in closes when its phase passes 1 V, 5.5 ns
-# after the edge of CLK, and the residue is read where the next edge of CLK
-# begins, so a terminal is charged for 57.0 ns before it is read.
-set ::charging 57.0e-9
+# after the edge of CLK, and the residue is read 0.5 ns before the next edge
+# of CLK begins, so a terminal is charged for 56.5 ns before it is read.
+set ::charging 56.5e-9
 
 # Half the Hall voltage of 383.66 uA at the 0.5 T that the Hall tests set
 # in place of 5 mT, so that the part of the residue that follows the field
@@ -98,17 +98,18 @@ proc coil_residue {tie} {
     expr {1e6 * $::emf * $::cc / $total * exp(-$::charging / ($tie * $total))}
 }
 
-test kickback-coil-rc {a tie of 25.3 kOhm reads exp(-t/RC) on COILN within 10%, and a coil residue is the largest} -body {
+test kickback-coil-rc {a tie of 25.3 kOhm reads exp(-t/RC) on COILN within 10% in the part that follows the coil, the largest of them, and the part that follows the Hall signal stays under 1% of it} -body {
     set figures [run_kickback coil_rc cell {tie 25.3e3}]
-    set coil [expr {max([dict get $figures residue_coilp_uv], [dict get $figures residue_coiln_uv])}]
-    list [within $figures residue_coiln_uv [coil_residue 25.3e3] 0.1] \
-        [within $figures residue_coilp_uv [coil_residue 25.3e3] 0.1] \
-        [expr {[dict get $figures residue_uv] == $coil}]
-} -result {1 1 1}
+    set coil [tcl::mathfunc::max {*}[lmap name {hallp halln coilp coiln} {dict get $figures coil_${name}_uv}]]
+    list [within $figures coil_coiln_uv [coil_residue 25.3e3] 0.1] \
+        [within $figures coil_coilp_uv [coil_residue 25.3e3] 0.1] \
+        [expr {[dict get $figures residue_coil_uv] == $coil}] \
+        [expr {[dict get $figures residue_uv] < 0.01 * [dict get $figures residue_coil_uv]}]
+} -result {1 1 1 1}
 
-test kickback-unsettled {a tie of 1 MOhm, whose time constant is 13 phases, reads more than 10 mV} -body {
+test kickback-unsettled {a tie of 1 MOhm, whose time constant is 13 phases, reads more than 10 mV in the part that follows the coil} -body {
     set figures [run_kickback unsettled cell {tie 1e6}]
-    expr {[dict get $figures residue_uv] > 1e4}
+    expr {[dict get $figures residue_coil_uv] > 1e4}
 } -result 1
 
 test kickback-hall-unsettled {a Hall switch of 100 kOhm charging from 0 V reads its exp(-t/RC) of 69 uV at 0.5 T within 10%} -body {
