@@ -9,15 +9,13 @@
 * time point to the next after every switching edge.
 .options reltol=5e-3 method=gear
 .options rshunt=1e12
-.csparam c_fclk={fclk} c_vref={vref} c_ratio={ratio} c_rplate={rplate}
+.csparam c_fclk={fclk} c_vref={vref} c_ratio={ratio} c_rplate={rplate} c_cx={cx}
 
 vdd vdd 0 {vdd}
 vref ref 0 {vref}
 vck ck 0 pulse(0 {vdd} 10n 0.2n 0.2n {0.5/fclk - 0.2n} {1/fclk})
-vsc_clock sc_clock 0 1
-bck_sc ck_sc 0 v = v(ck)*v(sc_clock)
 xbias vdd 0 ck ref ih ib hall_bias
-xsc vdd 0 ck_sc ref ib hallp halln coilp coiln out sc_lowpass
+xsc vdd 0 ck ref ib hallp halln coilp coiln out sc_lowpass
 
 * Every transient starts from its own operating point, in which switches
 * that open 1 ns into it hold the SC resistor of hall_bias as a resistor
@@ -34,22 +32,24 @@ svg xsc.vg ref hold 0 opswitch
 .control
 set num_threads=1
 
-* A first run of 5 us finds the mean resistance of the SC resistor as
-* built, mean X over the mean reference current over its last 2 us, which
-* the runs of the bench then start from, because the loop would take many
-* time constants to make up a difference in Cr. X needs about five times
-* the SC resistance times CX to settle from the operating point, so shorter
-* runs read the resistance low. sc_lowpass has no clock in this run, which
-* then costs a fifth of the time. A run whose X or IHALL is far off keeps
-* the nominal value.
-alter vsc_clock dc = 0
-tran 1n 5.01u 0 20n
-meas tran start_x avg v(xbias.x) from=3.01u to=5.01u
-meas tran start_ih avg v(ih) from=3.01u to=5.01u
-if start_x > 0.5*c_vref & start_ih > 0
-  let resistance = start_x*c_ratio*c_rplate/start_ih
+* A first run of 1 us finds the mean resistance of the SC resistor as
+* built, which the runs of the bench then start from, because the loop
+* would take many time constants to make up a difference in Cr. The SC
+* resistor takes the mirror's reference current less what charges CX while
+* X settles from the operating point, so the resistance is the mean of X
+* over that current, with dX/dt from the two halves of the last half
+* microsecond and CX at tt from the sizing. A run whose X or IHALL is far
+* off keeps the nominal value.
+tran 1n 1.01u 0 20n
+meas tran start_x1 avg v(xbias.x) from=0.51u to=0.76u
+meas tran start_x2 avg v(xbias.x) from=0.76u to=1.01u
+meas tran start_ih avg v(ih) from=0.51u to=1.01u
+let start_x = 0.5*(start_x1 + start_x2)
+let slope = (start_x2 - start_x1)/0.25e-6
+let current = start_ih/(c_ratio*c_rplate) - c_cx*slope
+if start_x > 0.5*c_vref & current > 0
+  let resistance = start_x/current
   set resistance = "$&resistance"
   alter rsc = $resistance
 end
-alter vsc_clock dc = 1
 .endc

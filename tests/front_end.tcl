@@ -1,7 +1,7 @@
 # Front-end stand-ins for the step and kickback benches
 
 # parameters of the reference case, as emitted into build/reference
-set ::hall_bias_values {cr 1.41225e-12 ratio 38 fast 8e6 slow 4e6 k_fast 0.992928 k_slow 0.997186 rplate 2000
+set ::hall_bias_values {cr 1.41225e-12 ratio 38 fast 8e6 slow 4e6 k_fast 0.992928 k_slow 0.997186 cx 1.68554e-11 rplate 2000
     vref 0.9 ibias_load 0.8}
 set ::sc_lowpass_values {fclk 8e6 cu 3.4445e-14 nh 52 nc 16 ns 1 nf 637 fc_sized 1998.81 ih_sized 0.000383657
     sens_sized 1.99502 si 100 coil_area 1e-5}
