@@ -40,18 +40,21 @@ sop_slow sc_slow 0 closed 0 opswitch
 .ic v(xfast.g)={icgfast} v(xfast.x)={icxfast} v(xfast.gf)={icgffast}
 .ic v(xslow.g)={icgslow} v(xslow.x)={icxslow} v(xslow.gf)={icgfslow}
 .csparam c_fast={fast} c_slow={slow} c_ratio={ratio} c_k_fast={k_fast} c_k_slow={k_slow}
-.csparam c_cr={cr} c_vref={vref}
+.csparam c_cr={cr} c_vref={vref} c_cx={cx}
 
 .control
 set num_threads=1
 
 * Two passes store G, X and the filter node of an operating point. The
-* first starts from the nominal 1/(k*Cr*fclk) and runs a few microseconds
-* to find the mean resistance of each SC resistor as built, mean X over the
-* mean reference current, because the loop would take many time constants
-* to make up a difference in Cr. The second stores the operating point with
-* that resistance for the record. A run whose X or IHALL is far off keeps
-* the nominal resistance.
+* first starts from the nominal 1/(k*Cr*fclk) and runs 2 us to find the
+* mean resistance of each SC resistor as built, because the loop would take
+* many time constants to make up a difference in Cr. The SC resistor takes
+* the mirror's reference current less what charges CX while X settles from
+* the operating point, so the resistance is the mean of X over the last
+* microsecond over that current, with dX/dt from its two halves and CX at
+* tt from the sizing. The second pass stores the operating point with that
+* resistance for the record. A run whose X or IHALL is far off keeps the
+* nominal resistance.
 set prerun = 1
 repeat 2
   op
@@ -75,18 +78,24 @@ repeat 2
   alterparam icgfslow = $gfslow
   reset
   if $prerun = 1
-    tran 1n 8.01u 0 20n
-    meas tran start_x_fast avg v(xfast.x) from=6.01u to=8.01u
-    meas tran start_x_slow avg v(xslow.x) from=6.01u to=8.01u
-    meas tran start_ih_fast avg v(ih_fast) from=6.01u to=8.01u
-    meas tran start_ih_slow avg v(ih_slow) from=6.01u to=8.01u
-    if start_x_fast > 0.5*c_vref & start_ih_fast > 0
-      let rsc_fast = start_x_fast*c_ratio*@rp_fast[resistance]/start_ih_fast
+    tran 1n 2.01u 0 20n
+    meas tran start_x1_fast avg v(xfast.x) from=1.01u to=1.51u
+    meas tran start_x2_fast avg v(xfast.x) from=1.51u to=2.01u
+    meas tran start_x1_slow avg v(xslow.x) from=1.01u to=1.51u
+    meas tran start_x2_slow avg v(xslow.x) from=1.51u to=2.01u
+    meas tran start_ih_fast avg v(ih_fast) from=1.01u to=2.01u
+    meas tran start_ih_slow avg v(ih_slow) from=1.01u to=2.01u
+    let start_x_fast = 0.5*(start_x1_fast + start_x2_fast)
+    let start_x_slow = 0.5*(start_x1_slow + start_x2_slow)
+    let current_fast = start_ih_fast/(c_ratio*@rp_fast[resistance]) - c_cx*(start_x2_fast - start_x1_fast)/0.5e-6
+    let current_slow = start_ih_slow/(c_ratio*@rp_slow[resistance]) - c_cx*(start_x2_slow - start_x1_slow)/0.5e-6
+    if start_x_fast > 0.5*c_vref & current_fast > 0
+      let rsc_fast = start_x_fast/current_fast
       set rsc_fast = "$&rsc_fast"
       alterparam rsc_fast = $rsc_fast
     end
-    if start_x_slow > 0.5*c_vref & start_ih_slow > 0
-      let rsc_slow = start_x_slow*c_ratio*@rp_slow[resistance]/start_ih_slow
+    if start_x_slow > 0.5*c_vref & current_slow > 0
+      let rsc_slow = start_x_slow/current_slow
       set rsc_slow = "$&rsc_slow"
       alterparam rsc_slow = $rsc_slow
     end

@@ -50,7 +50,7 @@ proc run_bench {bench name header param} {
 }
 
 # bench parameters of the reference case
-set param_values {cr 1.41225e-12 ratio 38 fast 8e6 slow 4e6 k_fast 1 k_slow 1 rplate 2000
+set param_values {cr 1.41225e-12 ratio 38 fast 8e6 slow 4e6 k_fast 1 k_slow 1 cx 1.68554e-11 rplate 2000
     vref 0.9 ibias_load 0.8}
 
 proc bench_param {} {
