@@ -205,11 +205,11 @@ test inputs-wrong-device {a pfet on the n side fails} -body {
 } -match glob -result {*sc_lowpass swn must be a nfet}
 
 test inputs-missing-key {a block without its tie fails} -body {
-    failure {yardsizer::sc_lowpass_inputs [edited_case tie {tie {l 0.5}} {}]}
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie {tie {l 0.51}} {}]}
 } -match glob -result {*sc_lowpass has no 'tie'}
 
 test inputs-short-tie {a tie shorter than 0.5 um fails} -body {
-    failure {yardsizer::sc_lowpass_inputs [edited_case tie_short {tie {l 0.5}} {tie {l 0.4}}]}
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie_short {tie {l 0.51}} {tie {l 0.4}}]}
 } -match glob -result {*resistor l length must be at least 0.5 um, not '0.4'}
 
 test inputs-garbled-target {a target that is not a number fails} -body {
