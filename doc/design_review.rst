@@ -29,8 +29,8 @@ The plan of the front end went through two design reviews before any block was b
      - Swapping the two non-overlap phases at the generator equals a half-period delay, so no check can catch it.
      - Advanced phases for the top-plate switches. The fault swaps the phases of the bottom-plate switches only, which turns ``Cs`` into positive feedback.
      - serious
-     - Fault entry on ``spec:fc``.
-     - pending, ``sc_lowpass`` is not built
+     - Fault ``phase_swap`` on ``spec:fc``: the patch exchanges ``P1`` and ``P2`` (and their complements) on the bottom-plate switches of ``sc_lowpass`` in the netlist template, and the layout follows it. The ``step`` bench prints its figures when the pole lies above 1, and the row reads ``fc_err_pct`` of -199.6% to -201.2% at the nine corners (8-core ``signoff run`` at commit 0e24642).
+     - exists, caught
    * - R4
      - The CI budget does not close when records wait for the filter to settle.
      - Records start from a stored operating point, the 10 Hz level is found by shooting, short sine bursts above 50 kHz.
@@ -41,14 +41,14 @@ The plan of the front end went through two design reviews before any block was b
      - A magnitude-only flatness figure cannot see a reversed coil.
      - One sign convention, a ``polarity`` figure and a coil-swap fault.
      - serious
-     - Own row ``step.polarity`` and the coil-swap fault.
-     - pending, ``step`` is not built
+     - Own row ``polarity`` (``step.polarity`` from 0.5 to 1.5 at the nine corners) and the fault ``coil_swap``, which exchanges the two coil sampling connections in the netlist and the layout. The row reads 0.970 to 0.983 on the design and -0.924 to -0.967 under the fault (8-core ``signoff run`` at commit 0e24642).
+     - exists, caught
    * - R6
      - A floating coil sampled on both terminals loses its gain into a charge island.
      - ``COILN`` is tied to ``VREF`` inside ``sc_lowpass``.
      - serious
-     - ``flatness`` with 0.2 pF and 3 pF of coil capacitance.
-     - pending, ``sc_lowpass`` is not built
+     - ``COILN`` is tied to ``VREF`` inside ``sc_lowpass`` by ``RT`` (``res_xhigh_po_0p35``, 0.51 um), because two ports on one net do not pass LVS. The ``step`` bench models the coil floating with 0.2 pF to the substrate, and its combined step gives a polarity of 0.970 to 0.983, so the coil's gain is within 3% of the Hall path's. ``flatness`` with 0.2 pF and 3 pF is pending.
+     - partly, 3 pF waits for ``flatness``
    * - R7
      - The Hall bias loop as first drawn had positive feedback and latched within about 67 ns.
      - ``X`` on the non-inverting input of the loop amplifier, with a grounded capacitor.
@@ -65,20 +65,20 @@ The plan of the front end went through two design reviews before any block was b
      - The unit capacitance and its corners were understated.
      - The tool reads ``ca`` and ``dw`` from the kit's cap parameter files.
      - moderate
-     - Test ``unit-cap-corners`` expects 34.45 fF, 40.18 fF and 29.27 fF. The rounding report against a hand value is pending with the joint search.
+     - Test ``unit-cap-corners`` expects 34.45 fF, 40.18 fF and 29.27 fF. ``sc_lowpass`` takes its counts from the case and the switch sizing takes the capacitors at the MiM high corner. Magic's extraction adds 2.1% to 3.4% to each unit of ``sc_lowpass`` (metal4 over metal3 under the small top contacts, which silicon does not have), so ``Cs/Cf`` reads about 1% high. The rounding report against a hand value is pending with the joint search.
      - partly, the unit capacitance is read from the kit
    * - R10
      - Sampling both terminals of a balanced source half a period apart costs ``cos(pi*f/(2*fclk))``, -0.17 dB at 1 MHz.
      - The coil samples in one phase. ``predict``, the Verilog-A model and the budget carry the term for the Hall path.
      - moderate
-     - ``predict`` test against the closed form, and ``flatness`` at 1 MHz.
+     - ``predict`` test against the closed form, and ``flatness`` at 1 MHz. In ``sc_lowpass`` the coil capacitor samples ``COILP`` at the end of phase 1 against ``COILN``, which ``RT`` holds at ``VREF``, so the coil path has no half-period term. The Hall capacitor samples ``HALLP`` in phase 1 and ``HALLN`` in phase 2 and keeps the term.
      - pending, ``predict`` is not built
    * - S1
      - With P and N exchanged on both the Hall and the coil switches, ``OUT`` falls at -2 V/T, and ``flatness``, ``fc``, ``ih_clock`` and ``step.polarity`` all pass.
      - ``step`` prints the settled change of ``OUT`` over the field step with its sign, and an own row holds it near +2 V/T at every binding corner.
      - serious
-     - Own row on the signed sensitivity of ``step``.
-     - pending, ``step`` is not built
+     - Own row ``sensitivity`` (``step.sensitivity_v_per_t`` within 5% of the sized 1.995 V/T at the nine corners) and the fault ``hall_coil_inverted``, which exchanges P and N on the Hall and the coil switches in the netlist and the layout. The design reads 2.027 V/T to 2.063 V/T, the fault -2.026 V/T to -2.063 V/T with a polarity near +1 (8-core ``signoff run`` at commit 0e24642).
+     - exists, caught
    * - S2
      - The ``ota`` cell cannot close the ``hall_bias`` loop. At 8 MHz ``Cr`` loads ``X`` with 88 kOhm, so 14 pF at ``X`` puts a pole at 0.13 MHz, and a 60 degree margin needs a crossover near 17 kHz, far below the OTA's 25 MHz.
      - A separate single-stage loop amplifier with the mirror-gate capacitor as the dominant pole and its crossover well below the pole at ``X``.
@@ -92,7 +92,7 @@ The plan of the front end went through two design reviews before any block was b
      - ``startup`` from discharged nodes, both clock orders. ``hall_bias`` has no start-up path, because ``loop_amp`` is biased from ``VDD`` through its own resistor and pulls ``G`` down whenever ``X`` is below ``VREF``, so the fault ``startup_removed`` has nothing to remove.
      - exists, no start-up path to plant a fault on
 
-The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 88.5 kOhm with ``Nr = 41`` and ``Cu = 34.445 fF``, and 14 pF gives a pole at 128 kHz. S2 and S3 are now covered by the ``bias_loop`` and ``startup`` benches of ``hall_bias`` (see the Hall bias guide). No simulation of S1 was run, because ``sc_lowpass`` does not exist yet.
+The arithmetic of S2 was repeated for the reference case: ``1/(Nr*Cu*fclk)`` is 88.5 kOhm with ``Nr = 41`` and ``Cu = 34.445 fF``, and 14 pF gives a pole at 128 kHz. S2 and S3 are now covered by the ``bias_loop`` and ``startup`` benches of ``hall_bias`` (see the Hall bias guide). S1 was simulated with ``sc_lowpass`` built. Under the fault ``hall_coil_inverted`` the ``step`` bench on the schematic at tt still reads an ``fc_err_pct`` of 0.14% and a polarity of 1.03, both within their rows, and the sensitivity row fails at every corner on the extracted netlists.
 
 Review of the landed OTA and of the ``hall_bias`` plan
 ------------------------------------------------------

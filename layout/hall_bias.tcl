@@ -415,16 +415,8 @@ proc main {} {
     set here [file dirname [file normalize [info script]]]
     uplevel #0 [list source [file join $here lib.tcl]]
     uplevel #0 [list source [file join $here rows.tcl]]
-    set params [open_generator hall_bias]
+    set params [open_generator hall_bias {ports cr_array device_order resistor_order capacitor_order instance_order}]
     set out [pwd]
-    foreach name {ports cr_array device_order resistor_order capacitor_order instance_order} {
-        if {![info exists ::$name]} {
-            error "$params sets no $name"
-        }
-    }
-    if {[llength $device_order] != [array size device]} {
-        error "$params lists its devices out of order"
-    }
     set draw::bus_widths [dict create VDD $wide_width NO $wide_width IHALL $wide_width]
 
     # sort the devices
@@ -459,21 +451,7 @@ proc main {} {
         lappend made $name [make_resistor $name]
     }
     set array [draw_mim_array]
-    set boxes {}
-    set pins {}
-    foreach id $instance_order {
-        set cell [dict get $instance($id) cell]
-        dict set boxes $id [cell_box $cell]
-        dict set pins $id [instance_pins $id]
-    }
-
-    # list the nets that the block below the lines brings to its channel
-    set channel_nets {VSS VDD}
-    foreach id $instance_order {
-        foreach pin [dict get $pins $id] {
-            lappend channel_nets [lindex $pin 0]
-        }
-    }
+    lassign [instance_boxes instance_pins] boxes pins channel_nets
     set unit $capacitor([lindex $capacitor_order 0])
     set plates [list [dict get $unit top] [dict get $unit bottom]]
     set switch_nets {VSS VDD}

@@ -440,6 +440,24 @@ proc instance_pins {id} {
     }
 }
 
+# Measure every instance and list its pins with a procedure such as
+# instance_labels or instance_pins; return the boxes, the pins and the
+# channel nets of the instances, VSS and VDD first
+proc instance_boxes {pins_of} {
+    global instance instance_order
+    set boxes {}
+    set pins {}
+    set nets {VSS VDD}
+    foreach id $instance_order {
+        dict set boxes $id [cell_box [dict get $instance($id) cell]]
+        dict set pins $id [$pins_of $id]
+        foreach pin [dict get $pins $id] {
+            lappend nets [lindex $pin 0]
+        }
+    }
+    return [list $boxes $pins $nets]
+}
+
 # Give the bounding box of a saved cell in um
 proc cell_box {cell} {
     load $cell -silent
@@ -609,10 +627,11 @@ proc place_resistors {made x y channel} {
     return [list $ends [expr {$x - $block_gap}] $top]
 }
 
-# Read the parameter file named by PARAMS and enter the folder named by OUT.
-# Old results of the cell are removed first, so a failed run leaves no GDS
-# behind. Returns the parameter file.
-proc open_generator {cell} {
+# Read the parameter file named by PARAMS, check that it sets the named
+# variables (and lists its devices in order, when device_order is named),
+# and enter the folder named by OUT. Old results of the cell are removed
+# first, so a failed run leaves no GDS behind. Returns the parameter file.
+proc open_generator {cell {names {}}} {
     global env
     foreach var {PARAMS OUT} {
         if {![info exists env($var)]} {
@@ -626,6 +645,14 @@ proc open_generator {cell} {
         error "no parameter file $params"
     }
     uplevel #0 [list source $params]
+    foreach name $names {
+        if {![info exists ::$name]} {
+            error "$params sets no $name"
+        }
+    }
+    if {"device_order" in $names && [llength $::device_order] != [array size ::device]} {
+        error "$params lists its devices out of order"
+    }
     cd $out
     file delete $cell.gds $cell.mag {*}[glob -nocomplain ${cell}_*.mag]
     units internal

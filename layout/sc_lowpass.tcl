@@ -465,16 +465,8 @@ proc main {} {
     uplevel #0 [list source [file join $here lib.tcl]]
     uplevel #0 [list source [file join $here rows.tcl]]
     uplevel #0 [list source [file join $here mim_pattern.tcl]]
-    set params [open_generator sc_lowpass]
+    set params [open_generator sc_lowpass {ports array device_order resistor_order capacitor_order instance_order}]
     set out [pwd]
-    foreach name {ports array device_order resistor_order capacitor_order instance_order} {
-        if {![info exists ::$name]} {
-            error "$params sets no $name"
-        }
-    }
-    if {[llength $device_order] != [array size device]} {
-        error "$params lists its devices out of order"
-    }
 
     # plan the array and report its centroids
     say "planning the MiM array"
@@ -522,21 +514,9 @@ proc main {} {
     foreach name $resistor_order {
         lappend made $name [make_resistor $name]
     }
-    set boxes {}
-    set labels {}
-    foreach id $instance_order {
-        set cell [dict get $instance($id) cell]
-        dict set boxes $id [cell_box $cell]
-        dict set labels $id [instance_labels $id]
-    }
+    lassign [instance_boxes instance_labels] boxes labels channel_nets
 
     # list the channel nets
-    set channel_nets {VSS VDD}
-    foreach id $instance_order {
-        foreach label [dict get $labels $id] {
-            lappend channel_nets [lindex $label 0]
-        }
-    }
     lappend channel_nets {*}$switch_nets
     foreach name $resistor_order {
         lappend channel_nets [dict get $resistor($name) a] [dict get $resistor($name) b]

@@ -470,14 +470,8 @@ proc yardsizer::hall_bias_switch_deck {lib process temp switches reference suppl
 
 # read the conductances and gate capacitances that a switch deck printed
 proc yardsizer::hall_bias_switch_read {log supplies} {
-    set text [read_text $log]
     set result {}
-    foreach supply $supplies {
-        set start [string first "supply $supply\n" $text]
-        if {$start < 0} { error "$log: no results at $supply V" }
-        set end [string first "\nsupply " $text [expr {$start + 1}]]
-        if {$end < 0} { set end [string length $text] }
-        set part [string range $text $start $end]
+    dict for {supply part} [supply_parts $log $supplies] {
         foreach role {swn swp swg} {
             foreach kind {g c} {
                 if {![regexp -line "^$kind$role = (\\S+)" $part -> value] || ![gmid_finite $value] || $value <= 0} {
@@ -488,6 +482,21 @@ proc yardsizer::hall_bias_switch_read {log supplies} {
         }
     }
     return $result
+}
+
+# the part of a switch log that each supply printed, from its 'supply' line
+# to the next
+proc yardsizer::supply_parts {log supplies} {
+    set text [read_text $log]
+    set parts {}
+    foreach supply $supplies {
+        set start [string first "supply $supply\n" $text]
+        if {$start < 0} { error "$log: no results at $supply V" }
+        set end [string first "\nsupply " $text [expr {$start + 1}]]
+        if {$end < 0} { set end [string length $text] }
+        dict set parts $supply [string range $text $start $end]
+    }
+    return $parts
 }
 
 # switch fingers: the least gate area whose series on-resistance, top

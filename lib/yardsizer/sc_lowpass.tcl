@@ -123,14 +123,8 @@ proc yardsizer::sc_lowpass_level_list {levels} {
 
 # read the unit conductances that a switch deck printed: supply -> level -> S
 proc yardsizer::sc_lowpass_switch_read {log levels supplies} {
-    set text [read_text $log]
     set result {}
-    foreach supply $supplies {
-        set start [string first "supply $supply\n" $text]
-        if {$start < 0} { error "$log: no results at $supply V" }
-        set end [string first "\nsupply " $text [expr {$start + 1}]]
-        if {$end < 0} { set end [string length $text] }
-        set part [string range $text $start $end]
+    dict for {supply part} [supply_parts $log $supplies] {
         set index 0
         foreach level [sc_lowpass_level_list $levels] {
             incr index

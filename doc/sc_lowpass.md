@@ -21,7 +21,7 @@ In phase 2 the charge `Ch*(HALLP - HALLN) + Cc*(COILP - COILN) - Cs*(OUT - VREF)
 
 The DC gain is `Ch/Cs` (52) for the Hall voltage `Vh` and the pole is `fc = fclk*ln(1 + Cs/Cf)/(2*pi)`, 1997.2 Hz at 8 MHz, which is 0.08% below the `fclk*Cs/(2*pi*Cf)` of the specification's row (1998.8 Hz). A positive field makes `HALLP` rise against `HALLN` and a rising field makes `COILP` rise against `COILN`, and both make `OUT` rise.
 
-The coil floats, so its common mode comes from `sc_lowpass`: `COILN` is tied to `VREF` inside the cell by the resistor `RT` (`res_xhigh_po_0p35`, 0.5 um, about 3.5 kOhm). A metal tie would join two ports in one net, which Magic and netgen do not match. The charge that `Cc` draws from `COILN` in phase 2 flows through `RT` with a time constant of about 3 ns, and the coil capacitor samples `COILP` against the settled `COILN` at the end of phase 1, so the coil path does not lose the `cos(pi*f/(2*fclk))` of sampling two terminals half a period apart.
+The coil floats, so its common mode comes from `sc_lowpass`: `COILN` is tied to `VREF` inside the cell by the resistor `RT` (`res_xhigh_po_0p35`, 0.51 um, about 3.5 kOhm). A metal tie would join two ports in one net, which Magic and netgen do not match. The charge that `Cc` draws from `COILN` in phase 2 flows through `RT` with a time constant of about 3 ns, and the coil capacitor samples `COILP` against the settled `COILN` at the end of phase 1, so the coil path does not lose the `cos(pi*f/(2*fclk))` of sampling two terminals half a period apart.
 
 ## Switches
 
@@ -50,6 +50,37 @@ The time constant is 6.42 ns, 8.5 of them in the phase of 54.8 ns (1.85 ns at 1.
 | `OUT` | output | filtered sum, referred to `VREF` |
 
 The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP HALLN COILP COILN OUT`. The layout also labels the inner nets `VG`, `T`, `P1A` and `P2A`, which the testbenches set or probe.
+
+## Testbenches
+
+Both benches hold the Hall plate and the coil of `benches/sources.inc`. The plate is a 2 kOhm resistor that carries the current entering `IHALL`, with the Hall voltage `Si*I*B` split about its middle and half the plate resistance in series with each sense terminal. The coil is a floating source `A*dB/dt` with 10 Ohm in series and 0.2 pF to the substrate, half at each end. Its EMF is written as the pulse that a field ramp gives, because `ddt()` of the field spiked where the time step collapsed at a switching edge. The field `B` is a voltage in tesla. Sizes are DC sources, so that the runs of a deck change them with `alter` and need no `reset`.
+
+### `step`
+
+`benches/step.sp` holds both blocks (`benches/front_end.inc`): `hall_bias` drives the plate and sources `IBIAS` into the OTA. Every run starts from its own operating point, in which switches that open 1 ns into the run hold the SC resistor of `hall_bias` as a resistor, `OUT` at a set level and `VG` at `VREF`. A first run of 1 us finds the mean resistance of the SC resistor as built, as `ih_clock` does (see the Hall bias guide), so that the Hall current starts at its settled value, within 0.2% of what `ih_clock` reads. The deck runs at a relative tolerance of 5e-3 with Gear integration, because the trapezoidal rule rang at `OUT` by 1 mV from one time point to the next.
+
+`OUT` is sampled once per period, 0.5 ns before `CLK` falls, at the end of phase 1, where the OTA has held it for 50 ns. The deck makes four runs of 14 periods: two without a field that start 0.1 V below and above `VREF`, a Hall-only step of 0.1 T and a combined step of 10 mT, both from below. The field ramps over four whole periods from the middle of phase 2, so the coil capacitor samples its EMF (0.2 V) in exactly four phases. `benches/step_fit.tcl` reads the samples from the log and prints the figures.
+
+| Figure | How it is found |
+|---|---|
+| `fc_hz`, `fc_err_pct` | The two runs without a field differ by `0.2 V*a^n`, whatever the offset and the bias do, so a line fitted to the logarithm of their difference gives the pole `a` and `fc_hz = -ln(a)*fclk/(2*pi)`. The error is taken against `fclk*Cs/(2*pi*Cf)` of the sized counts. |
+| `sensitivity_v_per_t`, `sensitivity_err_pct` | The Hall-only run less the low run without a field is the Hall step response `r[n]`. Its settled level follows from the samples after the ramp with the fitted pole, as the least-squares solution of `r[n] = R + (r[m] - R)*a^(n-m)`, and the sensitivity is `R` over the field step, with its sign. The coil adds nothing at DC, so it is also the sensitivity of the combined step. The error is taken against `Gh*Si*Ih` with `Ih = M*k*Cr*VREF*fclk` (1.995 V/T). |
+| `polarity` | The combined run less the low run without a field, two periods after the ramp, over the sensitivity times 10 mT: about +1 when the coil has the sign of the Hall path, about -1 when it is reversed. |
+| `combined_settled_v_per_t` | The settled level of the combined response, found like that of the Hall step. It is printed as a check and is less precise, because the combined response hardly moves after the ramp. |
+
+A Hall-only step cannot give the pole by itself in a record this short: after 14 periods it has moved 2% of the way to its settled level, and its time constant shows only in a curvature of a few uV. The runs without a field give the pole from 14 samples of a difference of 0.2 V, and the pole then fixes the settled levels. The Hall-only step is ten times the combined one, because the settled level follows from its rate over the pole, and a small rate would carry the few uV of noise of the samples 640 times over. The combined step is limited to 10 mT by the coil's EMF.
+
+When the runs without a field meet or cross, or a field step is 0, the fit prints `fc_hz = 0`, `fc_err_pct = -100`, `polarity = 0` and `sensitivity_v_per_t = 0` after a line that gives the reason, so a broken circuit fails the rows rather than voiding the run. A pole above 1, which the fault `phase_swap` makes, gives a negative `fc_hz` and an `fc_err_pct` near -200.
+
+The fit was shown against a circuit with a known time constant: `tests/step_bench.test` runs the deck on stand-ins of ideal elements (ideal switches, a VCVS for the OTA, the exact counts), whose pole is `Cf/(Cf + Cs)`. It reads `fc_hz` within 0.003% of `fclk*ln(1 + Cs/Cf)/(2*pi)` (1997.29 Hz against 1997.24 Hz) and the sensitivity within 0.01% of `Nh/Ns*Si*Ih`, and the stand-ins of the four netlist faults give what the table of faults below expects. `tests/step_fit.test` holds the fit against exact first-order data.
+
+The relative tolerance of 5e-3 is not converged at the level of these figures. At tt on the joined extracted netlists, a run at 5e-4 read `fc_err_pct` 0.45 points lower (0.90% against 1.35%) and the sensitivity 0.65% higher, and took three times longer (two hand runs of the generated deck, with the first run of 1 us). On the schematic at tt, 5e-4 and 5e-5 read `fc_hz` 0.8% and 1.0% below 5e-3 (hand runs of an earlier form of the deck, with three runs and a first run of 4 us). The rows keep margins larger than that.
+
+### `kickback`
+
+`benches/kickback.sp` holds `sc_lowpass` alone, with the plate current and the OTA's bias from sources at their sized values (383.7 uA and 10.1 uA). The clock ripple of the Hall current from `hall_bias` moves the plate's common mode by about 70 uV, and the sense terminals lag it through their own RC, which is no disturbance by the input switches. The coil's field ramps over the whole record at the rate whose EMF is the full scale (0.31 V), while the Hall plate sees a constant field at full scale (5 mT).
+
+The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4, which resolved the residue to about 0.3 uV in runs at 5e-4 to 5e-7. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
 
 ## Layout
 
