@@ -35,8 +35,8 @@ The plan of the front end went through two design reviews before any block was b
      - The CI budget does not close when records wait for the filter to settle.
      - Records start from a stored operating point, the 10 Hz level is found by shooting, short sine bursts above 50 kHz.
      - serious
-     - ``.ci/run`` prints the time of each step. On two cores (``taskset -c 0,1``) a clean clone at commit 51fb09d took 2698 s: ``make test`` 931 s, ``make`` 18 s, ``signoff run`` 1749 s, of which the rows took 1684 s. The ``hall_bias`` benches start from a stored operating point, run at a relative tolerance of 5e-3 and simulate a netlist whose parallel fingers are joined. A timed extracted ``flatness`` run is pending.
-     - partly, the time of each CI step is printed
+     - ``.ci/run`` prints the time of each step. On two cores (``taskset -c 0,1``) a clean clone at commit d61201a took 3052 s: ``make test`` 752 s, ``make`` 20 s, ``signoff run`` 2280 s, of which the rows took 1564 s and the faults 716 s. The benches start from an operating point held by switches, run at a relative tolerance of 5e-3 and simulate netlists whose parallel fingers are joined. A timed extracted ``step`` run costs 4.4 to 4.9 s of one core per simulated microsecond (ss, -40 C and tt), ten times the plan's 0.5 s, so the flatness records of the plan would take about 240 core-minutes against the 18 left. The CI time guide gives every bench. A timed extracted ``flatness`` run is pending.
+     - partly, the CI time is measured and the plan's budget does not close
    * - R5
      - A magnitude-only flatness figure cannot see a reversed coil.
      - One sign convention, a ``polarity`` figure and a coil-swap fault.

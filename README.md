@@ -231,7 +231,7 @@ Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). T
 | `cases/` | sizing inputs, `reference.tcl` first |
 | `spice/` | netlist templates |
 | `layout/` | Magic generators, the layout plan, the guard ring and dummy checks, the pair's finger netlist |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, their includes and the `step` bench's fit |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | a guide for each cell, the CI time of each bench, and the design review table |
 | `tests/` | tool tests, test inputs in `tests/cases/`, fault patches in `tests/faults/` |

@@ -82,6 +82,35 @@ The relative tolerance of 5e-3 is not converged at the level of these figures. A
 
 The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4, which resolved the residue to about 0.3 uV in runs at 5e-4 to 5e-7. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
 
+## Results
+
+The figures below come from `.ci/run` on a clean clone at commit d61201a (two cores, `signoff run` on the joined extracted netlists of both blocks). The rows hold the nine corners of the specification at 1.8 V, and `kickback` and `kickback_coil` hold tt, ss at -40 C and ff at 125 C.
+
+| Figure | Row and limit | Least | Greatest |
+|---|---|---|---|
+| `step.fc_err_pct` | `fc`, within 3% | +1.12% (ff, -40 C) | +2.26% (tt, 125 C) |
+| `step.fc_hz` | | 2021 Hz | 2044 Hz |
+| `step.sensitivity_v_per_t` | `sensitivity`, 1.8953 V/T to 2.0948 V/T | 2.015 V/T (ss, 125 C) | 2.061 V/T (ff, -40 C) |
+| `step.polarity` | `polarity`, 0.5 to 1.5 | 0.971 (ff, -40 C) | 0.989 (ss, 125 C) |
+| `kickback.residue_uv` | `kickback`, at most 1.9 uV | 0.0037 uV (tt) | 0.015 uV (ff, 125 C) |
+| `kickback.residue_coil_uv` | `kickback_coil`, at most 3100 uV | 0.85 uV (tt) | 5.27 uV (ff, 125 C) |
+| `kickback.offset_uv` | | 0.17 uV (tt) | 0.90 uV (ff, 125 C) |
+| Hall current in the `step` runs | | 400.0 uA (ss, 125 C) | 405.3 uA (ff, 125 C) |
+| `sc_lowpass.area_um2` | | 63220 um2 | |
+| `area_both_um2` | goal, at most 120000 um2 | 113622 um2 | |
+
+The pole reads 1.1% to 2.3% above the sized 1998.8 Hz. About 1% comes from the extraction, which adds 3.4% to `Cs` against 2.3% to `Cf` (see Layout), and the 5e-3 tolerance reads the pole about 0.45 points high (see above). The sensitivity reads 1.0% to 3.3% above the sized 1.995 V/T because the Hall current does: the extracted `Cr` of `hall_bias` is 5.7% large (its rows `ih_err_*` are on the pending list for that reason), while the Hall gain `Ch/Cs` reads about 2% low. On the schematic at tt, before the extraction, `fc_err_pct` read +0.13% and the sensitivity -0.8%. The polarity a little under 1 says that the coil path is about 2.5% weaker than the Hall path, which the excess of the Hall current explains.
+
+| Fault | What the patch does | Caught by | Figure under the fault |
+|---|---|---|---|
+| `cs_doubled` | `yardsizer emit` gives `CS` two units in the netlist and the layout, one spare dummy less, and keeps the bench's sized pole | `spec:fc` | `fc_err_pct` +99.5% to +101.5% |
+| `phase_swap` | `P1` and `P2` (and their complements) exchanged on every bottom-plate switch; `Cs` then feeds `OUT` back with the wrong sign | `spec:fc` | `fc_err_pct` -199.5% to -3976% |
+| `coil_swap` | the two coil sampling connections exchanged | `spec:polarity` | polarity -0.83 to -0.97 |
+| `hall_coil_inverted` | P and N exchanged on the Hall and the coil switches | `spec:sensitivity` | -2.014 V/T to -2.062 V/T |
+| `mim_via_open` | the top contact of the `CS` unit left out of the array generator | `lvs` | one net more in the layout than in the schematic |
+
+Every patch begins with lines that say it is a deliberate test bug. The four netlist faults patch `spice/sc_lowpass.spice` or `lib/yardsizer/emit.tcl`, and the layout follows the netlist, so LVS passes and the row named catches the fault.
+
 ## Layout
 
 `layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, `RT`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The transmission gates sit in one n line and one p line above the OTA. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. Besides the ports, `VG` and `T` are labelled on their metal3 columns, and the eight clock phases (`P1` to `P2AB`) on their channel buses, so that a testbench can probe them inside the cell (`v(xsc.p1a)`). One contacted p+ guard ring on `VSS` encloses the cell.
