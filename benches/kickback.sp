@@ -11,10 +11,10 @@
 .include $ROOT/build/reference/sc_lowpass.param
 .include $ROOT/benches/sources.inc
 
-* The residue is a few uV on nodes at 0.4 V and 0.9 V. On the schematic at
-* tt it read 2.52, 2.21, 2.70, 2.83 and 2.88 uV at a relative tolerance of
-* 5e-4, 5e-5, 5e-6, 1.5e-6 and 5e-7, so 5e-4 resolves it to about 0.3 uV
-* at a fifth of the time of 5e-5.
+* The residue is at most a few uV on nodes at 0.4 V and 0.9 V. On the
+* extracted netlist at tt, a relative tolerance of 5e-4 and one of 5e-5 read
+* the part that follows the coil as 0.853 uV and 0.851 uV and the offset as
+* 0.169 uV and 0.170 uV, and 5e-5 took three times as long.
 .options reltol=5e-4 method=gear
 .options rshunt=1e12
 .csparam c_fclk={fclk} c_vref={vref} c_periods={periods} c_skip={skip}

@@ -24,7 +24,7 @@
 
 The `spec` group took 1564 s and the `faults` group 716 s of the 2280 s of `signoff run`.
 
-A `step` run simulates 7.8 us of both blocks on their joined extracted netlists. Timed alone on one core with `rusage` (the run folders of `signoff sim signoff/frontend.toml step --corner tt` and `--corner ss_cold`, run again by hand with the CI of another clone on two other cores), the transients took 4.9 s of one core per simulated microsecond at tt and 4.4 s at ss, -40 C, and the whole run 40.1 s and 34.5 s. An earlier form of the deck, with a first run of 2 us, ran at about 3.1 s per microsecond at tt on an otherwise idle machine. `hall_bias` alone costs about 1.5 s per microsecond and `sc_lowpass` adds as much again, because every time point solves both blocks, whichever of them moves.
+A `step` run simulates 7.8 us of both blocks on their joined extracted netlists. Timed alone on one core with `rusage` (the run folders of `signoff sim signoff/frontend.toml step --corner tt` and `--corner ss_cold`, run again in ngspice with rusage while the CI of another clone ran on two other cores), the transients took 4.9 s of one core per simulated microsecond at tt and 4.4 s at ss, -40 C, and the whole run 40.1 s and 34.5 s. An earlier form of the deck, with a first run of 2 us, ran at about 3.1 s per microsecond at tt on an otherwise idle machine. `hall_bias` alone costs about 1.5 s per microsecond and `sc_lowpass` adds as much again, because every time point solves both blocks, whichever of them moves.
 
 ## The benches that are not built
 

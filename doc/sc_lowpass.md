@@ -49,7 +49,7 @@ The time constant is 6.42 ns, 8.5 of them in the phase of 54.8 ns (1.85 ns at 1.
 | `COILN` | input | coil return, tied to `VREF` inside through `RT` |
 | `OUT` | output | filtered sum, referred to `VREF` |
 
-The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP HALLN COILP COILN OUT`. The layout also labels the inner nets `VG`, `T`, `P1A` and `P2A`, which the testbenches set or probe.
+The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP HALLN COILP COILN OUT`. The layout also labels the inner nets `VG` and `T` and the eight clock phases (`P1` to `P2AB`), which the testbenches set or probe.
 
 ## Testbenches
 
@@ -74,13 +74,13 @@ When the runs without a field meet or cross, or a field step is 0, the fit print
 
 The fit was shown against a circuit with a known time constant: `tests/step_bench.test` runs the deck on stand-ins of ideal elements (ideal switches, a VCVS for the OTA, the exact counts), whose pole is `Cf/(Cf + Cs)`. It reads `fc_hz` within 0.003% of `fclk*ln(1 + Cs/Cf)/(2*pi)` (1997.29 Hz against 1997.24 Hz) and the sensitivity within 0.01% of `Nh/Ns*Si*Ih`, and the stand-ins of the four netlist faults give what the table of faults below expects. `tests/step_fit.test` holds the fit against exact first-order data.
 
-The relative tolerance of 5e-3 is not converged at the level of these figures. At tt on the joined extracted netlists, a run at 5e-4 read `fc_err_pct` 0.45 points lower (0.90% against 1.35%) and the sensitivity 0.65% higher, and took three times longer (two hand runs of the generated deck, with the first run of 1 us). On the schematic at tt, 5e-4 and 5e-5 read `fc_hz` 0.8% and 1.0% below 5e-3 (hand runs of an earlier form of the deck, with three runs and a first run of 4 us). The rows keep margins larger than that.
+The relative tolerance of 5e-3 is not converged at the level of these figures. At tt on the joined extracted netlists, a run at 5e-4 read `fc_err_pct` 0.45 points lower (0.90% against 1.35%) and the sensitivity 0.65% higher, and took three times longer (two runs of the generated deck outside the sign-off, with the first run of 1 us). On the schematic at tt, 5e-4 and 5e-5 read `fc_hz` 0.8% and 1.0% below 5e-3 (runs outside the sign-off of an earlier form of the deck, with three runs and a first run of 4 us). The rows keep margins larger than that.
 
 ### `kickback`
 
 `benches/kickback.sp` holds `sc_lowpass` alone, with the plate current and the OTA's bias from sources at their sized values (383.7 uA and 10.1 uA). The clock ripple of the Hall current from `hall_bias` moves the plate's common mode by about 70 uV, and the sense terminals lag it through their own RC, which is no disturbance by the input switches. The coil's field ramps over the whole record at the rate whose EMF is the full scale (0.31 V), while the Hall plate sees a constant field at full scale (5 mT).
 
-The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4, which resolved the residue to about 0.3 uV in runs at 5e-4 to 5e-7. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
+The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4. On the extracted netlists at tt, a run at 5e-5 (outside the sign-off) read `residue_uv` 0.0036 uV against 0.0037 uV, `residue_coil_uv` 0.851 uV against 0.853 uV and `offset_uv` 0.170 uV against 0.169 uV. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
 
 ## Results
 
