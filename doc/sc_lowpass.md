@@ -141,6 +141,8 @@ The generator writes `build/CASE/sc_lowpass.centroid`, the offset of each capaci
 | `CF` | 637 | -0.0546 | 0.1184 |
 | dummies | 135 | 0.2578 | -0.5585 |
 
+The numbers agree with a hand count. The inner places sum to zero about the centre, and so do `CH`, `CC` and `CS`. The spare dummies at columns 9 to 20 of row 1 and 9 to 19 of row 27 sum to +6 pitches in x and -13 in y, so `CF`, which holds the rest, sits at -6 and +13 pitches over 637 units (-0.0546 um and +0.1184 um at 5.8 um), and the dummies, whose ring sums to zero, at +6 and -13 pitches over 135 units.
+
 Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71 aF/um in its deck), which silicon does not have. The small contact keeps this coupling to about 2.3% of a unit, against 5.7% under the full metal4 plates of `hall_bias`. What remains is expected to be mostly the fringe of the arms and of the rails, which run close to the plate edges. The table lists the coupling between the top and bottom nets in `build/extracted/sc_lowpass.spice` (`signoff extract signoff/frontend.toml sc_lowpass`, reference case), over the kit's typical value of 35.04 fF for a unit (2.0 fF/um2 and 0.19 fF/um).
 
 | Nets | Extracted (fF) | Capacitor | Share |
