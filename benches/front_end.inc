@@ -4,10 +4,13 @@
 .include $ROOT/build/reference/sc_lowpass.param
 .include $ROOT/benches/sources.inc
 
-* A relative tolerance of 5e-3, as in the hall_bias benches. Gear
-* integration, because the trapezoidal rule rang at OUT by 1 mV from one
-* time point to the next after every switching edge.
-.options reltol=5e-3 method=gear
+* A relative tolerance of 1e-4 and steps of at most 1 ns, because the pole
+* rests on 0.3 uV a period between two runs and the fixed point of OUT on
+* the few fC that the switches leave each period; at 5e-3 the fixed point
+* read 0.015 mV against 106 mV. Gear integration, because the trapezoidal
+* rule rang at OUT by 1 mV from one time point to the next after every
+* switching edge.
+.options reltol=1e-4 method=gear
 .options rshunt=1e12
 .csparam c_fclk={fclk} c_vref={vref} c_ratio={ratio} c_rplate={rplate} c_cx={cx}
 
@@ -40,7 +43,7 @@ set num_threads=1
 * over that current, with dX/dt from the two halves of the last half
 * microsecond and CX at tt from the sizing. A run whose X or IHALL is far
 * off keeps the nominal value.
-tran 1n 1.01u 0 20n
+tran 1n 1.01u 0 1n
 meas tran start_x1 avg v(xbias.x) from=0.51u to=0.76u
 meas tran start_x2 avg v(xbias.x) from=0.76u to=1.01u
 meas tran start_ih avg v(ih) from=0.51u to=1.01u

@@ -1,6 +1,8 @@
 * loop_amp: transconductance, gain over the gate range, output current
 
 .include $ROOT/build/reference/loop_amp.param
+* ngspice's default tolerance, stated; a run at 1e-4 read the same figures
+.options reltol=1e-3
 .param vref=0.9 servo=1000
 
 * supplies, one for the gm instance so that its current reads alone

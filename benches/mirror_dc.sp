@@ -2,6 +2,8 @@
 
 .include $ROOT/build/reference/hall_bias.param
 .options rshunt=1e12
+* ngspice's default tolerance, stated; a run at 1e-4 read the same figures
+.options reltol=1e-3
 
 * the clock held low, so the SC resistor stays off X, and X loaded by the
 * mean resistance of the SC resistor instead

@@ -1,6 +1,8 @@
 * ota_loop: OTA loop gain in the phase-2 integrator
 
 .include $ROOT/build/reference/integrator.param
+* ngspice's default tolerance, stated; a run at 1e-4 read the same figures
+.options reltol=1e-3
 
 * supplies and bias
 vdd vdd 0 {vdd}

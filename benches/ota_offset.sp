@@ -1,6 +1,8 @@
 * ota_offset: OTA output offset in the integrator's DC configuration
 
 .include $ROOT/build/reference/integrator.param
+* ngspice's default tolerance, stated; a run at 1e-4 read the same figures
+.options reltol=1e-3
 .param gain={cin/cs}
 
 * supplies and bias

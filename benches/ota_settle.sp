@@ -26,7 +26,7 @@ set num_threads=1
 option reltol=1e-4
 
 * step response, 500 ns after the step
-tran 0.25n 510n
+tran 0.25n 510n 0 0.25n
 let step = @vstep[pulse]
 meas tran out_final avg v(out) from=410n to=510n
 let out_change = out_final - v(out)[0]

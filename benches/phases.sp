@@ -1,6 +1,8 @@
 * phases: non-overlap gap and advance of the clock generator
 
 .include $ROOT/build/reference/clockgen.param
+* ngspice's default tolerance, stated; a run at 1e-4 read the same figures
+.options reltol=1e-3
 .param fclk=8e6 edge=0.2n
 
 * drive the supply and a 50% clock that starts low
@@ -35,7 +37,7 @@ foreach frequency 8e6 4e6
   reset
   let period = 1/$frequency
   let stop = 3.5*period
-  tran 0.1n $&stop
+  tran 0.1n $&stop 0 0.1n
   let runs = runs + 1
 
   * Refuse a record in which a phase or its advanced copy is high while the

@@ -9,12 +9,16 @@
 * follows from its rate with the pole and a small rate carries the noise of
 * the samples 640 times over.
 .param before=4 ramp=4 after=6 swing=0.1 combined_field=0.01 hall_field=0.1
+
+* With still=1 the deck makes the two runs without a field alone, for the
+* pole and the fixed point of OUT at a supply where no step row runs.
+.param still=0
 .param field_start={10n + (before + 0.75)/fclk}
 
 .include $ROOT/benches/front_end.inc
 .csparam c_before={before} c_ramp={ramp} c_after={after} c_swing={swing}
 .csparam c_combined_field={combined_field} c_hall_field={hall_field}
-.csparam c_fc_sized={fc_sized} c_sens_sized={sens_sized}
+.csparam c_fc_sized={fc_sized} c_sens_sized={sens_sized} c_still={still}
 
 .control
 
@@ -33,7 +37,11 @@ set start = "$&start"
 set count = "$&count"
 set first = "$&first"
 set runs = ( still_low still_high hall combined )
-foreach case 1 2 3 4
+set cases = ( 1 2 3 4 )
+if c_still > 0
+  set cases = ( 1 2 )
+end
+foreach case $cases
   let level = c_vref - c_swing
   let size = 0
   let coil = 1
@@ -53,7 +61,7 @@ foreach case 1 2 3 4
   alter vout_level dc = $level
   alter vfield_size dc = $size
   alter vcoil_on dc = $coil
-  tran 1n $tstop 0 20n
+  tran 1n $tstop 0 1n
   meas tran plate_v avg v(ih) from=$start to=$tstop
   let plate_ua = plate_v/c_rplate*1e6
   echo step_plate $runs[$case] $&plate_ua
@@ -66,6 +74,6 @@ foreach case 1 2 3 4
     let index = index + 1
   end
 end
-echo step_settings before $&c_before ramp $&c_ramp after $&c_after fclk $&c_fclk hall_field $&c_hall_field combined_field $&c_combined_field fc_sized $&c_fc_sized sens_sized $&c_sens_sized
+echo step_settings before $&c_before ramp $&c_ramp after $&c_after fclk $&c_fclk hall_field $&c_hall_field combined_field $&c_combined_field fc_sized $&c_fc_sized sens_sized $&c_sens_sized still $&c_still
 .endc
 .end

@@ -41,9 +41,18 @@ proc step_fit::read_log {text} {
     foreach key {before ramp after fclk hall_field combined_field fc_sized sens_sized} {
         if {![dict exists $settings $key]} { error "no '$key' in the settings line" }
     }
+    if {![dict exists $settings still]} { dict set settings still 0.0 }
+    if {[dict get $settings still] ni {0.0 1.0}} { error "still must be 0 or 1 in the settings line" }
     set count [expr {int([dict get $settings before] + [dict get $settings ramp] + [dict get $settings after])}]
+    set expected $runs
+    if {[dict get $settings still]} {
+        set expected [lrange $runs 0 1]
+        foreach run [lrange $runs 2 end] {
+            if {[dict exists $samples $run]} { error "samples of run $run in a record without a field" }
+        }
+    }
     set result {}
-    foreach run $runs {
+    foreach run $expected {
         if {![dict exists $samples $run]} { error "no samples of run $run" }
         set values {}
         for {set index 0} {$index < $count} {incr index} {
@@ -99,6 +108,32 @@ proc step_fit::settled {values a first last} {
     return [expr {$top / $bottom}]
 }
 
+# Fixed point of a first-order sampled response with a known pole a: both
+# runs follow y[n] = level + c*a^n with a constant c of their own, and level
+# is their common least-squares value. With u[n] = a^n, the weight of a
+# sample after the two constants are taken out is 1 - u[n]*sum(u)/sum(u^2).
+proc step_fit::fixed_point {runs a} {
+    set count [llength [lindex $runs 0]]
+    set sum 0.0
+    set squares 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set sum [expr {$sum + $a ** $index}]
+        set squares [expr {$squares + $a ** (2 * $index)}]
+    }
+    set top 0.0
+    set bottom 0.0
+    foreach values $runs {
+        if {[llength $values] != $count} { error "runs of unequal length" }
+        for {set index 0} {$index < $count} {incr index} {
+            set weight [expr {1.0 - $a ** $index * $sum / $squares}]
+            set top [expr {$top + $weight * [lindex $values $index]}]
+            set bottom [expr {$bottom + $weight}]
+        }
+    }
+    if {abs($bottom) < 1e-9 * [llength $runs] * $count} { error "a pole of 1 has no fixed point" }
+    return [expr {$top / $bottom}]
+}
+
 # The runs without a field start below and above VREF. Their difference
 # decays with the pole alone, so ln of it is fitted with a line; a
 # difference that is not positive ends the fit, and a fit with too few
@@ -107,7 +142,8 @@ proc step_fit::settled {values a first last} {
 # of the Hall-only step follows from the samples after the ramp with the
 # fitted pole, and the coil adds nothing at DC, so it gives the sensitivity
 # of the combined step too. The polarity is the combined response two
-# periods after the ramp over its settled change.
+# periods after the ramp over its settled change. The fixed point of OUT
+# follows from the runs without a field once the pole is known.
 proc step_fit::figures {settings runs} {
     set before [expr {int([dict get $settings before])}]
     set ramp [expr {int([dict get $settings ramp])}]
@@ -145,6 +181,17 @@ proc step_fit::figures {settings runs} {
     dict set result fc_hz $fc
     dict set result fc_err_pct [expr {100.0 * ($fc / [dict get $settings fc_sized] - 1.0)}]
     dict set result pole_a $a
+
+    # fixed point of OUT from the same two runs; none is printed for a pole
+    # of 1, so its row fails for want of a value
+    if {[catch {fixed_point [list $low $high] $a} fixed]} {
+        dict set result fit_failed $fixed
+    } else {
+        dict set result out_fixed_mv [expr {1e3 * $fixed}]
+    }
+    if {[dict get $settings still]} {
+        return $result
+    }
 
     # step responses: the ramp starts 0.75 periods after sample 'before'
     set post [expr {$before + $ramp + 1}]

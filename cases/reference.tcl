@@ -121,15 +121,18 @@ hall_bias {
 
 # SC low-pass: the MiM array's columns and rows of unit positions (the units
 # beyond the capacitors' counts and one ring around them are dummies), the
-# length in um of the resistor that ties COILN to VREF, the swings in V of the
-# coil and of OUT about VREF, the settling target (time constants in a phase,
-# which is half a period less the greatest gap of clockgen in ns) and one
-# finger of each side of the transmission gates, which yardsizer size counts.
-# The tie is 0.51 um, because the kit's resistor generator draws a body
-# 0.16 um shorter than l, and Magic's rules refuse a body under 0.35 um.
+# length in um and the count of the resistors that tie COILN to VREF, the
+# swings in V of the coil and of OUT about VREF, the settling target (time
+# constants in a phase, which is half a period less the greatest gap of
+# clockgen in ns) and one finger of each side of the transmission gates,
+# which yardsizer size counts (the top-plate switches are PMOS fingers
+# alone). The tie is four resistors of 0.51 um in parallel, about 880 Ohm,
+# because one (3.5 kOhm) cost a 3 pF coil 0.14 dB of coil gain at 1 MHz at
+# tt and two 0.054 dB. The kit's resistor generator draws a body 0.16 um shorter than l, and
+# Magic's rules refuse a body under 0.35 um.
 sc_lowpass {
     array {cols 27 rows 27}
-    tie {l 0.51}
+    tie {l 0.51 count 4}
     swings {coil 0.35 out 0.3}
     targets {phase_taus 8 gap 7.7}
     switches {

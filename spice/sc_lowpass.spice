@@ -17,10 +17,10 @@ XCS T BS sky130_fd_pr__cap_mim_m3_1 w=@UNIT_W@ l=@UNIT_L@ m=@CS_M@
 XCF VG OUT sky130_fd_pr__cap_mim_m3_1 w=@UNIT_W@ l=@UNIT_L@ m=@CF_M@
 XCD VSS VSS sky130_fd_pr__cap_mim_m3_1 w=@UNIT_W@ l=@UNIT_L@ m=@DUMMY_M@
 
-* top plate: VREF in phase 1, VG in phase 2, opened on the advanced phases
-XT1N T P1A VREF VSS sky130_fd_pr__nfet_01v8_lvt w=@SWN_W@ l=@SWN_L@ m=@TOP_M@
+* Top plate: VREF in phase 1, VG in phase 2, opened on the advanced phases.
+* PMOS alone, because a transmission gate here left 3.6 fC a period on VG
+* and put OUT 15 mV to 178 mV above VREF.
 XT1P T P1AB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=@SWP_W@ l=@SWP_L@ m=@TOP_M@
-XT2N T P2A VG VSS sky130_fd_pr__nfet_01v8_lvt w=@SWN_W@ l=@SWN_L@ m=@TOP_M@
 XT2P T P2AB VG VDD sky130_fd_pr__pfet_01v8_lvt w=@SWP_W@ l=@SWP_L@ m=@TOP_M@
 
 * Hall capacitor: HALLP in phase 1, HALLN in phase 2
@@ -35,8 +35,10 @@ XC1P BC P1B COILP VDD sky130_fd_pr__pfet_01v8_lvt w=@SWP_W@ l=@SWP_L@ m=@COIL_M@
 XC2N BC P2 COILN VSS sky130_fd_pr__nfet_01v8_lvt w=@SWN_W@ l=@SWN_L@ m=@COIL_M@
 XC2P BC P2B COILN VDD sky130_fd_pr__pfet_01v8_lvt w=@SWP_W@ l=@SWP_L@ m=@COIL_M@
 
-* The coil floats, so COILN is tied to VREF here. A resistor makes the tie,
-* because two ports on one net do not pass LVS.
+* The coil floats, so COILN is tied to VREF here. Resistors make the tie,
+* because two ports on one net do not pass LVS, and emit writes as many in
+* parallel as the case asks, so that the tie settles the charge that Cc
+* draws from a 3 pF coil within a phase.
 XRT COILN VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=@TIE_L@
 
 * damping capacitor: discharged to VREF in phase 1, on OUT in phase 2

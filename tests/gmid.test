@@ -38,6 +38,14 @@ test gmid-reads-the-table-the-fault-cases-come-from {good.tsv: 2 vds, 1 vsb, 3 r
         [llength [dict get $t rows {0 0.2 0.5}]]
 } -result {{0.2 0.9} 0 2 3}
 
+test gmid-reads-spaces-as-tabs {small.tsv with single spaces and in aligned columns reads the same as with tabs} -body {
+    set tabs [dict remove $::small path]
+    lmap name {small_spaces.tsv small_aligned.tsv} {
+        set table [dict remove [yardsizer::gmid_read [gcase $name]] path]
+        expr {$table eq $tabs ? "$name same" : "$name differs"}
+    }
+} -result {{small_spaces.tsv same} {small_aligned.tsv same}}
+
 test gmid-reader-fails-on-too-few-fields {a row of 11 fields, naming file and line} -body {
     failure { yardsizer::gmid_read [gcase bad_fields.tsv] }
 } -match glob -result {*bad_fields.tsv line 16: 11 fields, expected 12}

@@ -105,6 +105,37 @@ test offset-target {the reference sizing predicts at most 1.2 mV of input offset
     expr {$total <= 1.2e-3}
 } -result 1
 
+# search over the offset choices
+
+# A gain target of 92 dB is missed by every choice with pmirror at l = 2 um
+# (about 91 dB) and met by the first one with pmirror at l = 4 um (about
+# 92.3 dB), whose saturation margin of about 0.048 V passes a target
+# lowered to 0.04 V.
+test search-past-least-area {the least-area choice misses a0_db 92 and the search returns a larger one that meets it} -body {
+    set case [dict remove [yardsizer::read_case reference] hall_bias]
+    dict set case ota targets a0_db 92
+    dict set case ota targets sat_margin 0.04
+    set tables [yardsizer::load_tables $::tables_dir $case]
+    set tail [lindex [dict get $case ota tail_ratio] 0]
+    set candidates [yardsizer::offset_candidates $case $tables $tail]
+
+    # predict the least-area choice on its own
+    lassign [lindex $candidates 0] first_area - first_choice
+    set trial [yardsizer::apply_choice $case $first_choice]
+    set devices [yardsizer::ota_design $trial $tables $tail [lindex [dict get $case ota stage2_ratio] 0] \
+        [lindex [dict get $case ota zero_factor] 0]]
+    set first_gain [dict get [yardsizer::ota_worst $trial [yardsizer::ota_predictions $trial $tables $devices]] a0_db value]
+    puts [format "  least area %.0f um2 (%s): a0_db %.2f" $first_area $first_choice $first_gain]
+
+    # search every candidate
+    set best [yardsizer::ota_search $case $tables]
+    set chosen [lsearch -inline -exact -index 2 $candidates [dict get $best choice]]
+    puts [format "  chosen %.0f um2 (%s): a0_db %.2f" [lindex $chosen 0] [dict get $best choice] \
+        [dict get $best worst a0_db value]]
+    list [expr {$first_gain < 92}] [expr {[lindex $chosen 0] > $first_area}] \
+        [expr {[dict get $best worst a0_db value] >= 92}]
+} -result {1 1 1}
+
 # Monte Carlo of the schematic against the prediction. Each device takes
 # mult equal to its finger count, so that the kit's draw has the sigma of m
 # fingers drawn apart, as the extracted layout has them.

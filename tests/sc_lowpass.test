@@ -16,11 +16,13 @@ proc reference_inputs {} {
     yardsizer::sc_lowpass_inputs [file join $::root cases reference.tcl]
 }
 
-# the same conductance at every level, so each group's unit resistance is 1/g
+# the same conductance at every level, all of it in the pfet, so each
+# group's unit resistance is 1/g whether its unit has the nfet or not
 proc flat_values {inputs g} {
     set values {}
     foreach level [yardsizer::sc_lowpass_level_list [yardsizer::sc_lowpass_levels $inputs]] {
-        dict set values $level $g
+        dict set values $level {swn 0.0 swp 0.0}
+        dict set values $level swp $g
     }
     return $values
 }
@@ -44,17 +46,28 @@ test farads-hand {each group switches its capacitors at the MiM high corner: the
 # unit resistance: the worst level of a group, in both orders
 
 test unit-ohms-worst-last {the largest resistance over a group's levels is taken when the worst level comes last} -body {
-    set values [dict create 0.55 1e-3 0.9 2e-3 1.25 1e-4]
+    set values [dict create 0.55 {swn 6e-4 swp 4e-4} 0.9 {swn 1e-3 swp 1e-3} 1.25 {swn 2e-5 swp 8e-5}]
     yardsizer::sc_lowpass_unit_ohms $values [dict create coil {0.55 0.9 1.25}] coil
 } -result 10000.0
 
 test unit-ohms-worst-first {and when it comes first} -body {
-    set values [dict create 0.55 1e-4 0.9 2e-3 1.25 1e-3]
+    set values [dict create 0.55 {swn 2e-5 swp 8e-5} 0.9 {swn 1e-3 swp 1e-3} 1.25 {swn 6e-4 swp 4e-4}]
     yardsizer::sc_lowpass_unit_ohms $values [dict create coil {0.55 0.9 1.25}] coil
 } -result 10000.0
 
+test unit-ohms-top-pfet {the top-plate unit is the pfet alone: 1 mS of pfet and 9 mS of nfet read 1 kOhm, the coil unit 100 Ohm} -body {
+    set values [dict create 0.9 {swn 9e-3 swp 1e-3}]
+    set levels [dict create top {0.9} coil {0.9}]
+    list [format %.6g [yardsizer::sc_lowpass_unit_ohms $values $levels top]] \
+        [format %.6g [yardsizer::sc_lowpass_unit_ohms $values $levels coil]]
+} -result {1000 100}
+
+test unit-ohms-off {a top-plate pfet that is off at its level fails} -body {
+    failure {yardsizer::sc_lowpass_unit_ohms [dict create 0.9 {swn 1e-3 swp -1e-11}] [dict create top {0.9}] top}
+} -result {the top switch does not conduct at 0.9 V}
+
 test unit-ohms-missing-level {a level without a conductance fails} -body {
-    failure {yardsizer::sc_lowpass_unit_ohms [dict create 0.55 1e-3] [dict create coil {0.55 0.9}] coil}
+    failure {yardsizer::sc_lowpass_unit_ohms [dict create 0.55 {swn 1e-3 swp 1e-3}] [dict create coil {0.55 0.9}] coil}
 } -match glob -result {*0.9*}
 
 # switch units
@@ -125,14 +138,14 @@ test switch-read-garbled {a log with a value that is not a number fails} -body {
         set index 0
         foreach level [yardsizer::sc_lowpass_level_list $levels] {
             incr index
-            lappend lines "g$index = [expr {$index == 3 ? "n/a" : "1e-3"}]"
+            lappend lines "gswn$index = 1e-3" "gswp$index = [expr {$index == 3 ? "n/a" : "1e-3"}]"
         }
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     failure {yardsizer::sc_lowpass_switch_read $path $levels {1.62 1.8}}
-} -match glob -result {*no positive g3 at 1.62 V}
+} -match glob -result {*no gswp3 at 1.62 V}
 
 test switch-read-missing-supply {a log without the nominal supply fails} -body {
     set inputs [reference_inputs]
@@ -142,7 +155,7 @@ test switch-read-missing-supply {a log without the nominal supply fails} -body {
     set index 0
     foreach level [yardsizer::sc_lowpass_level_list $levels] {
         incr index
-        lappend lines "g$index = 1e-3"
+        lappend lines "gswn$index = 1e-3" "gswp$index = 1e-3"
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -150,17 +163,17 @@ test switch-read-missing-supply {a log without the nominal supply fails} -body {
     failure {yardsizer::sc_lowpass_switch_read $path $levels {1.62 1.8}}
 } -match glob -result {*no results at 1.8 V}
 
-test switch-deck-levels {the deck holds one transmission-gate unit at each of the seven distinct levels, the lowest 10 mV under half the plate's common mode} -body {
+test switch-deck-levels {the deck holds one finger of each device at each of the seven distinct levels, the lowest 10 mV under half the plate's common mode} -body {
     set inputs [reference_inputs]
     set deck [yardsizer::sc_lowpass_switch_deck lib.spice ss -40 [dict get $inputs switches] \
         [yardsizer::sc_lowpass_levels $inputs] {1.62 1.8}]
     list [regexp -all -line {^xswn\d+ } $deck] [regexp -all -line {^xswp\d+ } $deck] \
-        [regexp -line {^vs1 s1 0 (\S+)$} $deck -> low] \
+        [regexp -line {^vsswp1 sswp1 0 (\S+)$} $deck -> low] \
         [near $low [expr {38 * 41 * 34.445e-15 * 0.9 * 8e6 * 500.0 - 0.01}] 1e-3]
 } -result {7 7 1 1}
 
-# A second simulation of the time constant: the top-plate gate of four
-# units, on at ss, -40 C and 1.62 V, charges the 69 units of the switched
+# A second simulation of the time constant: the top-plate switch of four
+# pfet units, on at ss, -40 C and 1.62 V, charges the 69 units of the switched
 # capacitors at the MiM high corner after VREF steps by 10 mV; the 1/e time
 # must be within 15% of the unit resistance over four times the capacitance.
 test tau-second-simulation {an ngspice step through the top-plate gate settles with the time constant of the sizing's conductance} -body {
@@ -176,7 +189,6 @@ test tau-second-simulation {an ngspice step through the top-plate gate settles w
     file mkdir $dir
     set deck [join [list "* top-plate gate settling" ".lib \"$lib\" ss" ".temp -40" \
         "vdd on 0 1.62" "vref ref 0 pwl(0 0.89 0.1n 0.89 0.11n 0.9)" \
-        "xn t on ref 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $switches swn finger] l=[dict get $switches swn l] m=4" \
         "xp t 0 ref on sky130_fd_pr__pfet_01v8_lvt w=[dict get $switches swp finger] l=[dict get $switches swp l] m=4" \
         "c1 t 0 $farads" ".control" "set num_threads=1" "tran 5p 20n" \
         "meas tran cross when v(t)=[expr {0.9 - 0.01 * exp(-1.0)}] rise=1" "print cross" ".endc" ".end"] \n]
@@ -205,11 +217,19 @@ test inputs-wrong-device {a pfet on the n side fails} -body {
 } -match glob -result {*sc_lowpass swn must be a nfet}
 
 test inputs-missing-key {a block without its tie fails} -body {
-    failure {yardsizer::sc_lowpass_inputs [edited_case tie {tie {l 0.51}} {}]}
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie {tie {l 0.51 count 4}} {}]}
 } -match glob -result {*sc_lowpass has no 'tie'}
 
+test inputs-tie-no-count {a tie without its count fails} -body {
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie_count {tie {l 0.51 count 4}} {tie {l 0.51}}]}
+} -match glob -result {*sc_lowpass tie has no 'count'}
+
+test inputs-tie-zero {a tie of no resistors fails} -body {
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie_zero {tie {l 0.51 count 4}} {tie {l 0.51 count 0}}]}
+} -match glob -result {*tie count*}
+
 test inputs-short-tie {a tie shorter than 0.5 um fails} -body {
-    failure {yardsizer::sc_lowpass_inputs [edited_case tie_short {tie {l 0.51}} {tie {l 0.4}}]}
+    failure {yardsizer::sc_lowpass_inputs [edited_case tie_short {tie {l 0.51 count 4}} {tie {l 0.4 count 4}}]}
 } -match glob -result {*resistor l length must be at least 0.5 um, not '0.4'}
 
 test inputs-garbled-target {a target that is not a number fails} -body {
@@ -218,20 +238,21 @@ test inputs-garbled-target {a target that is not a number fails} -body {
 
 # emit
 
-test emit-netlist {the emitted netlist holds the counts of the case, the switch units of sizes.json and 135 dummies} -body {
+test emit-netlist {the emitted netlist holds the counts of the case, the switch units of sizes.json, pfets alone on the top plate, 135 dummies and four tie resistors} -body {
     set text [yardsizer::read_text [file join $::root build reference sc_lowpass.spice]]
     set units [yardsizer::sc_lowpass_units reference]
     set found {}
     foreach {device pattern} {XCH {^XCH T BH \S+ w=4 l=4 m=(\d+)$} XCC {^XCC T BC \S+ w=4 l=4 m=(\d+)$}
         XCS {^XCS T BS \S+ w=4 l=4 m=(\d+)$} XCF {^XCF VG OUT \S+ w=4 l=4 m=(\d+)$} XCD {^XCD VSS VSS \S+ w=4 l=4 m=(\d+)$}
-        XT1N {^XT1N T P1A VREF VSS \S+ w=\S+ l=\S+ m=(\d+)$} XH2P {^XH2P BH P2B HALLN VDD \S+ w=\S+ l=\S+ m=(\d+)$}
+        XT1P {^XT1P T P1AB VREF VDD \S+ w=\S+ l=\S+ m=(\d+)$} XH2P {^XH2P BH P2B HALLN VDD \S+ w=\S+ l=\S+ m=(\d+)$}
         XS2N {^XS2N BS P2 OUT VSS \S+ w=\S+ l=\S+ m=(\d+)$}} {
         if {![regexp -line $pattern $text -> count]} { set count none }
         lappend found $device $count
     }
-    list $found [expr {[dict get $found XT1N] == [dict get $units top]}] [expr {[dict get $found XH2P] == [dict get $units hall]}] \
-        [expr {[dict get $found XS2N] == [dict get $units damping]}]
-} -match glob -result {{XCH 52 XCC 16 XCS 1 XCF 637 XCD 135 XT1N * XH2P * XS2N *} 1 1 1}
+    list $found [expr {[dict get $found XT1P] == [dict get $units top]}] [expr {[dict get $found XH2P] == [dict get $units hall]}] \
+        [expr {[dict get $found XS2N] == [dict get $units damping]}] [regexp -all -line {^XT\d?N } $text] \
+        [regexp -all -line {^XRT\d+ COILN VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.51$} $text]
+} -match glob -result {{XCH 52 XCC 16 XCS 1 XCF 637 XCD 135 XT1P * XH2P * XS2N *} 1 1 1 0 4}
 
 test emit-bench-param {the bench parameters give fclk*Ns/(2*pi*Nf) and Nh/Ns*Si*M*k*Cr*VREF*fclk} -body {
     set text [yardsizer::read_text [file join $::root build reference sc_lowpass.param]]

@@ -244,4 +244,80 @@ test pattern-cs-missing {a parameter file without CS fails} -body {
     mim_pattern
 } -returnCodes error -result {the parameter file has no capacitor CS}
 
+# channel of resistors that share a net
+
+# Draw sc_lowpass in a scratch folder from the built parameters with one
+# more resistor, RX from HALLN to VREF, so VREF has at least two resistor
+# ends. Returns the generator's status, its last report and the nets of
+# every resistor of the parameters, each pair sorted.
+proc shared_net_layout {folder} {
+    set built [file join $::root build reference]
+    file mkdir $folder
+    foreach path [concat [glob -directory $built ota*.mag clockgen*.mag] \
+            [file join $built ota.spice] [file join $built clockgen.spice]] {
+        file copy -force $path $folder
+    }
+    set channel [open [file join $built sc_lowpass.params.tcl]]
+    set text [read $channel]
+    close $channel
+    append text "set resistor(RX) {w 0.35 l 0.51 a HALLN b VREF}\nlappend resistor_order RX\n"
+    set params [file join $folder sc_lowpass.params.tcl]
+    set channel [open $params w]
+    puts -nonewline $channel $text
+    close $channel
+
+    # list the nets that every resistor must join
+    set reader [interp create]
+    $reader eval [list source $params]
+    set expected [lsort [lmap name [$reader eval {set resistor_order}] {
+        set entry [$reader eval [list set resistor($name)]]
+        lsort [list [dict get $entry a] [dict get $entry b]]
+    }]]
+    interp delete $reader
+
+    puts "  drawing sc_lowpass with RX in $folder"
+    set ::env(PARAMS) $params
+    set ::env(OUT) $folder
+    set status [catch {exec -ignorestderr magic -dnull -noconsole -rcfile $::rcfile \
+        [file join $::root layout sc_lowpass.tcl] </dev/null 2>@1} output]
+    unset ::env(PARAMS) ::env(OUT)
+    return [list $status [lindex [lsearch -all -inline [split $output \n] "sc_lowpass: *"] end] $expected]
+}
+
+# Extract a saved layout flat and list the nets of each xhigh_po resistor
+proc resistor_nets {folder cell} {
+    set script [file join $folder extract.tcl]
+    set channel [open $script w]
+    puts $channel [join [list "load $cell" "extract all" "ext2spice lvs" "ext2spice hierarchy off" \
+        "ext2spice -o [file join $folder extracted.spice]" "quit -noprompt"] \n]
+    close $channel
+    set old [pwd]
+    cd $folder
+    catch {exec -ignorestderr magic -dnull -noconsole -rcfile $::rcfile $script </dev/null 2>@1}
+    cd $old
+    set channel [open [file join $folder extracted.spice]]
+    set nets {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_0p35 } $line -> a b]} {
+            lappend nets [lsort [list $a $b]]
+        }
+    }
+    close $channel
+    return [lsort $nets]
+}
+
+set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# The resistors are placed first from the left, so the first resistor end
+# on a net lies left of every other drop of that net, and the channel bus
+# must reach it as well as the later ends.
+test channel-shared-net {every resistor end joins the channel bus of its net when two resistors share VREF} -body {
+    set folder [file join $::scratch shared_net]
+    lassign [shared_net_layout $folder] status last expected
+    puts "  generator: $last"
+    set nets [resistor_nets $folder sc_lowpass]
+    puts "  resistor nets: $nets"
+    list $status [expr {$nets eq $expected ? "as drawn" : "expected $expected"}]
+} -result {0 {as drawn}}
+
 cleanupTests

@@ -193,6 +193,20 @@ test loop-wrong-sign {a loop with positive feedback fails} -body {
     yardsizer::loop_crossover [one_pole_model gm1 -1e-4]
 } -returnCodes error -match glob -result {*not positive*}
 
+# The phase passes -180 degrees at about 0.3 MHz, below the crossover, so a
+# margin read from the wrapped phase would come out near +347 degrees.
+test loop-past-180 {a fold pole at 0.5 Mrad/s and a mirror pair at 3 Mrad/s leave -12.7 degrees at 0.67 MHz} -body {
+    lassign [yardsizer::loop_crossover [one_pole_model fold 5e5 mirror 3e6]] frequency phase
+    puts [format "  crossover %.4g Hz, phase margin %.2f degrees" $frequency [expr {180 + $phase}]]
+
+    # closed form: 90 - atan(w/fold) - atan(w/mirror) + atan(w/(2 mirror)) at 0.668 MHz
+    set w [expr {2 * 3.14159265358979 * 0.668e6}]
+    set degrees [expr {180 / 3.14159265358979}]
+    set expected [expr {90 - $degrees * (atan($w / 5e5) + atan($w / 3e6) - atan($w / 6e6))}]
+    list [expr {abs($frequency / 0.668e6 - 1) < 0.01}] [expr {abs(180 + $phase - $expected) < 0.5}] \
+        [format %.1f $expected]
+} -result {1 1 -12.7}
+
 # predictions and worst corners on the built tables
 
 test predict-worst-order {the worst corner does not depend on the order of the predictions} -body {

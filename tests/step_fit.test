@@ -196,6 +196,44 @@ test polarity-hall-only {a response without a coil kick reads about 0 at the ref
 
 # runs that cross and the least number of points
 
+# fixed point of OUT
+test fixed-reference {a fixed point 3 mV below VREF comes back to 1 nV} -body {
+    set figures [fit [synthetic]]
+    puts "  out_fixed_mv [dict get $figures out_fixed_mv]"
+    expr {abs([dict get $figures out_fixed_mv] + 3.0) < 1e-6}
+} -result 1
+
+test fixed-outside {a fixed point of +104 mV, beyond both starts, comes back to 1 nV} -body {
+    set figures [fit [synthetic level 0.104]]
+    expr {abs([dict get $figures out_fixed_mv] - 104.0) < 1e-6}
+} -result 1
+
+test fixed-past-limits {fixed points of +50.1 mV and -50.1 mV read as such, each with its sign} -body {
+    list [format %.4f [dict get [fit [synthetic level 0.0501]] out_fixed_mv]] \
+        [format %.4f [dict get [fit [synthetic level -0.0501]] out_fixed_mv]]
+} -result {50.1000 -50.1000}
+
+test fixed-fast-pole {a pole of 0.9 at 4 MHz gives the fixed point to 1 nV} -body {
+    set figures [fit [synthetic pole 0.9 fclk 4e6 level 0.02]]
+    expr {abs([dict get $figures out_fixed_mv] - 20.0) < 1e-6}
+} -result 1
+
+test fixed-swing {the starts of the runs do not move the fixed point} -body {
+    set figures [fit [synthetic swing 0.3 level 0.01]]
+    expr {abs([dict get $figures out_fixed_mv] - 10.0) < 1e-6}
+} -result 1
+
+test fixed-pole-one {a pole of exactly 1 prints no fixed point} -body {
+    set figures [fit [synthetic pole 1.0]]
+    dict exists $figures out_fixed_mv
+} -result 0
+
+test fixed-direct {two runs of unequal length are refused} -body {
+    catch {step_fit::fixed_point {{0.1 0.2 0.3} {0.1 0.2}} 0.99} message
+    set message
+} -result {runs of unequal length}
+
+
 test cross-first {runs that start crossed print the failed-fit figures} -body {
     set figures [fit [synthetic swing -0.1]]
     list [dict get $figures fc_hz] [dict get $figures fc_err_pct] [dict get $figures polarity] \
@@ -328,7 +366,7 @@ test command-figures {the script prints every figure of a good log and exits wit
     puts $output
     set names [lmap line [split $output \n] {lindex $line 0}]
     list $code $names [regexp -line {^fc_hz = -?[0-9.]+(e[-+]?[0-9]+)?$} $output]
-} -result {0 {fc_hz fc_err_pct pole_a sensitivity_v_per_t sensitivity_err_pct polarity combined_settled_v_per_t} 1}
+} -result {0 {fc_hz fc_err_pct pole_a out_fixed_mv sensitivity_v_per_t sensitivity_err_pct polarity combined_settled_v_per_t} 1}
 
 test command-failed-fit {a log whose runs cross prints the failed-fit figures and exits with 0} -body {
     lassign [run_script [write_log crossed [synthetic swing -0.1]]] code output
@@ -338,7 +376,7 @@ test command-failed-fit {a log whose runs cross prints the failed-fit figures an
 test command-pole-above-one {a log with a pole above 1 prints every figure and exits with 0} -body {
     lassign [run_script [write_log rising [synthetic pole [expr {638.0 / 637.0}]]]] code output
     list $code [llength [split $output \n]] [regexp -line {^fc_err_pct = -199\.9} $output]
-} -result {0 7 1}
+} -result {0 8 1}
 
 test command-bad-log {a log without a sample prints no figure and exits with 1} -body {
     lassign [run_script [write_log bad [edited [synthetic] {step_sample combined 12 *}]]] code output

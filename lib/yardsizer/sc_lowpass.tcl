@@ -3,7 +3,10 @@
 namespace eval yardsizer {
     # switch groups: the capacitor count that each one switches
     variable sc_lowpass_groups {top {hall coil damping} hall hall coil coil damping damping}
-    # largest number of transmission-gate units in one switch
+    # devices of each switch group's unit: the top plate has PMOS alone,
+    # the bottom plates transmission gates
+    variable sc_lowpass_kinds {top {swp} hall {swn swp} coil {swn swp} damping {swn swp}}
+    # largest number of units in one switch
     variable sc_lowpass_most_units 32
 }
 
@@ -36,8 +39,11 @@ proc yardsizer::sc_lowpass_inputs {name} {
     }
 
     # tie resistor, swings and the settling target
-    if {![dict exists $block tie l]} { error "$path: sc_lowpass tie has no 'l'" }
+    foreach key {l count} {
+        if {![dict exists $block tie $key]} { error "$path: sc_lowpass tie has no '$key'" }
+    }
     check_resistors $path sc_lowpass [dict get $block tie] {l}
+    positive_integer $path "sc_lowpass tie count" [dict get $block tie count]
     foreach key {coil out} {
         set value [expr {[dict exists $block swings $key] ? [dict get $block swings $key] : ""}]
         if {![string is double -strict $value] || $value < 0 || $value >= [dict get $case reference]} {
@@ -92,25 +98,28 @@ proc yardsizer::sc_lowpass_levels {inputs} {
         damping [list [expr {$reference - $out}] $reference [expr {$reference + $out}]]]
 }
 
-# the deck of one corner: one transmission-gate unit (a finger of each
-# device) on at each level, with 20 mV across it
+# the deck of one corner: one finger of each device on at each level, each
+# with 20 mV across it from its own sources
 proc yardsizer::sc_lowpass_switch_deck {lib process temp switches levels supplies} {
     set lines [list "* yardsizer sc_lowpass switches: process $process, $temp C" \
         ".lib \"$lib\" $process" ".temp $temp" "" "vdd on 0 [lindex $supplies 0]"]
     set count 0
     foreach level [sc_lowpass_level_list $levels] {
         incr count
-        lappend lines "vs$count s$count 0 [expr {$level - 0.01}]" "vd$count d$count 0 [expr {$level + 0.01}]"
         foreach role {swn swp} {
             set device sky130_fd_pr__[gmid_device_name [dict get $switches $role device]]
             set gate [expr {$role eq "swn" ? "on" : "0"}]
             set bulk [expr {$role eq "swn" ? "0" : "on"}]
-            lappend lines "x$role$count d$count $gate s$count $bulk $device w=[dict get $switches $role finger] l=[dict get $switches $role l]"
+            set node $role$count
+            lappend lines "vs$node s$node 0 [expr {$level - 0.01}]" "vd$node d$node 0 [expr {$level + 0.01}]" \
+                "x$node d$node $gate s$node $bulk $device w=[dict get $switches $role finger] l=[dict get $switches $role l]"
         }
     }
     lappend lines "" ".control" "set num_threads=1" "foreach supply $supplies" "alter vdd dc = \$supply" "op" "echo \"supply \$supply\""
     for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "let g$index = -i(vd$index)/0.02" "print g$index"
+        foreach role {swn swp} {
+            lappend lines "let g$role$index = -i(vd$role$index)/0.02" "print g$role$index"
+        }
     }
     lappend lines "end" ".endc" ".end"
     return [join $lines \n]\n
@@ -121,17 +130,20 @@ proc yardsizer::sc_lowpass_level_list {levels} {
     return [lsort -real -unique [lmap level [concat {*}[dict values $levels]] {format %.6g $level}]]
 }
 
-# read the unit conductances that a switch deck printed: supply -> level -> S
+# read the finger conductances that a switch deck printed:
+# supply -> level -> role -> S; a device that is off reads about 0 either way
 proc yardsizer::sc_lowpass_switch_read {log levels supplies} {
     set result {}
     dict for {supply part} [supply_parts $log $supplies] {
         set index 0
         foreach level [sc_lowpass_level_list $levels] {
             incr index
-            if {![regexp -line "^g$index = (\\S+)" $part -> value] || ![gmid_finite $value] || $value <= 0} {
-                error "$log: no positive g$index at $supply V"
+            foreach role {swn swp} {
+                if {![regexp -line "^g$role$index = (\\S+)" $part -> value] || ![gmid_finite $value]} {
+                    error "$log: no g$role$index at $supply V"
+                }
+                dict set result [format %g $supply] $level $role $value
             }
-            dict set result [format %g $supply] $level $value
         }
     }
     return $result
@@ -177,19 +189,30 @@ proc yardsizer::sc_lowpass_group_farads {inputs} {
     return $farads
 }
 
-# largest resistance in ohms of one unit over the levels of a group
+# largest resistance in ohms of one unit over the levels of a group, with
+# the devices of the group's unit in parallel
 proc yardsizer::sc_lowpass_unit_ohms {values levels group} {
+    variable sc_lowpass_kinds
     set most 0.0
     foreach level [dict get $levels $group] {
-        set most [expr {max($most, 1.0 / [dict get $values [format %.6g $level]])}]
+        set siemens 0.0
+        foreach role [dict get $sc_lowpass_kinds $group] {
+            set siemens [expr {$siemens + [dict get $values [format %.6g $level] $role]}]
+        }
+        if {$siemens <= 0} {
+            error "the $group switch does not conduct at [format %.3g $level] V"
+        }
+        set most [expr {max($most, 1.0 / $siemens)}]
     }
     return $most
 }
 
 # Units of every switch group: the least total that settles the transfer
-# within the target. The time constant is the sum of the open-circuit time
-# constants of the shared top plate, Rtop*(Ch + Cc + Cs), and of each bottom
-# plate, Ri*Ci, with the resistances at the worst level of each group and the
+# within the target, and of equal totals the one with the fewest top-plate
+# units, because the charge that their channels leave on T sets the fixed
+# point of OUT and grows faster than their size. The time constant is the sum of the open-circuit time constants of
+# the shared top plate, Rtop*(Ch + Cc + Cs), and of each bottom plate,
+# Ri*Ci, with the resistances at the worst level of each group and the
 # capacitors at the MiM high corner.
 proc yardsizer::sc_lowpass_switches {inputs values} {
     variable sc_lowpass_most_units
@@ -255,7 +278,7 @@ proc yardsizer::sc_lowpass_size {name {verbose 1}} {
     }
     dict set result ohms $ohms
     if {$verbose} {
-        puts "sc_lowpass switches: transmission-gate units at ss_cold $low V (one [dict get $inputs switches swn finger] um nfet and one [dict get $inputs switches swp finger] um pfet finger each)"
+        puts "sc_lowpass switches: units at ss_cold $low V (a [dict get $inputs switches swp finger] um pfet finger on the top plate, one [dict get $inputs switches swn finger] um nfet and one [dict get $inputs switches swp finger] um pfet finger in a transmission gate)"
         dict for {group count} [dict get $result units] {
             puts [format "  %-8s %3d units, %7.0f ohm at the worst of %s V" $group $count [dict get $ohms $group] \
                 [join [lmap level [dict get $levels $group] {format %.3g $level}] {, }]]
