@@ -47,11 +47,10 @@ set tstop = "$&tstop"
 set first = "$&first"
 set count = "$&c_periods"
 set runs = ( small large )
-foreach run $runs
-  if $run eq large
+foreach case 1 2
+  let half = c_small/2
+  if $case = 2
     let half = c_large/2
-  else
-    let half = c_small/2
   end
   alter ccp = $&half
   alter ccn = $&half
@@ -61,7 +60,7 @@ foreach run $runs
   while index < $count
     let at = floor(($first + index/c_fclk)*1e9 + 0.5)
     let value = (v(out)[at] - c_vref)*1e6
-    echo coil_sample $run $&index $&value
+    echo coil_sample $runs[$case] $&index $&value
     let index = index + 1
   end
 end
