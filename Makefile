@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OUT = build/$(CASE)
 TOOL = lib/yardsizer/*.tcl yardsizer
 
-.PHONY: all gmid size netlist layout fingers extracted merged check-guard check-dummies test signoff clean
+.PHONY: all gmid size netlist layout fingers extracted merged check-guard check-dummies test signoff clean top-switch-study
 
 all: netlist layout fingers check-guard check-dummies merged
 
@@ -86,6 +86,12 @@ test: build/gmid/done $(OUT)/ota.spice $(OUT)/ota.gds build/extracted/ota.spice 
 
 signoff: all
 	signoff run signoff/frontend.toml
+
+# drift of OUT with PMOS top-plate switches and with transmission gates, on
+# the schematic of sc_lowpass alone (outside CI, about a minute)
+top-switch-study: $(OUT)/sc_lowpass.spice $(OUT)/ota.spice $(OUT)/clockgen.spice
+	tclsh benches/top_switch.tcl tt 27 1.8
+	tclsh benches/top_switch.tcl ff 125 1.8
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 # Tolerance study: one bench at one corner with its tolerance changed
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/converge.tcl BENCH TAG \[--corner C\] \[--reltol R\] \[--step S\] \[--at K=V\] \[--samples N\]"
+    puts stderr "usage: tclsh benches/converge.tcl BENCH TAG \[--corner C\] \[--reltol R\] \[--step S\] \[--at K=V\] \[--samples N\] \[--minutes M\]"
     exit 2
 }
 
@@ -54,6 +54,7 @@ set reltol ""
 set step ""
 set at ""
 set samples ""
+set minutes ""
 foreach {key value} [lrange $argv 2 end] {
     switch -- $key {
         --corner { set corner $value }
@@ -61,6 +62,7 @@ foreach {key value} [lrange $argv 2 end] {
         --step { set step $value }
         --at { lappend at $value }
         --samples { set samples $value }
+        --minutes { set minutes $value }
         default { usage }
     }
 }
@@ -84,6 +86,10 @@ foreach path [glob benches/*] {
 # a configuration of its own name, pointing at the copies
 set config [read_text signoff/frontend.toml]
 set config [string map [list {deck = "benches/} "deck = \"$folder/benches/"] $config]
+if {$minutes ne ""} {
+    set config [string map [list "deck = \"$folder/benches/$bench.sp\"" \
+        "deck = \"$folder/benches/$bench.sp\"\nminutes = $minutes"] $config]
+}
 write_text $folder/frontend.toml "name = \"converge-$tag\"\n$config"
 
 # run it

@@ -47,8 +47,8 @@ The plan of the front end went through two design reviews before any block was b
      - A floating coil sampled on both terminals loses its gain into a charge island.
      - ``COILN`` is tied to ``VREF`` inside ``sc_lowpass``.
      - serious
-     - ``COILN`` is tied to ``VREF`` inside ``sc_lowpass`` by ``RT`` (``res_xhigh_po_0p35``, 0.51 um), because two ports on one net do not pass LVS. The ``step`` bench models the coil floating with 0.2 pF to the substrate, and its combined step gives a polarity of 0.970 to 0.983, so the coil's gain is within 3% of the Hall path's. ``flatness`` with 0.2 pF and 3 pF is pending.
-     - partly, 3 pF waits for ``flatness``
+     - ``COILN`` is tied to ``VREF`` inside ``sc_lowpass`` by four resistors in parallel (``res_xhigh_po_0p35``, 0.51 um, 880 Ohm together), because two ports on one net do not pass LVS. The ``step`` bench models the coil floating with 0.2 pF to the substrate, and its combined step gives a polarity near 1, so the coil's gain is within a few percent of the Hall path's. The ``coil_tone`` bench and the rows ``coil_cap`` and ``coil_cap_low`` hold the coil gain with 3 pF within 0.05 dB of 0.2 pF at 1 MHz (see C2). ``flatness`` with both blocks is pending.
+     - partly, ``flatness`` is pending
    * - R7
      - The Hall bias loop as first drawn had positive feedback and latched within about 67 ns.
      - ``X`` on the non-inverting input of the loop amplifier, with a grounded capacitor.
@@ -187,3 +187,43 @@ The findings O1 to O9 came from the design review of the landed OTA, which looke
      - moderate
      - Own rows ``clock_gap``, ``clock_gap_max`` and ``clock_advance`` on the ``phases`` bench, at the nine corners and at 1.62 V and 1.8 V. The extracted ``clockgen`` opens at least 4.62 ns (ff, -40 C, 1.8 V) with an advance of at least 1.38 ns.
      - exists, met
+
+Review of the landed ``hall_bias`` and ``sc_lowpass``
+------------------------------------------------------
+
+The landed blocks were reviewed as circuits, with short simulations at a tighter tolerance than the benches, and the tests were measured by a random draw of 24 small changes to the product code. C1, N1 and C2 are repairs of the circuit and the benches, M1 of the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 8 22 15
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Severity
+     - Test or run
+     - Status
+   * - C1
+     - The PMOS halves of the four-unit transmission gates on ``T`` left 3.6 fC a period on ``VG``, so ``OUT`` sat 15 mV to 178 mV above ``VREF`` without mismatch. No row read the DC level of ``OUT``, and the benches' tolerance hid it.
+     - PMOS alone on the top plate, sized by the settling rule at ss, -40 C and 1.62 V (four units), and of equal unit totals the fewest top-plate units. The ``step`` fit prints the fixed point of ``OUT`` from its two runs without a field.
+     - serious
+     - Own rows ``out_fixed`` (nine corners, 1.8 V) and ``out_fixed_low`` (nine corners, 1.62 V, the runs without a field alone), within 50 mV. ``make top-switch-study`` changes the top-plate switches alone on the schematic: 5.5 mV against 88.4 mV at tt. Tests ``fixed-*`` in ``tests/step_fit.test``.
+     - exists, figures in the SC low-pass guide
+   * - N1
+     - At a relative tolerance of 5e-3 and a 20 ns step, ``fc_err_pct`` read +1.47% against +0.46% and the fixed point of ``OUT`` 0.015 mV against 106 mV at tt.
+     - Every bench states its tolerance, and each was run once at tt against reltol 1e-4 with steps of 1 ns or less. ``step`` and ``coil_tone`` run at 1e-4 with 1 ns steps.
+     - serious
+     - The convergence table of the CI time guide, made with ``benches/converge.tcl``, and ``tests/tolerance.test``, which fails when a deck loses or changes its tolerance lines.
+     - exists
+   * - C2
+     - The 3.5 kOhm tie of ``COILN`` cost a 3 pF coil 0.18 dB (tt) to 0.26 dB (ss, -40 C, 1.62 V) of coil gain at 1 MHz.
+     - Four tie resistors in parallel (880 Ohm).
+     - moderate
+     - Bench ``coil_tone`` (``sc_lowpass`` alone, coil at full scale, 1 MHz, 0.2 pF and 3 pF), own rows ``coil_cap`` (tt, ff at 125 C) and ``coil_cap_low`` (ss at -40 C, 1.62 V), within 0.05 dB; ``tests/coil_fit.test``. The ``flatness`` bench will hold it with both blocks.
+     - exists
+   * - M1
+     - Seven changes to the product survived the tests: the wrapped phase in the loop margin, the offset search's stop test inverted, the usage on standard error, space-separated gm/ID tables, the outline estimate without pfet lines, one resistor end kept per net in the ``sc_lowpass`` channel, and the order of the ``hall_bias`` switch lines.
+     - A test for each, shown to fail under the change and to pass on the product.
+     - moderate
+     - ``loop-past-180`` (``tests/size.test``), ``search-past-least-area`` (``tests/offset.test``), ``help-stdout`` and ``rows-outline-n-p`` (``tests/survivors.test``), ``gmid-reads-spaces-as-tabs`` (``tests/gmid.test``), ``channel-shared-net`` (``tests/sc_lowpass_layout.test``), ``hall_bias-switch-lines`` (``tests/hall_bias_layout.test``).
+     - exists

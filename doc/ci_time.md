@@ -2,6 +2,38 @@
 
 `.ci/run` must end within 60 minutes on a machine with two cores, which is 120 minutes of one core. It prints the time of each step, and `tests/run.tcl` prints the time of each test file. The table below gives the time of every step and every bench of the plan, from a clean clone at commit d61201a run with `taskset -c 0,1` and an empty HOME on this machine (`.ci/run`, 3052 s in all). A core-second is a second of one core. The time of a run is taken from its folder under `build/signoff/`, from its deck to its log, with two runs at a time on the two cores.
 
+## Tolerance of the benches
+
+A figure counts only at a converged tolerance. Every bench states its relative tolerance (`reltol` in an `.options` line, or ngspice's default of 1e-3 written out) and the largest step of each transient, and `tests/tolerance.test` fails when a deck loses or changes one of them. Each bench was run once at tt with its own setting and once at `reltol` = 1e-4 with steps of at most 1 ns, by `tclsh benches/converge.tcl BENCH TAG --reltol 1e-4 --step 1n`, which copies the benches with the tolerance changed into `build/converge/TAG/` and runs `signoff sim` on the extracted netlists. The margin is the distance of the figure from its nearest limit, and the rule is that the two runs differ by at most a tenth of it. The time ratio is that of the tight run over the bench's own, both taken with other runs on the machine.
+
+| Bench | Setting | Figure at tt | Bench | Tight run | Margin | Time ratio |
+|---|---|---|---|---|---|---|
+| `ota_loop` | `reltol` 1e-3, AC | `a0_db`, `ugf_mhz`, `pm_deg` at 1.8 V | 102.45, 41.715, 57.677 | the same | 16.45, 16.7, 2.3 | 1.2 |
+| `ota_gain` | 1e-3, AC | `a0_swing_db` at 1.62 V | 99.267 | 99.271 | 13.3 | 0.9 |
+| `ota_settle` | 1e-4, 0.25 ns | `settle_ns` at 1.8 V | 31.885 | the same (the setting is the tight run) | 18.1 | 1.0 |
+| `ota_offset` | 1e-3, operating point | `out_offset_v` | 0.41692 mV | the same | 0.2996 V | 1.0 |
+| `phases` | 1e-3, 0.1 ns | `gap_min_ns`, `advance_min_ns` at 1.8 V | 5.2474, 1.5582 | 5.2381, 1.5545 | 4.25, 1.26 | 1.2 |
+| `loop_amp` | 1e-3, AC | `a0_db`, `gm_cg_per_s`, `imax_ua` at 1.8 V | 44.996, 16667, 0.44873 | the same | 5.0, 3333, 0.149 | 1.0 |
+| `mirror_dc` | 1e-3, operating point | `dc_ratio_err_pct` at 1.8 V | 0.012421 | the same | 1.49 | 1.2 |
+| `ih_clock` | 5e-3, 20 ns | `dev_pct` at 1.8 V and 1.62 V | 0.557, 0.590 | 0.509, 0.644 | 1.44, 1.41 | 4.2 |
+| | | `ih_err_8m_pct`, `ibias_err_8m_pct`, `ratio_err_4m_pct` at 1.8 V | 5.261, 5.265, 0.0863 | 5.306, 5.309, 0.0863 | 3.76 (beyond its limit), 4.74, 1.41 | |
+| `bias_loop` | 5e-3, 20 ns | `overshoot_8m_pct`, `overshoot_4m_pct` | 0.0741, 0.0186 | 0.0730, 0.0205 | 9.93, 9.98 | 7.9 |
+| `startup` | 5e-3, 20 ns | `t_settle_us`, `t_settle_late_us` | 84.44, 85.76 | STARTUP_TIGHT | 65.6, 64.2 | STARTUP_RATIO |
+| `step` | 1e-4, 1 ns | `fc_err_pct`, `out_fixed_mv`, `sensitivity_v_per_t`, `polarity` | 0.7278, 9.404, 2.0805, 0.9639 | the same (the setting is the tight run); at 2e-5 and 0.5 ns 0.7314, 9.249, 2.0809, 0.9638 | 2.27, 40.6, 0.0143, 0.464 | 2.5 for 2e-5 and 0.5 ns |
+| `kickback` | 5e-4, 0.5 ns | `residue_uv`, `residue_coil_uv` | KICK_BENCH | 0.014124, 3.2863 | 1.89, 3097 | KICK_RATIO |
+| `coil_tone` | 1e-4, 1 ns | `cap_loss_db` | -0.02479 | the same (the setting is the tight run); at 2e-5 and 0.5 ns -0.02480 | 0.0252 | 2.0 for 2e-5 and 0.5 ns |
+
+The `hall_bias` benches keep their 5e-3 and 20 ns, because every figure lies well within a tenth of its margin of the tight run, which costs four to eight times as much. The `step` bench does not. The table below comes from the `step` bench at tt on the design before the top-plate switches were changed (transmission gates of four units), where the fixed point of `OUT` was large, so that each setting shows what it hides.
+
+| `step` setting | `fc_err_pct` | `out_fixed_mv` | `sensitivity_v_per_t` | `polarity` | Time |
+|---|---|---|---|---|---|
+| `reltol` 5e-3, 20 ns (the bench until this change) | 1.471 | 0.015 | 2.0512 | 0.9738 | 40 s |
+| 1e-3, 1 ns | 1.332 | 94.7 | 2.0683 | 0.9687 | 75 s |
+| 1e-4, 20 ns | 0.555 | 106.3 | 2.0782 | 0.9630 | 146 s |
+| 1e-4, 1 ns (the bench now) | 0.456 | 105.9 | 2.0868 | 0.9591 | 156 s |
+
+At 5e-3 the bench could not see the charge that the top-plate switches left each period at all, and read the pole a point high. At 1e-4 with a 20 ns step the sensitivity differed from the 1 ns run by 0.0086 V/T, more than a tenth of its margin of 0.008 V/T to the limit of 2.0948 V/T, so the bench takes 1e-4 with steps of at most 1 ns in all its runs, including the first run that finds the resistance of the SC resistor. `coil_tone` takes the same setting. `kickback` keeps 5e-4 with 0.5 ns steps.
+
 ## Measured
 
 | Step or bench | Runs | Simulated time of a run | Core-seconds |

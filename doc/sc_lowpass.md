@@ -21,20 +21,33 @@ In phase 2 the charge `Ch*(HALLP - HALLN) + Cc*(COILP - COILN) - Cs*(OUT - VREF)
 
 The DC gain is `Ch/Cs` (52) for the Hall voltage `Vh` and the pole is `fc = fclk*ln(1 + Cs/Cf)/(2*pi)`, 1997.2 Hz at 8 MHz, which is 0.08% below the `fclk*Cs/(2*pi*Cf)` of the specification's row (1998.8 Hz). A positive field makes `HALLP` rise against `HALLN` and a rising field makes `COILP` rise against `COILN`, and both make `OUT` rise.
 
-The coil floats, so its common mode comes from `sc_lowpass`: `COILN` is tied to `VREF` inside the cell by the resistor `RT` (`res_xhigh_po_0p35`, 0.51 um, about 3.5 kOhm). A metal tie would join two ports in one net, which Magic and netgen do not match. The charge that `Cc` draws from `COILN` in phase 2 flows through `RT` with a time constant of about 3 ns, and the coil capacitor samples `COILP` against the settled `COILN` at the end of phase 1, so the coil path does not lose the `cos(pi*f/(2*fclk))` of sampling two terminals half a period apart.
+The coil floats, so its common mode comes from `sc_lowpass`: `COILN` is tied to `VREF` inside the cell by four resistors `RT1` to `RT4` in parallel (`res_xhigh_po_0p35`, 0.51 um, about 3.5 kOhm each, 880 Ohm together). A metal tie would join two ports in one net, which Magic and netgen do not match. The tie must be stiff against the charge that `Cc` draws, because both ends of the coil move together when `Cc` switches onto either of them, and `COILP` is sampled half a period before `COILN`. With the coil's capacitance to the substrate the two ends form a time constant with the tie, and what is left of it at the sampling instant follows the coil's EMF. One resistor cost a 3 pF coil 0.14 dB of coil gain at 1 MHz at tt against 0.2 pF, two cost 0.054 dB and four 0.025 dB (runs of `sc_lowpass` alone on its schematic with ideal bias, reltol 1e-4). The rows `coil_cap` and `coil_cap_low` hold the loss within 0.05 dB on the extracted netlist (see Testbenches).
 
 ## Switches
 
-Every switch is a transmission gate of low-threshold devices, `TOP` units on `T`, `HALL` units on the Hall capacitor, and so on, where a unit is one 4 um finger of `nfet_01v8_lvt` (0.15 um) and one of `pfet_01v8_lvt` (0.35 um). `yardsizer size` counts the units. It runs one unit at each level that a switch passes, at ss, -40 C and both supplies, in `build/switches/sc_lowpass/`, and takes the conductance with 20 mV across it. The levels are `VREF` for the top plate, the plate's common mode at 4 MHz and 8 MHz for the Hall switches (0.19 V and 0.39 V), `VREF` and `VREF` +- 0.35 V for the coil and `VREF` +- 0.3 V for the damping capacitor. The settling time constant of the transfer is the sum of the open-circuit time constants, the top-plate resistance times `Ch + Cc + Cs` and each bottom-plate resistance times its capacitor, with every resistance at the worst level of its group and the capacitors at the MiM high corner. The command takes the least total of units whose time constant is at most an eighth of the phase, which is half a period at 8 MHz less the greatest gap of `clockgen` (7.7 ns), at ss, -40 C and 1.62 V.
+The top-plate switches are low-threshold PMOS devices alone, `TOP` units of one 4 um finger of `pfet_01v8_lvt` (0.35 um) on each side of `T`. Every bottom-plate switch is a transmission gate of low-threshold devices, `HALL` units on the Hall capacitor, and so on, where a unit is one 4 um finger of `nfet_01v8_lvt` (0.15 um) and one of `pfet_01v8_lvt`. `yardsizer size` counts the units. It runs one finger of each device at each level that a switch passes, at ss, -40 C and both supplies, in `build/switches/sc_lowpass/`, and takes the conductance with 20 mV across it. A unit's conductance is that of its devices together. The levels are `VREF` for the top plate, the plate's common mode at 4 MHz and 8 MHz for the Hall switches (0.19 V and 0.39 V), `VREF` and `VREF` +- 0.35 V for the coil and `VREF` +- 0.3 V for the damping capacitor. The settling time constant of the transfer is the sum of the open-circuit time constants, the top-plate resistance times `Ch + Cc + Cs` and each bottom-plate resistance times its capacitor, with every resistance at the worst level of its group and the capacitors at the MiM high corner. The command takes the least total of units whose time constant is at most an eighth of the phase, which is half a period at 8 MHz less the greatest gap of `clockgen` (7.7 ns), at ss, -40 C and 1.62 V. Of equal totals it takes the one with the fewest top-plate units.
 
 | Group | Units | Resistance at ss, -40 C, 1.62 V |
 |---|---|---|
-| top | 4 | 1389 Ohm at 0.9 V |
+| top | 4 | 1584 Ohm at 0.9 V |
 | hall | 1 | 268 Ohm at 0.39 V |
-| coil | 2 | 2778 Ohm at 0.9 V |
+| coil | 3 | 1852 Ohm at 0.9 V |
 | damping | 1 | 5556 Ohm at 0.9 V |
 
-The time constant is 6.42 ns, 8.5 of them in the phase of 54.8 ns (1.85 ns at 1.8 V). Test `tau-second-simulation` steps the top-plate gate of four units with the 69 units on `T` in ngspice and reads 3.996 ns against the 3.851 ns of the sizing's conductance.
+The time constant is 6.37 ns, 8.6 of them in the phase of 54.8 ns. At 1.8 V it is 5.97 ns. Note that the top-plate PMOS alone conducts less at 1.8 V than at 1.62 V at ss and -40 C (137.6 uS against 157.8 uS a finger), because its body sits at `VDD`. Test `tau-second-simulation` steps the top-plate switch of four units with the 69 units on `T` in ngspice and reads 4.587 ns against the 4.392 ns of the sizing's conductance.
+
+### Charge on the top plate
+
+The integrator sums, in every period, the charge that the top-plate switches leave on `T` when they open. The switch to `VREF` leaves its share on `T` at the end of phase 1, and that share goes to `Cf` in phase 2. The switch to `VG` takes its whole channel from the virtual ground when it closes and gives back the part that goes to the `VG` side when it opens. What reaches `Cf` in a period is the difference of the two shares left on `T`, and it moves the fixed point of `OUT` by that charge over `Cs` (34 fF, so 1 fC is 29 mV). The two shares are equal only when both switches see the same split, and they do not: `VREF` is a stiff source and `VG` is the OTA's virtual ground behind 22 pF of `Cf`.
+
+With four-unit transmission gates on `T` the difference was 3.6 fC a period, and `OUT` sat 15 mV to 178 mV above `VREF` without any mismatch. The NMOS or PMOS alone leaves far less, and the difference grows faster than the size of the switch. On the schematic of `sc_lowpass` alone with ideal bias (`make top-switch-study`, reltol 1e-4, 1 ns steps), with the top-plate switches the only change:
+
+| Top-plate switch | tt, 27 C, 1.8 V | ff, 125 C, 1.8 V |
+|---|---|---|
+| four PMOS units (the design) | +8.6 uV a period, +5.5 mV | +36.5 uV a period, +23.3 mV |
+| four PMOS and four NMOS units (the earlier transmission gate) | +138.6 uV a period, +88.4 mV | +295.9 uV a period, +188.8 mV |
+
+An NMOS alone cancelled as well (+1.4 mV at tt with four units), but at ss, -40 C and 1.62 V a finger conducts only 22 uS at 0.9 V against 158 uS for the PMOS, so the settling rule would have asked for about 32 units, and 32 NMOS units read -160 mV at tt. Three PMOS units read 2.7 mV at tt and 15.5 mV at ff, 125 C, 1.62 V on the same schematic, but with three the least total of units is 12 (six coil units, two Hall and two damping units), and with a tie of eight resistors that layout came to 71442 um2, which put both blocks 1844 um2 over the area goal. The row `out_fixed` holds the fixed point within 50 mV of `VREF` at every corner and both supplies on the extracted netlists (see Results).
 
 ## Ports
 
@@ -46,7 +59,7 @@ The time constant is 6.42 ns, 8.5 of them in the phase of 54.8 ns (1.85 ns at 1.
 | `IBIAS` | input | OTA bias current from `hall_bias`, about 10 uA at 8 MHz |
 | `HALLP`, `HALLN` | input | Hall plate sense terminals |
 | `COILP` | input | coil terminal |
-| `COILN` | input | coil return, tied to `VREF` inside through `RT` |
+| `COILN` | input | coil return, tied to `VREF` inside through `RT1` to `RT4` |
 | `OUT` | output | filtered sum, referred to `VREF` |
 
 The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP HALLN COILP COILN OUT`. The layout also labels the inner nets `VG` and `T` and the eight clock phases (`P1` to `P2AB`), which the testbenches set or probe.
