@@ -130,12 +130,12 @@ The least phase margin is 62.4 degrees at tt_caplow, 4 MHz and 1.62 V, and the l
 
 ### Sizing the SC low-pass
 
-`sc_lowpass` takes its capacitor counts from `counts` of the case, so the sizing counts only the switch units, each one finger of `swn` and one of `swp` in a transmission gate. The command runs one unit at every level that a switch passes at ss, -40 C and both supplies (`build/switches/sc_lowpass/`) and takes the least total of units whose settling time constant is at most a phase over `phase_taus`. The time constant is the top-plate resistance times `Ch + Cc + Cs` plus each bottom-plate resistance times its capacitor, with the capacitors at the MiM high corner. The SC low-pass guide gives the reference case's result.
+`sc_lowpass` takes its capacitor counts from `counts` of the case, so the sizing counts only the switch units. A unit of the top-plate switches is one finger of `swp` alone, and a unit of every bottom-plate switch is one finger of `swn` and one of `swp` in a transmission gate. The command runs one finger of each device at every level that a switch passes at ss, -40 C and both supplies (`build/switches/sc_lowpass/`) and takes the least total of units whose settling time constant is at most a phase over `phase_taus`, and of equal totals the fewest top-plate units. The time constant is the top-plate resistance times `Ch + Cc + Cs` plus each bottom-plate resistance times its capacitor, with the capacitors at the MiM high corner. The SC low-pass guide gives the reference case's result.
 
 | Key of `sc_lowpass` | Meaning |
 |---|---|
 | `array` | columns and rows of the MiM array; the spare places and one ring around the array are dummies |
-| `tie` | length `l` in um of the `res_xhigh_po_0p35` that ties `COILN` to `VREF` |
+| `tie` | length `l` in um and `count` of the `res_xhigh_po_0p35` resistors in parallel that tie `COILN` to `VREF` |
 | `swings` | swing in V of the coil (`coil`) and of `OUT` (`out`) about `VREF`, which set the levels of their switches |
 | `targets` | `phase_taus`, time constants in a phase, and `gap`, the greatest gap of `clockgen` in ns, which the phase (half a period) loses |
 | `switches` | device, length and finger width of `swn` and `swp` |
@@ -163,6 +163,8 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 | `step` | `fc_hz`, `fc_err_pct` | pole of `sc_lowpass` from the decay of two runs without a field, and its error against `fclk*Cs/(2*pi*Cf)` |
 | | `sensitivity_v_per_t`, `sensitivity_err_pct` | settled change of `OUT` over a Hall-only field step, with its sign, and its error against `Gh*Si*Ih` |
 | | `polarity` | `OUT` two periods after a combined field step over its settled change |
+| | `out_fixed_mv` | fixed point of `OUT` against `VREF` without a field, from the two runs without a field |
+| `coil_tone` | `cap_loss_db` | coil gain of `sc_lowpass` at 1 MHz with 3 pF of coil capacitance against 0.2 pF |
 | `kickback` | `residue_uv` | largest part of the drop across a Hall or coil terminal's source impedance, where its sampling switch opens, that follows the signal |
 | | `offset_uv`, `kick_mv`, `edge_mv` | the part that does not follow the signal, the largest drop at any time, and the drop at the switch's own edge |
 
@@ -172,7 +174,7 @@ Benches are plain ngspice decks under `benches/`. `signoff` supplies the models,
 
 `ota_offset` holds the OTA in the DC configuration of the integrator. Ideal resistors from `OUT` to `INN` and from `INN` to `VREF` set a noise gain of `cin/cs` (69 in the reference case), and `INP` sits at `VREF`. A second operating point moves `INP` by 0.1 mV, and both figures are left out when `OUT` follows it by less than 90% of the gain, because an output at a rail reads as a smaller offset than the true one. The bench runs operating points only, so that it can run over the mismatch samples.
 
-The `hall_bias` benches and the two `sc_lowpass` benches are described in the Hall bias guide and the SC low-pass guide.
+The `hall_bias` benches and the three `sc_lowpass` benches are described in the Hall bias guide and the SC low-pass guide. Every bench states its relative tolerance and largest step, and the CI time guide gives the run at a tighter tolerance that shows each one converged. `tclsh benches/converge.tcl BENCH TAG --reltol 1e-4 --step 1n` repeats such a run at tt on a copy of the benches, and `make top-switch-study` compares the top-plate switches of `sc_lowpass` with the transmission gates they replaced.
 
 `phases` loads every output of `clockgen` with `cload` from `build/CASE/clockgen.param` (100 fF in the reference case) and prints no figure when an edge is missing or the phases overlap.
 
@@ -231,7 +233,7 @@ Every diffusion must lie within 15 um of a tap of the other type (LU.2, LU.3). T
 | `cases/` | sizing inputs, `reference.tcl` first |
 | `spice/` | netlist templates |
 | `layout/` | Magic generators, the layout plan, the guard ring and dummy checks, the pair's finger netlist |
-| `benches/` | ngspice decks, their includes and the `step` bench's fit |
+| `benches/` | ngspice decks, their includes, the fits of `step` and `coil_tone`, and the tolerance and top-plate switch studies |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | a guide for each cell, the CI time of each bench, and the design review table |
 | `tests/` | tool tests, test inputs in `tests/cases/`, fault patches in `tests/faults/` |

@@ -66,11 +66,11 @@ The port order of the subcircuit and the layout is `VDD VSS CLK VREF IBIAS HALLP
 
 ## Testbenches
 
-Both benches hold the Hall plate and the coil of `benches/sources.inc`. The plate is a 2 kOhm resistor that carries the current entering `IHALL`, with the Hall voltage `Si*I*B` split about its middle and half the plate resistance in series with each sense terminal. The coil is a floating source `A*dB/dt` with 10 Ohm in series and 0.2 pF to the substrate, half at each end. Its EMF is written as the pulse that a field ramp gives, because `ddt()` of the field spiked where the time step collapsed at a switching edge. The field `B` is a voltage in tesla. Sizes are DC sources, so that the runs of a deck change them with `alter` and need no `reset`.
+The `step` and `kickback` benches hold the Hall plate and the coil of `benches/sources.inc`. The plate is a 2 kOhm resistor that carries the current entering `IHALL`, with the Hall voltage `Si*I*B` split about its middle and half the plate resistance in series with each sense terminal. The coil is a floating source `A*dB/dt` with 10 Ohm in series and 0.2 pF to the substrate, half at each end. Its EMF is written as the pulse that a field ramp gives, because `ddt()` of the field spiked where the time step collapsed at a switching edge. The field `B` is a voltage in tesla. Sizes are DC sources, so that the runs of a deck change them with `alter` and need no `reset`.
 
 ### `step`
 
-`benches/step.sp` holds both blocks (`benches/front_end.inc`): `hall_bias` drives the plate and sources `IBIAS` into the OTA. Every run starts from its own operating point, in which switches that open 1 ns into the run hold the SC resistor of `hall_bias` as a resistor, `OUT` at a set level and `VG` at `VREF`. A first run of 1 us finds the mean resistance of the SC resistor as built, as `ih_clock` does (see the Hall bias guide), so that the Hall current starts at its settled value, within 0.2% of what `ih_clock` reads. The deck runs at a relative tolerance of 5e-3 with Gear integration, because the trapezoidal rule rang at `OUT` by 1 mV from one time point to the next.
+`benches/step.sp` holds both blocks (`benches/front_end.inc`): `hall_bias` drives the plate and sources `IBIAS` into the OTA. Every run starts from its own operating point, in which switches that open 1 ns into the run hold the SC resistor of `hall_bias` as a resistor, `OUT` at a set level and `VG` at `VREF`. A first run of 1 us finds the mean resistance of the SC resistor as built, as `ih_clock` does (see the Hall bias guide), so that the Hall current starts at its settled value, within 0.2% of what `ih_clock` reads. The deck runs at a relative tolerance of 1e-4 with steps of at most 1 ns and Gear integration, because the trapezoidal rule rang at `OUT` by 1 mV from one time point to the next. The CI time guide gives the study behind the tolerance.
 
 `OUT` is sampled once per period, 0.5 ns before `CLK` falls, at the end of phase 1, where the OTA has held it for 50 ns. The deck makes four runs of 14 periods: two without a field that start 0.1 V below and above `VREF`, a Hall-only step of 0.1 T and a combined step of 10 mT, both from below. The field ramps over four whole periods from the middle of phase 2, so the coil capacitor samples its EMF (0.2 V) in exactly four phases. `benches/step_fit.tcl` reads the samples from the log and prints the figures.
 
@@ -80,20 +80,27 @@ Both benches hold the Hall plate and the coil of `benches/sources.inc`. The plat
 | `sensitivity_v_per_t`, `sensitivity_err_pct` | The Hall-only run less the low run without a field is the Hall step response `r[n]`. Its settled level follows from the samples after the ramp with the fitted pole, as the least-squares solution of `r[n] = R + (r[m] - R)*a^(n-m)`, and the sensitivity is `R` over the field step, with its sign. The coil adds nothing at DC, so it is also the sensitivity of the combined step. The error is taken against `Gh*Si*Ih` with `Ih = M*k*Cr*VREF*fclk` (1.995 V/T). |
 | `polarity` | The combined run less the low run without a field, two periods after the ramp, over the sensitivity times 10 mT: about +1 when the coil has the sign of the Hall path, about -1 when it is reversed. |
 | `combined_settled_v_per_t` | The settled level of the combined response, found like that of the Hall step. It is printed as a check and is less precise, because the combined response hardly moves after the ramp. |
+| `out_fixed_mv` | The fixed point of `OUT` against `VREF`. Both runs without a field follow `y[n] = L + c*a^n` with the fitted pole and a constant of their own, and `L` is their common least-squares level. It is not printed when the pole is exactly 1. |
+
+With the parameter `still` set to 1 the deck makes the two runs without a field alone and prints the pole and the fixed point. The row `out_fixed_low` uses it at 1.62 V, where no other row of the bench runs.
 
 A Hall-only step cannot give the pole by itself in a record this short: after 14 periods it has moved 2% of the way to its settled level, and its time constant shows only in a curvature of a few uV. The runs without a field give the pole from 14 samples of a difference of 0.2 V, and the pole then fixes the settled levels. The Hall-only step is ten times the combined one, because the settled level follows from its rate over the pole, and a small rate would carry the few uV of noise of the samples 640 times over. The combined step is limited to 10 mT by the coil's EMF.
 
 When the runs without a field meet or cross, or a field step is 0, the fit prints `fc_hz = 0`, `fc_err_pct = -100`, `polarity = 0` and `sensitivity_v_per_t = 0` after a line that gives the reason, so a broken circuit fails the rows rather than voiding the run. A pole above 1, which the fault `phase_swap` makes, gives a negative `fc_hz` and an `fc_err_pct` near -200.
 
-The fit was shown against a circuit with a known time constant: `tests/step_bench.test` runs the deck on stand-ins of ideal elements (ideal switches, a VCVS for the OTA, the exact counts), whose pole is `Cf/(Cf + Cs)`. It reads `fc_hz` within 0.003% of `fclk*ln(1 + Cs/Cf)/(2*pi)` (1997.29 Hz against 1997.24 Hz) and the sensitivity within 0.01% of `Nh/Ns*Si*Ih`, and the stand-ins of the four netlist faults give what the table of faults below expects. `tests/step_fit.test` holds the fit against exact first-order data.
+The fit was shown against a circuit with a known time constant: `tests/step_bench.test` runs the deck on stand-ins of ideal elements (ideal switches, a VCVS for the OTA, the exact counts), whose pole is `Cf/(Cf + Cs)`. It reads `fc_hz` within 0.003% of `fclk*ln(1 + Cs/Cf)/(2*pi)` (1997.29 Hz against 1997.24 Hz) and the sensitivity within 0.01% of `Nh/Ns*Si*Ih`, and the stand-ins of the four netlist faults give what the table of faults below expects. `tests/step_fit.test` holds the fit against exact first-order data, the fixed point among it from both sides of `VREF` and from beyond both starts.
 
-The relative tolerance of 5e-3 is not converged at the level of these figures. At tt on the joined extracted netlists, a run at 5e-4 read `fc_err_pct` 0.45 points lower (0.90% against 1.35%) and the sensitivity 0.65% higher, and took three times longer (two runs of the generated deck outside the sign-off, with the first run of 1 us). On the schematic at tt, 5e-4 and 5e-5 read `fc_hz` 0.8% and 1.0% below 5e-3 (runs outside the sign-off of an earlier form of the deck, with three runs and a first run of 4 us). The rows keep margins larger than that.
+Until the tolerance study the deck ran at 5e-3 with 20 ns steps, which read the pole a point high and the fixed point of `OUT` as 0.015 mV where 1e-4 read 106 mV on the design of that time.
 
 ### `kickback`
 
 `benches/kickback.sp` holds `sc_lowpass` alone, with the plate current and the OTA's bias from sources at their sized values (383.7 uA and 10.1 uA). The clock ripple of the Hall current from `hall_bias` moves the plate's common mode by about 70 uV, and the sense terminals lag it through their own RC, which is no disturbance by the input switches. The coil's field ramps over the whole record at the rate whose EMF is the full scale (0.31 V), while the Hall plate sees a constant field at full scale (5 mT).
 
 The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4. On the extracted netlists at tt, a run at 5e-5 (outside the sign-off) read `residue_uv` 0.0036 uV against 0.0037 uV, `residue_coil_uv` 0.851 uV against 0.853 uV and `offset_uv` 0.170 uV against 0.169 uV. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
+
+### `coil_tone`
+
+`benches/coil_tone.sp` holds `sc_lowpass` alone with `IBIAS` from a source at its sized value and the Hall terminals at the plate's common mode. The coil is the floating source of the other benches with a 1 MHz EMF at full scale (0.31 V) and 10 Ohm in series. The deck makes two runs of 28 periods from `OUT` at `VREF`, with 0.2 pF and with 3 pF to the substrate, half at each end, and samples `OUT` once per period from the fifth period on. `benches/coil_fit.tcl` fits a sine and a cosine of the tone with a slow drift (a parabola in time) to each run by least squares, and prints the two amplitudes, their residues, the loss of the 3 pF run against the 0.2 pF run (`cap_loss_db`) and the 0.2 pF amplitude over the hand value `Nc*EMF/|(Nf + Ns)*exp(j*w) - Nf|` of the sampled integrator at `w = 2*pi*f/fclk` (10.17 mV, `hand_ratio`). On the extracted netlist at tt the ratio is 0.997. `tests/coil_fit.test` holds the fit against synthetic samples with a drift. The rows `coil_cap` (tt and ff at 125 C) and `coil_cap_low` (ss at -40 C and 1.62 V) hold `cap_loss_db` within 0.05 dB.
 
 ## Results
 
