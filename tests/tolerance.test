@@ -19,6 +19,7 @@ set ::tolerances {
     mirror_dc  {reltol 1e-3 step {}}
     step       {reltol 1e-4 step 1n}
     kickback   {reltol 5e-4 step 0.5n}
+    coil_tone  {reltol 1e-4 step 1n}
 }
 
 proc read_file {path} {
