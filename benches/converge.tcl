@@ -34,18 +34,8 @@ proc rewrite {text folder reltol step} {
     return [join $lines \n]
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] sample_log.tcl]
+namespace import sample_log::read_text sample_log::write_text
 
 if {[llength $argv] < 2} { usage }
 lassign $argv bench tag

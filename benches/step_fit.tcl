@@ -5,39 +5,12 @@ namespace eval step_fit {
     variable runs {still_low still_high hall combined}
 }
 
-# a number that is neither NaN nor infinite
-proc step_fit::finite {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs(double($value))}} size] && $size < Inf}
-}
+source [file join [file dirname [file normalize [info script]]] sample_log.tcl]
 
 # read the samples and the bench settings that benches/step.sp printed
 proc step_fit::read_log {text} {
     variable runs
-    set samples {}
-    set settings {}
-    set seen 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[catch {lindex $line 0} first]} { continue }
-        if {$first eq "step_sample"} {
-            if {[llength $line] != 4} { error "garbled sample line '$line'" }
-            lassign $line - run index value
-            if {$run ni $runs} { error "sample of an unknown run in '$line'" }
-            if {![string is integer -strict $index] || $index < 0 || ![finite $value]} {
-                error "garbled sample line '$line'"
-            }
-            if {[dict exists $samples $run $index]} { error "sample $index of run $run appears twice" }
-            dict set samples $run $index [expr {double($value) * 1e-6}]
-        } elseif {$first eq "step_settings"} {
-            if {[incr seen] > 1} { error "a second settings line '$line'" }
-            set fields [lrange $line 1 end]
-            if {[llength $fields] % 2} { error "garbled settings line '$line'" }
-            foreach {key value} $fields {
-                if {![finite $value]} { error "garbled settings line '$line'" }
-                dict set settings $key [expr {double($value)}]
-            }
-        }
-    }
+    lassign [sample_log::read $text step $runs] samples settings
     foreach key {before ramp after fclk hall_field combined_field fc_sized sens_sized} {
         if {![dict exists $settings $key]} { error "no '$key' in the settings line" }
     }

@@ -14,18 +14,8 @@ set build [file join $root build reference]
 set folder [file join $root build study top_switch ${process}_${temp}_$supply]
 file mkdir $folder
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] sample_log.tcl]
+namespace import sample_log::read_text sample_log::write_text
 
 # the emitted netlist and its variant
 set netlist [read_text [file join $build sc_lowpass.spice]]

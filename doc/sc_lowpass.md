@@ -104,32 +104,45 @@ The figure is the voltage across each terminal's source impedance (the open-circ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit d61201a (two cores, `signoff run` on the joined extracted netlists of both blocks). The rows hold the nine corners of the specification at 1.8 V, and `kickback` and `kickback_coil` hold tt, ss at -40 C and ff at 125 C.
+The figures below come from `signoff run` on eight cores at commit 3c9651b (the joined extracted netlists of both blocks, `step` and `coil_tone` at `reltol` 1e-4 with steps of at most 1 ns). The rows hold the nine corners of the specification at 1.8 V, `out_fixed_low` holds them at 1.62 V, `kickback` and `kickback_coil` hold tt, ss at -40 C and ff at 125 C, and `coil_cap` and `coil_cap_low` hold tt, ff at 125 C and ss at -40 C with 1.62 V.
 
 | Figure | Row and limit | Least | Greatest |
 |---|---|---|---|
-| `step.fc_err_pct` | `fc`, within 3% | +1.12% (ff, -40 C) | +2.26% (tt, 125 C) |
-| `step.fc_hz` | | 2021 Hz | 2044 Hz |
-| `step.sensitivity_v_per_t` | `sensitivity`, 1.8953 V/T to 2.0948 V/T | 2.015 V/T (ss, 125 C) | 2.061 V/T (ff, -40 C) |
-| `step.polarity` | `polarity`, 0.5 to 1.5 | 0.971 (ff, -40 C) | 0.989 (ss, 125 C) |
-| `kickback.residue_uv` | `kickback`, at most 1.9 uV | 0.0037 uV (tt) | 0.015 uV (ff, 125 C) |
-| `kickback.residue_coil_uv` | `kickback_coil`, at most 3100 uV | 0.85 uV (tt) | 5.27 uV (ff, 125 C) |
-| `kickback.offset_uv` | | 0.17 uV (tt) | 0.90 uV (ff, 125 C) |
-| Hall current in the `step` runs | | 400.0 uA (ss, 125 C) | 405.3 uA (ff, 125 C) |
-| `sc_lowpass.area_um2` | | 63220 um2 | |
-| `area_both_um2` | goal, at most 120000 um2 | 113622 um2 | |
+| `step.fc_err_pct` | `fc`, within 3% | +0.64% (ss, -40 C) | +0.79% (ss, 125 C) |
+| `step.fc_hz` | | 2011.6 Hz | 2014.7 Hz |
+| `step.sensitivity_v_per_t` | `sensitivity`, 1.8953 V/T to 2.0948 V/T | 2.0785 V/T (ss, 27 C) | 2.0837 V/T (ff, 125 C) |
+| `step.polarity` | `polarity`, 0.5 to 1.5 | 0.9627 (ff, 125 C) | 0.9647 (ss, 27 C) |
+| `step.out_fixed_mv` at 1.8 V | `out_fixed`, within 50 mV | +4.5 mV (ss, -40 C) | +24.5 mV (ff, 125 C) |
+| `step.out_fixed_mv` at 1.62 V | `out_fixed_low`, within 50 mV | +6.7 mV (ss, -40 C) | +30.1 mV (ff, 125 C) |
+| `coil_tone.cap_loss_db` | `coil_cap` and `coil_cap_low`, within 0.05 dB | -0.0260 dB (ss, -40 C, 1.62 V) | -0.0232 dB (ff, 125 C) |
+| `coil_tone.hand_ratio` | | 0.9972 | 0.9974 |
+| `kickback.residue_uv` | `kickback`, at most 1.9 uV | 0.0098 uV (ff, 125 C) | 0.022 uV (ss, -40 C) |
+| `kickback.residue_coil_uv` | `kickback_coil`, at most 3100 uV | 0.62 uV (ff, 125 C) | 7.9 uV (ss, -40 C) |
+| `kickback.offset_uv` | | 0.34 uV (ff, 125 C) | 1.04 uV (ss, -40 C) |
+| Hall current in the `step` runs | | 401.2 uA | 404.3 uA |
+| `sc_lowpass.area_um2` | | 66577 um2 | |
+| `area_both_um2` | goal, at most 120000 um2 | 116979 um2 | |
 
-The pole reads 1.1% to 2.3% above the sized 1998.8 Hz. About 1% comes from the extraction, which adds 3.4% to `Cs` against 2.3% to `Cf` (see Layout), and the 5e-3 tolerance reads the pole about 0.45 points high (see above). The sensitivity reads 1.0% to 3.3% above the sized 1.995 V/T because the Hall current does: the extracted `Cr` of `hall_bias` is 5.7% large (its rows `ih_err_*` are on the pending list for that reason), while the Hall gain `Ch/Cs` reads about 2% low. On the schematic at tt, before the extraction, `fc_err_pct` read +0.13% and the sensitivity -0.8%. The polarity a little under 1 says that the coil path is about 2.5% weaker than the Hall path, which the excess of the Hall current explains.
+The fixed point of `OUT` at each corner, in mV above `VREF`:
+
+| Supply | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ss, 125 C | ff | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.8 V | 9.4 | 5.1 | 18.0 | 6.7 | 4.5 | 13.4 | 14.0 | 8.4 | 24.5 |
+| 1.62 V | 13.3 | 8.3 | 22.9 | 9.1 | 6.7 | 17.2 | 18.8 | 12.6 | 30.1 |
+
+BEFORE_TABLE
+
+The pole reads 0.6% to 0.8% above the sized 1998.8 Hz, most of it from the extraction, which adds 3.4% to `Cs` against 2.3% to `Cf` (see Layout). The sensitivity reads 4.2% to 4.5% above the sized 1.995 V/T because the Hall current does: the extracted `Cr` of `hall_bias` is 5.7% large (its rows `ih_err_*` are on the pending list for that reason), while the Hall gain `Ch/Cs` reads about 1% low. The margin of the sensitivity row is 0.011 V/T, and it will grow when `Cr` is drawn with the units of the array. The polarity a little under 1 says that the coil path is about 3.6% weaker than the Hall path, which the excess of the Hall current explains. At 5e-3 and 20 ns steps the same design had read the pole about 0.7 points higher and the sensitivity about 1.5% lower (the tolerance study in the CI time guide).
 
 | Fault | What the patch does | Caught by | Figure under the fault |
 |---|---|---|---|
-| `cs_doubled` | `yardsizer emit` gives `CS` two units in the netlist and the layout, one spare dummy less, and keeps the bench's sized pole | `spec:fc` | `fc_err_pct` +99.5% to +101.5% |
-| `phase_swap` | `P1` and `P2` (and their complements) exchanged on every bottom-plate switch; `Cs` then feeds `OUT` back with the wrong sign | `spec:fc` | `fc_err_pct` -199.5% to -3976% |
-| `coil_swap` | the two coil sampling connections exchanged | `spec:polarity` | polarity -0.83 to -0.97 |
-| `hall_coil_inverted` | P and N exchanged on the Hall and the coil switches | `spec:sensitivity` | -2.014 V/T to -2.062 V/T |
+| `cs_doubled` | `yardsizer emit` gives `CS` two units in the netlist and the layout, one spare dummy less, and keeps the bench's sized pole | `spec:fc_tt` | `fc_err_pct` +100.2% |
+| `phase_swap` | `P1` and `P2` (and their complements) exchanged on every bottom-plate switch; `Cs` then feeds `OUT` back with the wrong sign | `spec:fc_tt` | `fc_err_pct` -200.7% |
+| `coil_swap` | the two coil sampling connections exchanged | `spec:polarity_tt` | polarity -0.948 |
+| `hall_coil_inverted` | P and N exchanged on the Hall and the coil switches | `spec:sensitivity_tt` | -2.081 V/T |
 | `mim_via_open` | the top contact of the `CS` unit left out of the array generator | `lvs` | one net more in the layout than in the schematic |
 
-Every patch begins with lines that say it is a deliberate test bug. The four netlist faults patch `spice/sc_lowpass.spice` or `lib/yardsizer/emit.tcl`, and the layout follows the netlist, so LVS passes and the row named catches the fault.
+Every patch begins with lines that say it is a deliberate test bug. The four netlist faults patch `spice/sc_lowpass.spice` or `lib/yardsizer/emit.tcl`, and the layout follows the netlist, so LVS passes and the row named catches the fault. Each of them is judged at tt alone, by an own row that holds the figure of a nine-corner row at one corner (`fc_tt`, `polarity_tt`, `sensitivity_tt`), because one corner at which a fault fails is enough and every `step` run costs about three minutes of one core. Before this change they ran the nine corners, and every corner failed (+99.5% to +101.5%, -199.5% to -3976%, -0.83 to -0.97 and -2.014 V/T to -2.062 V/T at commit d61201a).
 
 ## Layout
 
