@@ -121,17 +121,7 @@ proc coil_fit::figures {settings runs} {
 }
 
 proc coil_fit::main {argv} {
-    if {[llength $argv] > 1} { error "usage: coil_fit.tcl [LOG]" }
-    if {[llength $argv]} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        error "no log: give its path or set SIGNOFF_DIR"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [sample_log::log_text $argv coil_fit.tcl]
     lassign [read_log $text] settings runs
     dict for {name value} [figures $settings $runs] {
         puts [format "%s = %.8g" $name $value]

@@ -41,6 +41,20 @@ proc sample_log::read {text prefix runs} {
     return [list $samples $settings]
 }
 
+# the text of the log that a post script is given, or that signoff left in
+# SIGNOFF_DIR
+proc sample_log::log_text {argv script} {
+    if {[llength $argv] > 1} { error "usage: $script \[LOG\]" }
+    if {[llength $argv]} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    } else {
+        error "no log: give its path or set SIGNOFF_DIR"
+    }
+    return [read_text $path]
+}
+
 # the text of a file, and a file written whole
 proc sample_log::read_text {path} {
     set channel [open $path]

@@ -196,17 +196,7 @@ proc step_fit::figures {settings runs} {
 }
 
 proc step_fit::main {argv} {
-    if {[llength $argv] > 1} { error "usage: step_fit.tcl [LOG]" }
-    if {[llength $argv]} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        error "no log: give its path or set SIGNOFF_DIR"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [sample_log::log_text $argv step_fit.tcl]
     lassign [read_log $text] settings runs
     set result [figures $settings $runs]
     if {[dict exists $result fit_failed]} {
