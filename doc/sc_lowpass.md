@@ -25,7 +25,7 @@ The coil floats, so its common mode comes from `sc_lowpass`: `COILN` is tied to 
 
 ## Switches
 
-The top-plate switches are low-threshold PMOS devices alone, `TOP` units of one 4 um finger of `pfet_01v8_lvt` (0.35 um) on each side of `T`. Every bottom-plate switch is a transmission gate of low-threshold devices, `HALL` units on the Hall capacitor, and so on, where a unit is one 4 um finger of `nfet_01v8_lvt` (0.15 um) and one of `pfet_01v8_lvt`. `yardsizer size` counts the units. It runs one finger of each device at each level that a switch passes, at ss, -40 C and both supplies, in `build/switches/sc_lowpass/`, and takes the conductance with 20 mV across it. A unit's conductance is that of its devices together. The levels are `VREF` for the top plate, the plate's common mode at 4 MHz and 8 MHz for the Hall switches (0.19 V and 0.39 V), `VREF` and `VREF` +- 0.35 V for the coil and `VREF` +- 0.3 V for the damping capacitor. The settling time constant of the transfer is the sum of the open-circuit time constants, the top-plate resistance times `Ch + Cc + Cs` and each bottom-plate resistance times its capacitor, with every resistance at the worst level of its group and the capacitors at the MiM high corner. The command takes the least total of units whose time constant is at most an eighth of the phase, which is half a period at 8 MHz less the greatest gap of `clockgen` (7.7 ns), at ss, -40 C and 1.62 V. Of equal totals it takes the one with the fewest top-plate units.
+The top-plate switches are low-threshold PMOS devices alone, `TOP` units of one 4 um finger of `pfet_01v8_lvt` (0.35 um) on each side of `T`. Every bottom-plate switch is a transmission gate of low-threshold devices, `HALL` units on the Hall capacitor, and so on, where a unit is one 4 um finger of `nfet_01v8_lvt` (0.15 um) and one of `pfet_01v8_lvt`. `yardsizer size` counts the units. It runs one finger of each device at each level that a switch passes, at ss, -40 C and both supplies, in `build/switches/sc_lowpass/`, and takes the conductance with 20 mV across it. A unit's conductance is that of its devices together. The top-plate PMOS opens when `P1AB` or `P2AB` rises, which `clockgen` makes one driver before `P1A` or `P2A` falls, so the advance that the rows `clock_advance` hold (the fall of `P1A` before that of `P1`) is the least that the top plate has. The levels are `VREF` for the top plate, the plate's common mode at 4 MHz and 8 MHz for the Hall switches (0.19 V and 0.39 V), `VREF` and `VREF` +- 0.35 V for the coil and `VREF` +- 0.3 V for the damping capacitor. The settling time constant of the transfer is the sum of the open-circuit time constants, the top-plate resistance times `Ch + Cc + Cs` and each bottom-plate resistance times its capacitor, with every resistance at the worst level of its group and the capacitors at the MiM high corner. The command takes the least total of units whose time constant is at most an eighth of the phase, which is half a period at 8 MHz less the greatest gap of `clockgen` (7.7 ns), at ss, -40 C and 1.62 V. Of equal totals it takes the one with the fewest top-plate units.
 
 | Group | Units | Resistance at ss, -40 C, 1.62 V |
 |---|---|---|
@@ -130,7 +130,12 @@ The fixed point of `OUT` at each corner, in mV above `VREF`:
 | 1.8 V | 9.4 | 5.1 | 18.0 | 6.7 | 4.5 | 13.4 | 14.0 | 8.4 | 24.5 |
 | 1.62 V | 13.3 | 8.3 | 22.9 | 9.1 | 6.7 | 17.2 | 18.8 | 12.6 | 30.1 |
 
-BEFORE_TABLE
+The same two runs on the design before this change (four-unit transmission gates on `T`, one tie resistor; commit 873df63 with the `step` deck and fit of this change, `signoff sim ... step --at still=1 --at vdd=1.62,1.8`) read, in mV above `VREF`:
+
+| Supply | tt | tt, -40 C | tt, 125 C | ss | ss, -40 C | ss, 125 C | ff | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.8 V | 105.9 | 77.3 | 146.9 | 75.4 | 49.4 | 115.8 | 135.3 | 106.6 | 176.9 |
+| 1.62 V | 67.0 | 37.7 | 104.9 | 35.9 | 17.9 | 71.2 | 106.6 | 75.3 | 143.6 |
 
 The pole reads 0.6% to 0.8% above the sized 1998.8 Hz, most of it from the extraction, which adds 3.4% to `Cs` against 2.3% to `Cf` (see Layout). The sensitivity reads 4.2% to 4.5% above the sized 1.995 V/T because the Hall current does: the extracted `Cr` of `hall_bias` is 5.7% large (its rows `ih_err_*` are on the pending list for that reason), while the Hall gain `Ch/Cs` reads about 1% low. The margin of the sensitivity row is 0.011 V/T, and it will grow when `Cr` is drawn with the units of the array. The polarity a little under 1 says that the coil path is about 3.6% weaker than the Hall path, which the excess of the Hall current explains. At 5e-3 and 20 ns steps the same design had read the pole about 0.7 points higher and the sensitivity about 1.5% lower (the tolerance study in the CI time guide).
 
