@@ -191,7 +191,7 @@ The findings O1 to O9 came from the design review of the landed OTA, which looke
 Review of the landed ``hall_bias`` and ``sc_lowpass``
 ------------------------------------------------------
 
-The landed blocks were reviewed as circuits, with short simulations at a tighter tolerance than the benches, and the tests were measured by a random draw of 24 small changes to the product code. C1, N1 and C2 are repairs of the circuit and the benches, M1 of the tests.
+The findings C1, N1 and C2 came from a circuit review of the landed blocks, which ran short simulations at a tighter tolerance than the benches, and M1 from a random draw of 24 small changes to the product code, run against the tests. C1, N1 and C2 are repairs of the circuit and the benches, M1 of the tests.
 
 .. list-table::
    :header-rows: 1
