@@ -42,7 +42,7 @@ where `gm_a` is the transconductance of `loop_amp` and `gm_p` that of `MR`. Beca
 
 ## Testbenches
 
-Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 kOhm resistor to `VSS` and holds `IBIAS` at 0.8 V, the gate voltage of the OTA's bias diode. `build/CASE/hall_bias.param` gives `Cr`, the mirror ratio, the two clocks, `k` of each clock from the sizing and the plate. The benches run with a relative tolerance of 5e-3, which ran 2.5 times faster than the default and moved the mean Hall current by 0.02% at tt and 8 MHz in a run of 3 us (not kept as a test), and by 0.03% to 0.07% in `extracted-ih-without-coupling`.
+Every testbench holds the real `hall_bias`, loads `IHALL` with the plate as a 2 kOhm resistor to `VSS` and holds `IBIAS` at 0.8 V, the gate voltage of the OTA's bias diode. `build/CASE/hall_bias.param` gives `Cr`, the mirror ratio, the two clocks, `k` of each clock from the sizing and the plate. The benches run with a relative tolerance of 5e-3 and steps of at most 20 ns. At tt, runs of `ih_clock`, `bias_loop` and `startup` at 1e-4 with steps of at most 1 ns read every figure within a tenth of its margin of the bench's own, at four to eight times the cost (the tolerance table of the CI time guide), and the mean Hall current moved by 0.03% to 0.07% in `extracted-ih-without-coupling`.
 
 `ih_clock` and `bias_loop` run one `hall_bias` at 8 MHz and one at 4 MHz, each from its own supply, and share `benches/hall_bias_pair.inc`. Their operating point takes the SC resistor as a resistor between `X` and `VSS`, which a switch takes out 1 ns into a transient. A first run of 2 us starts from the nominal `1/(k*Cr*fclk)` and measures the mean resistance of each SC resistor as built over its last microsecond: the mean of `X` over the current that the SC resistor takes, which is the mirror's reference current less the current that charges `CX` while `X` settles from the operating point (`CX` times the slope of `X` between the two halves of that microsecond, with `CX` at tt from the sizing, 16.9 pF, in `build/CASE/hall_bias.param`). A first run of 8 us without that correction did the same job before, at four times the cost. After the change, `.ci/run` on a clean clone at commit d61201a read a worst `dev_pct` of 0.65% at 1.8 V and 0.78% at 1.62 V (0.57% and 0.71% before it) and `ih_err_8m_pct` of 4.80% to 5.44% (4.98% to 5.63% before), so the shorter run leaves the loop about 0.1% to 0.2% short of where the long one did. The operating point is then solved again with that resistance, and `G`, `X` and the filter node `GF` are stored and set with `.ic` for the record. The first run is needed because the extracted `Cr` is 5.7% larger than the nominal one (see below), and the loop would take several of its time constants to make up the difference.
 
