@@ -18,7 +18,7 @@ A figure counts only at a converged tolerance. Every bench states its relative t
 | `ih_clock` | 5e-3, 20 ns | `dev_pct` at 1.8 V and 1.62 V | 0.557, 0.590 | 0.509, 0.644 | 1.44, 1.41 | 4.2 |
 | | | `ih_err_8m_pct`, `ibias_err_8m_pct`, `ratio_err_4m_pct` at 1.8 V | 5.261, 5.265, 0.0863 | 5.306, 5.309, 0.0863 | 3.76 (beyond its limit), 4.74, 1.41 | |
 | `bias_loop` | 5e-3, 20 ns | `overshoot_8m_pct`, `overshoot_4m_pct` | 0.0741, 0.0186 | 0.0730, 0.0205 | 9.93, 9.98 | 7.9 |
-| `startup` | 5e-3, 20 ns | `t_settle_us`, `t_settle_late_us` | 84.44, 85.76 | STARTUP_TIGHT | 65.6, 64.2 | STARTUP_RATIO |
+| `startup` | 5e-3, 20 ns | `t_settle_us`, `t_settle_late_us` | 84.44, 85.76 | 84.25, 85.49 | 65.6, 64.2 | 8.4 |
 | `step` | 1e-4, 1 ns | `fc_err_pct`, `out_fixed_mv`, `sensitivity_v_per_t`, `polarity` | 0.7278, 9.404, 2.0805, 0.9639 | the same (the setting is the tight run); at 2e-5 and 0.5 ns 0.7314, 9.249, 2.0809, 0.9638 | 2.27, 40.6, 0.0143, 0.464 | 2.5 for 2e-5 and 0.5 ns |
 | `kickback` | 5e-4, 0.5 ns | `residue_uv`, `residue_coil_uv` | 0.014777, 3.2978 | 0.014124, 3.2863 | 1.89, 3097 | 1.8 |
 | `coil_tone` | 1e-4, 1 ns | `cap_loss_db` | -0.02479 | the same (the setting is the tight run); at 2e-5 and 0.5 ns -0.02480 | 0.0252 | 2.0 for 2e-5 and 0.5 ns |
