@@ -1,6 +1,6 @@
 # CI time
 
-`.ci/run` must end within 60 minutes on a machine with two cores, which is 120 minutes of one core. It prints the time of each step, and `tests/run.tcl` prints the time of each test file. The table below gives the time of every step and every bench of the plan, from a clean clone at commit d61201a run with `taskset -c 0,1` and an empty HOME on this machine (`.ci/run`, 3052 s in all). A core-second is a second of one core. The time of a run is taken from its folder under `build/signoff/`, from its deck to its log, with two runs at a time on the two cores.
+`.ci/run` must end within 60 minutes on a machine with two cores, which is 120 minutes of one core, and the plan's budget is 50 minutes. It prints the time of each step, and `tests/run.tcl` prints the time of each test file. A core-second is a second of one core. The time of a run is taken from its folder under `build/signoff/`, from its deck to the last log that it or its post script wrote, with two runs at a time on the two cores.
 
 ## Tolerance of the benches
 
@@ -36,41 +36,47 @@ At 5e-3 the bench could not see the charge that the top-plate switches left each
 
 ## Measured
 
-| Step or bench | Runs | Simulated time of a run | Core-seconds |
+The run below is `.ci/run` on a clean clone at commit 38cac74 with `taskset -c 0,1`, `CI=true` and an empty HOME, while other work ran on the other six cores of this machine. It ended with SIGNOFF OPEN and exit 0 after 3998 s.
+
+| Step | Wall time |
+|---|---|
+| `make test` (the gm/ID tables 314 s, the sizing, netlists, layouts and extractions, then 531 core-seconds of test files in two lanes) | 712 s |
+| `make` | 21 s |
+| `drc`, `lvs`, `pex` of five cells | 77 s |
+| `spec` | 2795 s |
+| `faults` | 469 s |
+| total | 3998 s |
+
+| Bench | Runs | Simulated time of a run | Core-seconds |
 |---|---|---|---|
-| `make test`, in all | | | 752 s of the run |
-| `make test`: the test files, in two lanes (the longest `size.test`, 170 s) | | | 534 |
-| `make` | | | 20 s of the run |
-| `drc`, `lvs`, `pex` of five cells | | | 86 s of the run |
-| `ota_loop`, `ota_gain`, `ota_settle`, `ota_offset` | 22, 22, 22, 40 | | 371 |
-| `phases` | 18 | 0.44 us and 0.88 us | 267 |
-| `loop_amp` | 18 | | 100 |
-| `ih_clock` | 18 | 2 us and 10 us, two `hall_bias` | 615 |
-| `mirror_dc` | 18 | operating point | 16 |
-| `bias_loop` | 3 | 2 us and 72 us, two `hall_bias` | 387 |
-| `startup` | 3 | 160 us and 260 us, one `hall_bias` | 813 |
-| `step` | 9 | 1 us and four runs of 1.7 us, both blocks | 351 |
-| `kickback` | 3 | three runs of 1.3 us, `sc_lowpass` | 80 |
-| faults `cs_doubled`, `phase_swap`, `coil_swap`, `hall_coil_inverted` | 9 `step` runs each | as `step` | 1600, and 102 of builds |
-| faults `mirror_half`, `guard_ring_removed`, `mim_via_open` | | | 76 |
+| `ota_loop`, `ota_gain`, `ota_settle`, `ota_offset` | 22, 22, 22, 40 | | 353 |
+| `phases` | 18 | 0.44 us and 0.88 us | 250 |
+| `loop_amp` | 18 | | 101 |
+| `ih_clock` | 18 | 2 us and 10 us, two `hall_bias` | 635 |
+| `mirror_dc` | 18 | operating point | 15 |
+| `bias_loop` | 3 | 2 us and 72 us, two `hall_bias` | 500 |
+| `startup` | 3 | 160 us and 260 us, one `hall_bias` | 834 |
+| `step`, nine corners at 1.8 V | 9 | 1 us and four runs of 1.75 us, both blocks, 1e-4 and 1 ns | 1682 |
+| `step`, the runs without a field at 1.62 V | 9 | 1 us and two runs of 1.75 us | 921 |
+| `kickback` | 3 | three runs of 1.3 us, `sc_lowpass` | 69 |
+| `coil_tone` | 3 | two runs of 3.5 us, `sc_lowpass` | 162 |
+| faults `cs_doubled`, `phase_swap`, `coil_swap`, `hall_coil_inverted` | one `step` run at tt each, and a build | as `step` | about 210 each |
+| faults `mirror_half`, `guard_ring_removed`, `mim_via_open` | | | 66 |
 
-The `spec` group took 1564 s and the `faults` group 716 s of the 2280 s of `signoff run`.
-
-A `step` run simulates 7.8 us of both blocks on their joined extracted netlists. Timed alone on one core with `rusage` (the run folders of `signoff sim signoff/frontend.toml step --corner tt` and `--corner ss_cold`, run again in ngspice with rusage while the CI of another clone ran on two other cores), the transients took 4.9 s of one core per simulated microsecond at tt and 4.4 s at ss, -40 C, and the whole run 40.1 s and 34.5 s. An earlier form of the deck, with a first run of 2 us, ran at about 3.1 s per microsecond at tt on an otherwise idle machine. `hall_bias` alone costs about 1.5 s per microsecond and `sc_lowpass` adds as much again, because every time point solves both blocks, whichever of them moves.
+The run is 398 s over the 60 minutes and 998 s over the plan's 50. Against the run at commit d61201a (3052 s, with the benches at 5e-3), the converged `step` bench costs about 2250 core-seconds more at the nine corners and the fixed-point row at 1.62 V adds 921, while moving the faults to one-corner rows took 716 s of faults down to 469 s. `yardsizer:tool:ci_budget` stays on the pending list with these figures. The cuts that the plan names are not made yet: the start-up rows at 100 us with shorter records, benches of one circuit in one deck, `make test` without the simulations that `signoff` runs, and shorter records where a run shows that the figure moves by less than a tenth of its margin. Two were tried here and dropped. The first run of the `step` bench at 5e-3 with 20 ns steps would save about 17 s a run, but at tt it read the sensitivity 0.0044 V/T low against the all-tight run, three times a tenth of the row's margin (run `step-firstloose-tt` of `benches/converge.tcl`, with the deck edited, at commit 3c9651b's design). The start-up rows at 100 us would save about 80 s of wall time and belong with the other cuts of the start-up bench.
 
 ## The benches that are not built
 
-The flatness, noise and psrr benches will hold both blocks like `step`. At 5 s of one core per simulated microsecond the records of the plan cost the following.
+The flatness bench will hold both blocks like `step`, at the same converged tolerance, which costs about 21 s of one core per simulated microsecond (a `step` run at 1.8 V takes about 185 core-seconds for 8 us). The records of the plan then cost the following.
 
 | Bench | Runs | Simulated time of a run | Core-minutes |
 |---|---|---|---|
-| `flatness`, nine corners | 9 | 60 us | 45 |
-| `flatness`, Monte Carlo at 1.62 V | 40 | 40 us | 133 |
-| `flatness`, MiM cap corners (stretch) | 2 | 60 us | 10 |
-| `noise` and `psrr` at tt | 2 | 300 us | 50 |
+| `flatness`, nine corners | 9 | at most 12.5 us | 39 |
+| `flatness`, Monte Carlo at 1.62 V | 40 | at most 3.5 us | 49 |
+| `flatness`, MiM cap corners (stretch) | 2 | at most 12.5 us | 9 |
 
-The CI run above already uses 102 of the 120 core-minutes. The plan assumed 0.5 s per microsecond, ten times less than the extracted netlists cost, so its budget does not close. The flatness bench must therefore measure with far shorter records, for example by shooting from two runs of a few periods and sine bursts of a few periods at the highest frequencies, and the Monte Carlo run must be cheaper per sample than the nine-corner run. `signoff/pending` keeps `yardsizer:tool:ci_budget` until the flatness bench has been timed.
+The CI run above already takes 133 minutes of the two cores' 120, so the flatness bench cannot be added before the cuts of the CI budget are made. `signoff/pending` keeps `yardsizer:tool:ci_budget` until they are.
 
 ## What was cut to fit
 
-The first run of `ih_clock`, `bias_loop` and `step`, which finds the resistance of the SC resistor as built, was 8 us, 8 us and 5 us long. It now takes 2 us, 2 us and 1 us, and corrects the mean current for the charge that goes into `CX` while `X` settles. The `step` bench makes its runs with `alter` of DC sources, without a `reset` that reloads the netlist (about 1 s each). `tests/run.tcl` runs the test files in two lanes. Together this took about 540 core-seconds off `ih_clock` and `bias_loop` (1545 core-seconds in the clean run of commit d6ebf3f on eight cores, which had the long first runs) and about 13 s of one core off each `step` run, and `make test` took 752 s against 931 s on two cores at commit 51fb09d, with more test files.
+The first run of `ih_clock`, `bias_loop` and `step`, which finds the resistance of the SC resistor as built, was 8 us, 8 us and 5 us long. It now takes 2 us, 2 us and 1 us, and corrects the mean current for the charge that goes into `CX` while `X` settles. The `step` bench makes its runs with `alter` of DC sources, without a `reset` that reloads the netlist (about 1 s each). `tests/run.tcl` runs the test files in two lanes. Together this took about 540 core-seconds off `ih_clock` and `bias_loop` (1545 core-seconds in the clean run of commit d6ebf3f on eight cores, which had the long first runs) and about 13 s of one core off each `step` run, and `make test` took 752 s against 931 s on two cores at commit 51fb09d, with more test files. The four faults of `sc_lowpass` that `step` catches now run at tt alone (rows `fc_tt`, `polarity_tt` and `sensitivity_tt`) instead of the nine corners, which took the `faults` group from 716 s to 469 s on two cores with the costlier converged deck.
