@@ -12,9 +12,10 @@
 .include $ROOT/benches/sources.inc
 
 * The residue is at most a few uV on nodes at 0.4 V and 0.9 V. On the
-* extracted netlist at tt, a relative tolerance of 5e-4 and one of 5e-5 read
-* the part that follows the coil as 0.853 uV and 0.851 uV and the offset as
-* 0.169 uV and 0.170 uV, and 5e-5 took three times as long.
+* extracted netlist at tt, a relative tolerance of 5e-4 and one of 1e-4 read
+* the part that follows the coil as 3.298 uV and 3.286 uV and the part that
+* follows the Hall signal as 0.0148 uV and 0.0141 uV, and 1e-4 took 1.8
+* times as long.
 .options reltol=5e-4 method=gear
 .options rshunt=1e12
 .csparam c_fclk={fclk} c_vref={vref} c_periods={periods} c_skip={skip}

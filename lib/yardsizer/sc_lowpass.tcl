@@ -210,10 +210,11 @@ proc yardsizer::sc_lowpass_unit_ohms {values levels group} {
 # Units of every switch group: the least total that settles the transfer
 # within the target, and of equal totals the one with the fewest top-plate
 # units, because the charge that their channels leave on T sets the fixed
-# point of OUT and grows faster than their size. The time constant is the sum of the open-circuit time constants of
-# the shared top plate, Rtop*(Ch + Cc + Cs), and of each bottom plate,
-# Ri*Ci, with the resistances at the worst level of each group and the
-# capacitors at the MiM high corner.
+# point of OUT and grows faster than their size. The time constant is the
+# sum of the open-circuit time constants of the shared top plate,
+# Rtop*(Ch + Cc + Cs), and of each bottom plate, Ri*Ci, with the
+# resistances at the worst level of each group and the capacitors at the
+# MiM high corner.
 proc yardsizer::sc_lowpass_switches {inputs values} {
     variable sc_lowpass_most_units
     set case [dict get $inputs case]

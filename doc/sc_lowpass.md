@@ -96,7 +96,7 @@ Until the tolerance study the deck ran at 5e-3 with 20 ns steps, which read the 
 
 `benches/kickback.sp` holds `sc_lowpass` alone, with the plate current and the OTA's bias from sources at their sized values (383.7 uA and 10.1 uA). The clock ripple of the Hall current from `hall_bias` moves the plate's common mode by about 70 uV, and the sense terminals lag it through their own RC, which is no disturbance by the input switches. The coil's field ramps over the whole record at the rate whose EMF is the full scale (0.31 V), while the Hall plate sees a constant field at full scale (5 mT).
 
-The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4. On the extracted netlists at tt, a run at 5e-5 (outside the sign-off) read `residue_uv` 0.0036 uV against 0.0037 uV, `residue_coil_uv` 0.851 uV against 0.853 uV and `offset_uv` 0.170 uV against 0.169 uV. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
+The figure is the voltage across each terminal's source impedance (the open-circuit source less the terminal; for `COILP`, `VREF` plus the EMF less the terminal), read 0.5 ns before the `CLK` edge that leads the fall of `P1A` (for `HALLP` and `COILP`) or `P2A` (for `HALLN` and `COILN`). The `CLK` edge and the clock generator's edges after it couple into the terminals by tens of mV through the wiring and the switches on the extracted netlist, which is charge injection and not a residue of the input switches, so the value at the fall itself is printed apart (`edge_mv`). Three runs set the Hall field and the EMF to plus and minus full scale in turn. Half the difference between the runs with the Hall field at +5 mT and -5 mT is the part that follows the Hall signal (`residue_uv`), half the difference between the runs with the EMF at +0.31 V and -0.31 V the part that follows the coil (`residue_coil_uv`), and the rest is the same in every run (`offset_uv`). The coil's charge reaches the Hall terminals through the shared top plate and the settling of the virtual ground, so each part is compared with its own signal: `residue_uv` with 1% of the Hall input at full scale (0.19 mV, the row `kickback`, at most 1.9 uV) and `residue_coil_uv` with 1% of the coil's EMF at full scale (the row `kickback_coil`, at most 3.1 mV). The deck runs at a relative tolerance of 5e-4 with steps of at most 0.5 ns. On the extracted netlists at tt, a run at 1e-4 (outside the sign-off, the tolerance table of the CI time guide) read `residue_uv` 0.0141 uV against 0.0148 uV and `residue_coil_uv` 3.286 uV against 3.298 uV. `tests/kickback_bench.test` holds the deck against stand-ins whose residue is `exp(-t/RC)` of a known charge, within 10%.
 
 ### `coil_tone`
 
