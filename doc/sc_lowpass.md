@@ -151,7 +151,7 @@ Every patch begins with lines that say it is a deliberate test bug. The four net
 
 ## Layout
 
-`layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, `RT`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The transmission gates sit in one n line and one p line above the OTA. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. Besides the ports, `VG` and `T` are labelled on their metal3 columns, and the eight clock phases (`P1` to `P2AB`) on their channel buses, so that a testbench can probe them inside the cell (`v(xsc.p1a)`). One contacted p+ guard ring on `VSS` encloses the cell.
+`layout/sc_lowpass.tcl` draws the cell in Magic from `build/CASE/sc_lowpass.params.tcl`. A metal2 channel runs along the bottom of the cell. Above it lie, from the left, the four tie resistors `RT1` to `RT4`, the `clockgen` instance, the OTA and the MiM array. The OTA is mirrored, so that its inverting input and its output face the array. The switches sit in one n line and one p line above the OTA, the top-plate PMOS in the p line. Each instance pin and switch bus reaches a metal3 column beside the OTA. The columns on its left carry the clocks, `VREF` and the Hall and coil inputs down to the channel, and those on its right carry `VG`, `OUT`, `T`, `BH`, `BC` and `BS` between the OTA, the switches and the array. `VG` and `T` never enter the channel. Besides the ports, `VG` and `T` are labelled on their metal3 columns, and the eight clock phases (`P1` to `P2AB`) on their channel buses, so that a testbench can probe them inside the cell (`v(xsc.p1a)`). One contacted p+ guard ring on `VSS` encloses the cell.
 
 The array is 29 x 29 places of 4 um `cap_mim_m3_1` units at a 5.8 um pitch, the 27 x 27 inner places and one ring of dummies. The gap of 1.8 um leaves room for a via2 on a plate tab 1.34 um from the next capm (capm.11), which every bottom-plate exit needs. The inner places are filled as follows, rows and columns counted from 1 at the lower left.
 
@@ -181,29 +181,29 @@ The generator writes `build/CASE/sc_lowpass.centroid`, the offset of each capaci
 
 The numbers agree with a hand count. The inner places sum to zero about the centre, and so do `CH`, `CC` and `CS`. The spare dummies at columns 9 to 20 of row 1 and 9 to 19 of row 27 sum to +6 pitches in x and -13 in y, so `CF`, which holds the rest, sits at -6 and +13 pitches over 637 units (-0.0546 um and +0.1184 um at 5.8 um), and the dummies, whose ring sums to zero, at +6 and -13 pitches over 135 units.
 
-Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71 aF/um in its deck), which silicon does not have. The small contact keeps this coupling to about 2.3% of a unit, against 5.7% under the full metal4 plates of `hall_bias`. What remains is expected to be mostly the fringe of the arms and of the rails, which run close to the plate edges. The table lists the coupling between the top and bottom nets in `build/extracted/sc_lowpass.spice` (`signoff extract signoff/frontend.toml sc_lowpass`, reference case), over the kit's typical value of 35.04 fF for a unit (2.0 fF/um2 and 0.19 fF/um).
+Magic's extraction couples metal4 to metal3 under a capm plate (84 aF/um2 and 71 aF/um in its deck), which silicon does not have. The small contact keeps this coupling to about 2.3% of a unit, against 5.7% under the full metal4 plates of `hall_bias`. What remains is expected to be mostly the fringe of the arms and of the rails, which run close to the plate edges. The table lists the coupling between the top and bottom nets in `build/extracted/sc_lowpass.spice` (`signoff extract signoff/frontend.toml sc_lowpass`, reference case at commit 3c9651b), over the kit's typical value of 35.04 fF for a unit (2.0 fF/um2 and 0.19 fF/um).
 
 | Nets | Extracted (fF) | Capacitor | Share |
 |---|---|---|---|
-| `T`, `BH` | 41.82 | `CH`, 1822 fF | 2.30% |
-| `T`, `BC` | 11.64 | `CC`, 561 fF | 2.08% |
-| `T`, `BS` | 1.18 | `CS`, 35.0 fF | 3.36% |
-| `VG`, `OUT` | 517.51 | `CF`, 22320 fF | 2.32% |
-| `VG`, `BH` | 9.69 | `CH`, 1822 fF | 0.53% |
-| `VG`, `BC` | 0.41 | `CC`, 561 fF | 0.07% |
-| `VG`, `BS` | 0.34 | `CS`, 35.0 fF | 0.97% |
+| `T`, `BH` | 41.46 | `CH`, 1822 fF | 2.28% |
+| `T`, `BC` | 11.67 | `CC`, 561 fF | 2.08% |
+| `T`, `BS` | 1.07 | `CS`, 35.0 fF | 3.05% |
+| `VG`, `OUT` | 517.23 | `CF`, 22320 fF | 2.32% |
+| `VG`, `BH` | 5.57 | `CH`, 1822 fF | 0.31% |
+| `VG`, `BC` | 0.44 | `CC`, 561 fF | 0.08% |
+| `VG`, `BS` | 0.23 | `CS`, 35.0 fF | 0.66% |
 
-The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 1.0% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest is from `BH`. A trial with `CH` units in place of the ten `CF` units at the ends of the centre row lowered it only to 9.03 fF, so most of it is likely to come from the `CF` rows that face the `CH` rows across a gap.
+The couplings in the first four rows lie in parallel with their own capacitor and move the ratios to `CF` by at most 0.8% (`CS`). The cross couplings from `BH`, `BC` and `BS` to `VG` act as extra input capacitors. The largest is from `BH`, 5.57 fF, against 9.69 fF with the switches of the earlier design. A trial on that design with `CH` units in place of the ten `CF` units at the ends of the centre row lowered it only to 9.03 fF, so most of it is likely to come from the `CF` rows that face the `CH` rows across a gap.
 
-`RT` is one leg of `res_xhigh_po_0p35` turned on its side. The reference case asks for 0.51 um. At the kit's least length of 0.5 um the generator draws a body of 0.34 um, which Magic's rules refuse (poly.1a), and LVS compares the length within 1%.
+Each of `RT1` to `RT4` is one leg of `res_xhigh_po_0p35` turned on its side. The reference case asks for 0.51 um. At the kit's least length of 0.5 um the generator draws a body of 0.34 um, which Magic's rules refuse (poly.1a), and LVS compares the length within 1%.
 
-To check the cell, run `make layout check-guard merged`, then `signoff run signoff/frontend.toml --only drc,lvs,pex,goals`. The figures below come from that run on the reference case. The pex figure is read from `build/merged/sc_lowpass.spice`, so run `make merged` again after any change of the layout.
+To check the cell, run `make layout check-guard merged`, then `signoff run signoff/frontend.toml --only drc,lvs,pex,goals`. The area and wiring figures below come from the `signoff run` of the Results (commit 3c9651b), the extraction time from such a run on the earlier layout. The pex figure is read from `build/merged/sc_lowpass.spice`, so run `make merged` again after any change of the layout.
 
 | Figure | Value |
 |---|---|
-| `sc_lowpass.area_um2` | 63220 |
-| `sc_lowpass.wiring_fF` | 3504 |
-| `area_both_um2` (goal at most 120000) | 113620 |
+| `sc_lowpass.area_um2` | 66577 |
+| `sc_lowpass.wiring_fF` | 3431 |
+| `area_both_um2` (goal at most 120000) | 116979 |
 | `signoff extract signoff/frontend.toml sc_lowpass` | 4.0 s to 4.6 s |
 
-The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail. The fault `cs_doubled` gives `CS` two units in the netlist and in the layout alike, so LVS passes and the specification row `fc` must catch it.
+The fault `mim_via_open` leaves out the top contact of the `CS` unit, and LVS must then fail. The fault `cs_doubled` gives `CS` two units in the netlist and in the layout alike, so LVS passes and the row `fc_tt` must catch it.
