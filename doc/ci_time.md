@@ -4,7 +4,7 @@
 
 ## Tolerance of the benches
 
-A figure counts only at a converged tolerance. Every bench states its relative tolerance (`reltol` in an `.options` line, or ngspice's default of 1e-3 written out) and the largest step of each transient, and `tests/tolerance.test` fails when a deck loses or changes one of them. Each bench was run once at tt with its own setting and once at `reltol` = 1e-4 with steps of at most 1 ns, by `tclsh benches/converge.tcl BENCH TAG --reltol 1e-4 --step 1n`, which copies the benches with the tolerance changed into `build/converge/TAG/` and runs `signoff sim` on the extracted netlists. The margin is the distance of the figure from its nearest limit, and the rule is that the two runs differ by at most a tenth of it. The time ratio is that of the tight run over the bench's own, both taken with other runs on the machine. The runs of the `sc_lowpass` benches were made on the design of commit 5745165, those of the OTA and `hall_bias` benches on netlists that are the same since commit 873df63.
+A figure counts only at a converged tolerance. Every bench states its relative tolerance (`reltol` in an `.options` line, or ngspice's default of 1e-3 written out) and the largest step of each transient, and `tests/tolerance.test` fails when a deck loses or changes one of them. Each bench was run once at tt with its own setting and once at `reltol` = 1e-4 with steps of at most 1 ns, by `tclsh benches/converge.tcl BENCH TAG --reltol 1e-4 --step 1n`, which copies the benches with the tolerance changed into `build/converge/TAG/` and runs `signoff sim` on the extracted netlists. The margin is the distance of the figure from its nearest limit, and the rule is that the two runs differ by at most a tenth of it. The time ratio is that of the tight run over the bench's own, both taken with other runs on the machine. The runs of the `sc_lowpass` benches were made on the design of commit 5745165, those of the OTA and `hall_bias` benches on netlists that are the same since commit 873df63. The runs are named by their `TAG`: `BENCH-tt-base` and `BENCH-tt-r4-s1` for the OTA and `hall_bias` benches (`ota_offset-tt-r4` for the operating-point run of `ota_offset`, with `--samples 0`; `startup-tt-r4-s1` with `--minutes 150`), `step-p4-tt` and `step-p4-tt-r5`, `coil-tt` and `coil-tt-r5`, and `kick-tt-base` and `kick-tt-r4`. The `step` runs of the second table are `step-tt-r3-s1`, `step-tt-r4-s20` and `step-tt-r4-s1`, and a `signoff sim` at the same commit for 5e-3.
 
 | Bench | Setting | Figure at tt | Bench | Tight run | Margin | Time ratio |
 |---|---|---|---|---|---|---|
