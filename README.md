@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`), the clock-referenced Hall bias itself (`hall_bias`, see `doc/hall_bias.md`), and the summing SC low-pass (`sc_lowpass`, see `doc/sc_lowpass.md`), each sized by the tool, laid out and measured on its extracted netlist. The flatness bench and its Monte Carlo run are not built yet, and `signoff/pending` lists everything that is still open.
+yardsizer sizes the integrated front end of a Hall-plus-coil current sensor on SKY130 and proves its own numbers in ngspice and Magic. The front end is a summing switched-capacitor low-pass with its OTA (`sc_lowpass`) and a clock-referenced Hall bias (`hall_bias`). This release holds the tool's first steps and the OTA, sized from the tool's own gm/ID tables, laid out, extracted and measured over the corners. It also holds the two-phase clock generator (`clockgen`) that both blocks will instantiate, laid out and measured in the same way (see `doc/clockgen.md`), the single-stage loop amplifier of `hall_bias` (`loop_amp`, see `doc/loop_amp.md`), the clock-referenced Hall bias itself (`hall_bias`, see `doc/hall_bias.md`), and the summing SC low-pass (`sc_lowpass`, see `doc/sc_lowpass.md`), each sized by the tool, laid out and measured on its extracted netlist. The flatness bench and its Monte Carlo run are not built yet, and the built `hall_bias` already fails the Monte Carlo yield row (see the Hall bias guide). `signoff/pending` lists everything that is still open.
 
 ## Set-up
 

@@ -6,7 +6,7 @@
 
 A cascoded PMOS mirror of low-threshold devices (`pfet_01v8_lvt`) feeds node `X`, which holds the MOS capacitor `CX` to `VSS`. The reference unit `MR` and its cascode `MRC` carry `Iref` into `X`. The SC resistor `Cr` (41 units of the 4 um MiM unit, 1.412 pF) has both plates at `VREF` in phase 1. In phase 2 its top plate is on `X` and its bottom plate on `VSS`, so it takes the charge `Cr*X` from `X` in every period. The top plate swings only between `VREF` and `X`, and the bottom plate is driven by its switches from `VREF` and `VSS`, so neither plate's parasitic capacitance adds to `Cr`. The top-plate switches are transmission gates of `nfet_01v8_lvt` and `pfet_01v8_lvt` on the advanced phases `P1A` and `P2A` of the `clockgen` instance, so the packet is fixed before the bottom plate is released. The bottom plate goes to `VREF` through a low-threshold transmission gate on `P1` and to `VSS` through an `nfet_01v8` on `P2`.
 
-`loop_amp` compares `X` on its non-inverting input with `VREF` and integrates the difference onto the gate capacitor `CG` at `G`, the gate of `MR`. A rise of `X` raises `G` and lowers the current into `X`, so the feedback is negative. The mean of `X` over a period is held at `VREF`, and the reference current is `Iref = k*Cr*VREF*fclk`. `k` is a little below one, because the packet is taken at the instant the top switch opens, when the sawtooth at `X` is below its mean.
+`loop_amp` compares `X` on its non-inverting input with `VREF` and integrates the difference onto the gate capacitor `CG` at `G`, the gate of `MR`. A rise of `X` raises `G` and lowers the current into `X`, so the feedback is negative. The mean of `X` over a period is held at `VREF` plus the input offset of `loop_amp`, and the reference current is `Iref = k*Cr*VREF*fclk` with that offset added to `VREF`. The random part of the offset is large, because `RD` refers the current mismatch of the amplifier's sub-microampere branches to its input, so `Ih` fails the Monte Carlo yield row of the specification (see `signoff/pending`). `k` is a little below one, because the packet is taken at the instant the top switch opens, when the sawtooth at `X` is below its mean.
 
 The output branches see `G` through the filter `RF` and `CF`, which takes the clock ripple off their gates. `RF` is short, so the filter's pole (about 60 kHz) lies well above the loop's crossover, and the output gates add their capacitance to `G` rather than a phase lag. The Hall branch (`MO`, `MOC`, 38 units) sources `Ih = 38*Iref` into `IHALL`, and a one-unit branch (`MB`, `MBC`) sources `IBIAS` into the OTA. Most of the filter's capacitance is the gate capacitance of the 39 output units (about 35 pF), and `CF` adds 2 pF. The cascode gate `VPC` is a diode-connected `pfet_01v8_lvt` (`MPD`) fed from `VSS` through `RPC`, so it follows the threshold of the mirror. Every mirror line of the layout has two dummy fingers at each end, with every terminal on `VDD` (`XMDM` in the netlist).
 
@@ -78,7 +78,7 @@ The sizes are chosen by `yardsizer size` from the `hall_bias` block of the case 
 
 ## Results
 
-The figures below come from `signoff run signoff/frontend.toml` in a clean clone at commit 51fb09d (`.ci/run`, `CI=true`, empty HOME), on the joined extracted netlist, at the nine corners and, where the row asks for it, at 1.62 V. `Ih` barely moves with the corner, because it is set by `Cr`, `VREF` and the clock.
+The figures below come from `signoff run signoff/frontend.toml` in a clean clone at commit 51fb09d (`.ci/run`, `CI=true`, empty HOME), on the joined extracted netlist, at the nine corners and, where the row asks for it, at 1.62 V. `Ih` barely moves with the transistor corner, because it is set by `Cr`, `VREF` and the clock. It follows the absolute value of `Cr`, so the two MiM corners move it, and `IBIAS` with it, by the spread of the MiM capacitance.
 
 | Figure | Row and limit | Least | Greatest | tt, 27 C, 1.8 V |
 |---|---|---|---|---|
